@@ -1,0 +1,193 @@
+.. ------------------------------------------------------------------
+.. design_review.rst    architecture review findings and their coverage
+.. ------------------------------------------------------------------
+
+==================================
+tp Library: Design Review Findings
+==================================
+
+1 Findings
+==========
+
+This table carries the findings of the review of the library's architecture
+("Tolerant Pad and PRBS Slice for IHP SG13G2: Architecture"). The review was
+made on the plan alone, before any design work, and each finding was worked
+by hand through a concrete case without simulation. Every finding has been
+fixed in the plan or is kept with its reason. The last column names the
+bench, row or test that must show the fix. Only the schematic and the layout
+of tp_pad_tol25 are under way at present, so no covering bench has been
+written yet and each one is named with the release that brings it. Every
+coverage item that is still missing stands on the pending list.
+
+The findings are listed below in order of severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Receive mode at ss, with PAD stepping from 0 V to 2.5 V and 30 pF on
+       ZN. Ni1 cuts RX off near 0.63 V, which leaves the NMOS of INV1 with
+       only 0.2 V of overdrive. ZN then takes 8 ns to 15 ns to reach VDD/2,
+       which is longer than the 5 ns half period at 100 MHz.
+     - high
+     - INV1 is kept small and skewed towards a low threshold, and it drives
+       only Pi1 and a two-inverter ZN buffer whose last stage is 110 um
+       (PMOS) and 60 um (NMOS). The rx_delay limit was tightened from 6 ns
+       to 3 ns. The schematic contains the buffer at these sizes.
+     - rx bench at 1 MHz and 100 MHz, tt and ss, rows rx_delay, rx_zn_high
+       and rx_zn_low. The bench does not exist yet and comes with
+       release 1.
+   * - R2
+     - Receive mode at ss after a rising edge. MID has nothing to restore
+       it and rests one threshold below VDD, so No2 holds about 1.87 V from
+       drain to source. The header of the kit's thin-oxide model file gives
+       1.5 V as the maximum.
+     - high
+     - Pm1 (VDD to MID, gate on RXB) holds MID at VDD while PAD is high.
+       The drain-source limit is split into 1.5 V settled and 1.8 V peak.
+       The schematic contains Pm1 at 2 um.
+     - oxide bench at tt, ss and ff, rows channel_settled and channel_peak,
+       judged by the project's oxide check. Neither the bench nor the check
+       exists yet. Both come with release 1.
+   * - R3
+     - Loopback at any rate. ZN is the complement of PAD, and a complemented
+       PRBS-7 stream is not a shift of the true one, so an XOR checker flags
+       127 errors in 127 bits. A self-synchronising checker would also pass
+       an RXD stuck at one level.
+     - high
+     - A tp_inv_1 is placed at the checker's input. A run passes only when
+       ERR stays low, the sampled stream equals the LFSR model bit for bit
+       and RXD toggles at least 60 times.
+     - loop bench, rows loop_errors_1 and loop_errors_100, and a test case
+       with RXD held low that must fail. Neither exists yet. Both come with
+       release 3.
+   * - R4
+     - EN falls while PAD is held at 2.5 V, and No3 pulls PG to 0.1 V, so
+       Po1 sees 2.4 V from gate to drain. Or VDD ramps up from 0 V with PAD
+       at 2.5 V, and every device whose gate is on VDD sees 2.5 V. No
+       sizing can prevent either.
+     - high
+     - No circuit fix. Both are excluded by two operating conditions in the
+       datasheet: EN may fall only with PAD at or below VDD, and VDD must
+       be up before PAD rises above it. The oxide bench switches EN with
+       PAD at 0 V and 1.2 V only. The datasheet is not written yet.
+     - abuse bench, rows abuse_turnaround and abuse_powerup, which gate
+       nothing. The bench does not exist yet and comes with release 1.
+   * - R5
+     - Receive mode with a fast rising PAD. Po7 conducts only once PAD
+       exceeds VDD by a PMOS threshold, so the drain of Po1 leads NW by at
+       least 0.41 V on every edge. A 0.3 V forward bound applied at every
+       time point cannot be met by this circuit.
+     - high
+     - The 0.3 V bound applies to settled values only. The transient forward
+       peak is printed against 0.6 V in a row that gates nothing.
+     - oxide bench, rows junction_forward (binding) and
+       junction_forward_peak (gates nothing). The bench does not exist yet
+       and comes with release 1.
+   * - R6
+     - A locked rate-sweep row would make CI run the sweep at every corner,
+       which is 25 to 33 loopback runs and 101 to 117 minutes on two cores.
+       The ff corner was not budgeted for the pad benches either.
+     - high
+     - The rate sweep is not a locked row (the locked limits hold no such
+       row) and runs in ``make study``. CI runs the loopback at 1 Mb/s and
+       100 Mb/s at tt and ss only. The delay and level rows name tt and ss.
+       The budget is counted in core-minutes.
+     - The CI run timed under ``taskset -c 0,1`` once per release, with the
+       figure in the datasheet. CI has not been timed yet, and the first
+       timing comes with release 1. ``make study`` does not exist yet and
+       comes with release 3.
+   * - R7
+     - Po5's gate cut, with the rshunt in place. The gate rests near VSS,
+       Po5 is stuck on, PG still reaches 0 V in transmit mode and tx_pg_low
+       passes. If the cut gate charges high instead, PG settles within a few
+       millivolts of 0 V against the 10 mV limit.
+     - medium
+     - The cut is entered twice, once naming rx_pg_follow and once naming
+       rx_leak_cold, because the stuck-on Po5 shows in receive mode. A third
+       entry ties the gate to VDD and names tx_pg_low. Its outcome is
+       recorded whether it is caught or not.
+     - The three Po5 fault entries. None is written yet. They come with
+       release 1, together with the rx_dc and tx benches.
+   * - R8
+     - Po1 at 800 um keeps 0.09 V of overdrive on every falling edge,
+       because No3 lifts PG only to VDD less one threshold. This draws 10 mA
+       to 27 mA of crowbar current. Po1 is also five to seven times wider
+       than a 3 ns slew at ss needs, and its leakage at ff takes most of the
+       100 nA bound.
+     - medium
+     - Po1 starts at 240 um and No1 and No2 at 200 um each, as the
+       schematic contains. The datasheet reports the crowbar charge per
+       edge. A PG pull-up controlled by the pre-driver is left to the design
+       study.
+     - tx bench, rows tx_delay and tx_slew at tt and ss, rx_dc bench, row
+       rx_leak_cold at ff, and the crowbar figure in the datasheet. None
+       exists yet. All come with release 1.
+   * - R9
+     - The area goals were rounded below the kit's own areas (5.44 against
+       5.4432 um2, 18.14 against 18.144 um2). A cell exactly as small as the
+       kit's would fail, and an inverter one site narrower cannot be drawn.
+     - medium
+     - The goals hold the kit's exact areas: 5.4432, 14.5152, 18.144 and
+       48.9888 um2. The locked limits contain these values.
+     - goals check of the sign-off run. The row cells are not drawn yet and
+       come with release 2, so their goal items fail and stand on the
+       pending list.
+
+One case was kept without change. Swapping the gate nets of Po2 and Po4 leaves
+the netlist unchanged, because both gates are on VDD. Its fault entry is still
+written and stays on the pending list as a fault that changes nothing. The
+topology is not changed to make the fault visible, because a design is never
+weakened or altered for the sake of a test.
+
+2 Cases from the second review
+==============================
+
+The cases below were found by reading the plan and the specification, and
+none had been simulated when it was entered. Each stays open until the
+shortest simulation that shows it has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 66 10 20
+
+   * - No.
+     - Case
+     - Severity
+     - Status
+   * - 1
+     - Receive mode at tt, with PAD falling from 1.2 V to 0.7 V and still
+       above the input threshold. RXB is low, so Pm1 is fully on, and No2
+       conducts with its gate at VDD. A few hundred microamperes flow from
+       VDD through Pm1, MID and No2 out of PAD, and Pi1 adds more through
+       Ni1. Taken as a magnitude this is far past the 10 uA of rx_leak_peak,
+       and against a 10 kohm pull-down PAD stays near 0.85 V with ZN held
+       low. Shrinking Pm1 does not help, because MID must then still rise
+       within about 1 ns to keep No2 under the 1.8 V peak at ss.
+     - high
+     - open
+   * - 2
+     - The loopback rows run at 100 Mb/s, whose fastest pattern (1010) is a
+       50 MHz square wave, while the paper's 100 MHz and the pad benches
+       use 5 ns per level. A link that first fails at 125 Mb/s would pass
+       loop_errors_100 and be reported as meeting the 100 MHz target.
+       Matching the paper needs 5 ns bits, which is 200 Mb/s.
+     - high
+     - open
+   * - 3
+     - Transmit mode with I high leaves PAD at 1.2 V, PG at 0 V and G3 at
+       1.2 V. When EN rises, No3 lifts PG quickly only to about 0.8 V, Po3
+       stays off because G3 is high, and No4 cannot pull G3 down while PAD
+       is high. If another driver then takes PAD towards 2.5 V through
+       50 ohm, Po1 conducts on the order of 10 mA from PAD to VDD and holds
+       PAD near 1.6 V for several nanoseconds. No planned bench covers this
+       sequence, because the rx benches start with PAD at 0 V and the oxide
+       bench switches EN only with PAD at 0 V and 1.2 V.
+     - high
+     - open

@@ -1,0 +1,49 @@
+# tp: 2.5 V-Tolerant Pad and PRBS Slice for IHP SG13G2
+
+The tp library is a cell library for the IHP SG13G2 PDK. Its central cell, `tp_pad_tol25`, is a bidirectional pad that runs from the 1.2 V core supply and accepts 2.5 V at its pad in receive mode while using only thin-oxide `sg13_lv_nmos` and `sg13_lv_pmos` devices. It is the floating N-well and gate-tracking buffer of the paper "Design on Mixed-Voltage-Tolerant I/O Interface with Novel Tracking Circuits in a 0.13-um CMOS Technology", re-sized for SG13G2 and drawn in the 80 um by 180 um frame of the kit's `sg13g2_io` cells, so it abuts them in one ring. A small set of row cells on the kit's `CoreSite` grid forms a PRBS-7 generator with a 2:1 serialiser, pitch-matched to the pad, and a checker that closes a loopback through two pads to find the highest data rate.
+
+## 1 Cells
+
+The cells and their present state are listed below.
+
+| Cell | Function | Release | State |
+|---|---|---|---|
+| `tp_pad_tol25` | 2.5 V-tolerant bidirectional pad, 80 um x 180 um | 1 | schematic written, layout being drawn |
+| `tp_pad_conv` | conventional buffer, the reference that the pad is measured against | 1 | not drawn |
+| `tp_dfrq_1` | D flip-flop, rising edge, active-low asynchronous reset | 2 | not drawn |
+| `tp_xor2_1` | 2-input XOR | 2 | not drawn |
+| `tp_mux2_1` | 2-input multiplexer | 2 | not drawn |
+| `tp_clkbuf_4` | clock buffer | 2 | not drawn |
+| `tp_inv_1` | inverter | 2 | not drawn |
+| `tp_fill_1`, `tp_fill_2` | fillers | 2 | not drawn |
+| `tp_prbs_slice` | PRBS-7 generator and 2:1 serialiser, 80 um wide | 2 | not built |
+| `tp_prbs_check` | PRBS-7 checker for the loopback | 3 | not built |
+
+## 2 Set-up
+
+Two commands build and check the library from a clean clone.
+
+| Command | Action |
+|---|---|
+| `make` | makes the Python environment (`.venv`), then builds every cell's layout and views under `build/` |
+| `make test` | runs the tests, then `signoff run signoff/tp.toml` |
+
+## 3 Sign-off
+
+Sign-off is the `signoff` command (version 1.6), which the project needs but does not contain. It is installed on the machine, and `signoff help` describes it. The project configures it in `signoff/tp.toml`, which includes the locked limits in `signoff/tp.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of the pending list, and every open item is listed, one row each with its reason, in `signoff/pending`.
+
+## 4 Tools
+
+The library is built and checked with the tools below.
+
+| Tool | Version | Use |
+|---|---|---|
+| Python | 3.12 | layout generators, tests |
+| gdsfactory | 9.51 | layout |
+| ihp-gdsfactory | 2.0.1, installed without dependencies | the kit's layer map and devices |
+| KLayout (`klayout.db`) | 0.30 | layout generation and GDS reading |
+| ngspice | 45 | simulation, with the kit's `.spiceinit` |
+| Magic | 8.3 | extraction, inside `signoff` |
+| netgen | 1.5 | LVS, inside `signoff` |
+
+Note that the transistor cells of ihp-gdsfactory are limited to 10 um of total width and do not strap their fingers. The pad's transistors are therefore drawn by the project's own `klayout.db` generator (`layout/mos.py`), which reads every rule value by name from the kit's DRC tables.
