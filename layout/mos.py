@@ -154,7 +154,7 @@ def mos(canvas, name, kind, x0, y0, finger, length, fingers,
     strip. flip mirrors the device about its active's centre line.
     """
     p = pitch(length)
-    width = snap(2 * (CONT_ACTIV + CONT / 2) + fingers * p - CONT)
+    width = snap(2 * CONT_ACTIV + CONT + fingers * p)
     height = snap(finger)
     ax0, ay0, ax1, ay1 = x0, y0, snap(x0 + width), snap(y0 + height)
     centre = (ay0 + ay1) / 2
