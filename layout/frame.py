@@ -100,7 +100,8 @@ def via_array(canvas, via, rect, dense=False):
 
 def join_bands(canvas, frame):
     cuts = 0
-    for shapes in frame.values():
+    for net, shapes in frame.items():
+        canvas.net = net
         for via, below, above, *_ in VIA_STACK:
             for layer, lower in shapes:
                 for other, upper in shapes:
@@ -147,10 +148,12 @@ def metal4_fingers(canvas, frame, width):
 
     cuts = 0
     for _ in range(pairs):
+        canvas.net = lower
         canvas.rect("Metal4", *um((x, bottom, x + finger, rising)))
         cuts += via_array(canvas, "Via3", (x, metal3[lower][1], x + finger, rising), dense=True)
 
         x += finger + gap
+        canvas.net = upper
         canvas.rect("Metal4", *um((x, falling, x + finger, top)))
         cuts += via_array(canvas, "Via3", (x, falling, x + finger, metal3[upper][3]), dense=True)
         x += finger + gap
@@ -167,13 +170,16 @@ def draw_frame(canvas):
     frame = bands(macro)
     width, height = macro.size
 
+    # canvas.net tags every shape for canvases that keep nets (route.NetCanvas)
     for net, shapes in frame.items():
+        canvas.net = net
         for layer, rect in shapes:
             canvas.pin(layer, net, *um(rect))
-    canvas.rect("prBoundary", 0, 0, width / 1000, height / 1000, purpose="boundary")
-
     join_bands(canvas, frame)
     metal4_fingers(canvas, frame, width)
+
+    canvas.net = None
+    canvas.rect("prBoundary", 0, 0, width / 1000, height / 1000, purpose="boundary")
     return {net: [(layer, um(rect)) for layer, rect in shapes] for net, shapes in frame.items()}
 
 

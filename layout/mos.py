@@ -51,6 +51,10 @@ def pitch(length):
     return snap(CONT + 2 * CONT_GATE + length)
 
 
+def active_width(fingers, length):
+    return snap(2 * CONT_ACTIV + CONT + fingers * pitch(length))
+
+
 def count(span, size, space):
     return max(0, int((span + space + 1e-9) // (size + space)))
 
@@ -154,7 +158,7 @@ def mos(canvas, name, kind, x0, y0, finger, length, fingers,
     strip. flip mirrors the device about its active's centre line.
     """
     p = pitch(length)
-    width = snap(2 * CONT_ACTIV + CONT + fingers * p)
+    width = active_width(fingers, length)
     height = snap(finger)
     ax0, ay0, ax1, ay1 = x0, y0, snap(x0 + width), snap(y0 + height)
     centre = (ay0 + ay1) / 2

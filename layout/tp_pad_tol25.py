@@ -55,17 +55,27 @@ class Device:
     shape: object = field(default=None, repr=False)
 
 
-def place_row(canvas, devices, x, y0, buses_up, buses_down, gap=GAP):
-    """Devices side by side, each terminal taken to its bus by a Metal2 lane.
+def place_row(canvas, devices, x, y0, gap=GAP, blocked=None):
+    """Devices side by side, each terminal brought out to a lane stub.
 
     A device not flipped has its gate above and its source below, and
     takes its gate up and its source down. The drain lane goes up or down
-    as the device asks. buses_up and buses_down give each net's bus y.
+    as the device asks. Gate and source lanes sit left of the device, the
+    drain lane right of it. A device moves right until blocked(net, x,
+    upward) is false for each of its lanes.
     """
     lanes = []
     for device in devices:
         x += device.before
-        x0 = snap(x + EXTEND)
+        while True:
+            x0 = snap(x + EXTEND)
+            x1 = snap(x0 + mos.active_width(device.fingers, device.length))
+            stubs = [(device.gate, x0 - VIA_OFFSET, not device.flip),
+                     (device.source, x0 - VIA_OFFSET, device.flip),
+                     (device.drain, x1 + VIA_OFFSET, device.drain_up)]
+            if blocked is None or not any(blocked(*stub) for stub in stubs):
+                break
+            x = snap(x + 0.1)
         shape = mos.mos(canvas, device.name, device.kind, x0, y0, device.finger,
                         device.length, device.fingers, flip=device.flip,
                         nets=(device.drain, device.gate, device.source))
@@ -79,21 +89,52 @@ def place_row(canvas, devices, x, y0, buses_up, buses_down, gap=GAP):
             wire(canvas, "Metal1", net, x0 - EXTEND, by0, bx0 + 0.01, by1)
             yc = (by0 + by1) / 2
             via12(canvas, net, lane_x, yc, PAD_SIZE, max(PAD_SIZE, by1 - by0))
-            target = (buses_up if upward else buses_down)[net]
-            lanes.append((net, lane_x, yc, target))
+            lanes.append((net, lane_x, yc, upward))
 
         # drain stub to the right
         dx0, dy0, dx1, dy1 = shape.drain
         drain_x = snap(shape.x1 + VIA_OFFSET)
         wire(canvas, "Metal2", device.drain, dx1 - 0.01, dy0, drain_x + LANE / 2, dy1)
-        target = (buses_up if device.drain_up else buses_down)[device.drain]
-        lanes.append((device.drain, drain_x, (dy0 + dy1) / 2, target))
+        lanes.append((device.drain, drain_x, (dy0 + dy1) / 2, device.drain_up))
         x = snap(shape.x1 + gap)
+    return lanes
 
-    for net, lane_x, y_from, y_to in lanes:
+
+def blocker(obstacles, targets, y_from):
+    """A test for place_row: does a lane cross a Metal2 obstacle of another net?
+
+    obstacles hold (net, x, y_low, y_high); targets(net, upward) gives the
+    bus y a lane ends on.
+    """
+    def blocked(net, x, upward):
+        y_to = targets(net, upward)
+        low, high = sorted((y_from, y_to))
+        for other, ox, olow, ohigh in obstacles:
+            if other == net or abs(ox - x) >= PAD_SIZE + 0.3:
+                continue
+            if min(high, ohigh) + 0.25 > max(low, olow) - 0.25:
+                return True
+        return False
+    return blocked
+
+
+def run_lanes(canvas, lanes, buses_up, buses_down):
+    """Metal2 lanes from the stubs to the buses, with Via1 on each bus."""
+    done = []
+    for net, lane_x, y_from, upward in lanes:
+        y_to = (buses_up if upward else buses_down)[net]
         vwire(canvas, "Metal2", net, lane_x, y_from, y_to, LANE)
         via12(canvas, net, lane_x, y_to, PAD_SIZE, BUS)
-    return x, lanes
+        done.append((net, lane_x, y_from, y_to))
+    return done
+
+
+def row_top(devices):
+    return max(d.shape.extent[3] for d in devices)
+
+
+def row_bottom(devices):
+    return min(d.shape.extent[1] for d in devices)
 
 
 def row_box(devices, lanes, margin):
@@ -254,8 +295,8 @@ def tracking(canvas, risers):
     # the Metal1 ring of the well is the NW bus
     ring_bottom, ring_top = 49.2, 59.4
     above["NW"] = snap(ring_top - 0.3)
-    _, p_lanes = place_row(canvas, TRACK_P, 7.0, y0, above, below)
-    _, n_lanes = place_row(canvas, TRACK_N, 37.5, y0, above, below)
+    p_lanes = run_lanes(canvas, place_row(canvas, TRACK_P, 7.0, y0), above, below)
+    n_lanes = run_lanes(canvas, place_row(canvas, TRACK_N, 37.5, y0), above, below)
     lanes = p_lanes + n_lanes
     risen = [(PG_RISER, 16.0, above["PG"]), (NW_RISER, 17.5, ring_bottom),
              (PU_RISER, below["PU"], HEIGHT), (RX_RISER, above["RX"], HEIGHT),
@@ -288,6 +329,138 @@ def tracking(canvas, risers):
 
 
 # ==================================================================
+# Pre-driver, input stage and ZN buffer
+# ==================================================================
+
+DRIVER_N = [
+    Device("MNEN", "n", 0.5, 0.13, 1, "ENB", "EN", "VSS"),
+    Device("MNUA", "n", 2.0, 0.13, 1, "PU1", "I", "NU1"),
+    Device("MNUB", "n", 2.0, 0.13, 1, "NU1", "ENB", "VSS", drain_up=False),
+    Device("MNU2", "n", 2.5, 0.13, 1, "PU2", "PU1", "VSS"),
+    Device("MNU3", "n", 5.0, 0.13, 2, "PU", "PU2", "VSS"),
+    Device("MNDA", "n", 1.0, 0.13, 1, "PD1", "I", "VSS"),
+    Device("MNDB", "n", 1.0, 0.13, 1, "PD1", "EN", "VSS"),
+    Device("MND2", "n", 2.5, 0.13, 1, "PD2", "PD1", "VSS"),
+    Device("MND3", "n", 5.0, 0.13, 2, "PD", "PD2", "VSS"),
+]
+
+DRIVER_P = [
+    Device("MPEN", "p", 1.0, 0.13, 1, "ENB", "EN", "VDD", drain_up=False, flip=True),
+    Device("MPUA", "p", 1.5, 0.13, 1, "PU1", "I", "VDD", drain_up=False, flip=True),
+    Device("MPUB", "p", 1.5, 0.13, 1, "PU1", "ENB", "VDD", drain_up=False, flip=True),
+    Device("MPU2", "p", 5.0, 0.13, 1, "PU2", "PU1", "VDD", drain_up=False, flip=True),
+    Device("MPU3", "p", 5.0, 0.13, 4, "PU", "PU2", "VDD", drain_up=False, flip=True),
+    Device("MPDA", "p", 3.0, 0.13, 1, "PD1", "I", "PP1", drain_up=False, flip=True),
+    Device("MPDB", "p", 3.0, 0.13, 1, "PP1", "EN", "VDD", drain_up=True, flip=True),
+    Device("MPD2", "p", 5.0, 0.13, 1, "PD2", "PD1", "VDD", drain_up=False, flip=True),
+    Device("MPD3", "p", 5.0, 0.13, 4, "PD", "PD2", "VDD", drain_up=False, flip=True),
+]
+
+INPUT_N = [
+    Device("MNV1", "n", 2.0, 0.13, 1, "RXB", "RX", "VSS"),
+    Device("MNZ1", "n", 4.0, 0.13, 1, "ZN1", "RXB", "VSS"),
+    Device("MNZ2", "n", 5.0, 0.13, 12, "ZN", "ZN1", "VSS"),
+]
+
+INPUT_P = [
+    Device("MPM1", "p", 2.0, 0.13, 1, "MID", "RXB", "VDD", drain_up=False, flip=True),
+    Device("MPI1", "p", 0.5, 0.5, 1, "RX", "RXB", "VDD", drain_up=False, flip=True),
+    Device("MPV1", "p", 1.0, 0.13, 1, "RXB", "RX", "VDD", drain_up=False, flip=True),
+    Device("MPZ1", "p", 4.0, 0.13, 2, "ZN1", "RXB", "VDD", drain_up=False, flip=True),
+    Device("MPZ2", "p", 5.0, 0.13, 22, "ZN", "ZN1", "VDD", drain_up=False, flip=True),
+]
+
+
+def tie(canvas, net, x_ring, y, x_trunk):
+    """Metal1 from a ring side to a trunk, with Via1 onto the trunk."""
+    hwire(canvas, "Metal1", net, x_ring, x_trunk, y, 0.6)
+    via12(canvas, net, x_trunk, y, 1.0, 0.6)
+
+
+def row_pair(canvas, lower, upper, x_lower, x_upper, n_ring_bottom, channel, inner_low, inner_high,
+             obstacles):
+    """An NMOS row under a PMOS row, their gates and drains meeting in one channel.
+
+    The NMOS ring is the VSS bus under its row and the PMOS ring the VDD
+    bus over its row. inner_low and inner_high are nets whose buses lie
+    inside the rings.
+    """
+    ring = 0.6
+    below = {"VSS": snap(n_ring_bottom + ring / 2)}
+    y = snap(n_ring_bottom + ring + 0.6)
+    for net in inner_low:
+        below[net] = snap(y + BUS / 2)
+        y = snap(y + 1.0)
+    n_lanes = place_row(canvas, lower, x_lower, snap(y + 0.8),
+                        blocked=blocker(obstacles, lambda net, up: y + (10 if up else -3), y + 3))
+    n_ring_top = snap(row_top(lower) + 0.7)
+
+    channel_buses = {}
+    y = snap(n_ring_top + ring + 0.8)
+    for net in channel:
+        channel_buses[net] = y
+        y = snap(y + 1.0)
+    p_ring_bottom = snap(y - 1.0 + 0.8)
+    n_lanes = run_lanes(canvas, n_lanes, channel_buses, below)
+    y_p = snap(p_ring_bottom + ring + 0.9)
+    taken = obstacles + [(net, x, min(a, b), max(a, b)) for net, x, a, b in n_lanes]
+    p_lanes = place_row(canvas, upper, x_upper, y_p,
+                        blocked=blocker(taken, lambda net, up: y_p + 12 if up else channel_buses[net], y_p))
+
+    above = {}
+    y = snap(row_top(upper) + 0.6)
+    for net in inner_high:
+        above[net] = snap(y + BUS / 2)
+        y = snap(y + 1.0)
+    p_ring_top = snap(y + 0.2 + ring)
+    above["VDD"] = snap(p_ring_top - ring / 2)
+
+    p_lanes = run_lanes(canvas, p_lanes, above, channel_buses)
+
+    n_box = row_box(lower, n_lanes, 0.8)
+    guard(canvas, "p", "VSS", (n_box[0] - ring, n_ring_bottom, n_box[2] + ring, snap(n_ring_top + ring)))
+    p_box = row_box(upper, p_lanes, 0.8)
+    guard(canvas, "n", "VDD", (p_box[0] - ring, p_ring_bottom, p_box[2] + ring, p_ring_top))
+    inner = {net: below[net] for net in inner_low}
+    inner.update({net: above[net] for net in inner_high})
+    draw_buses(canvas, n_lanes + p_lanes, inner, {})
+
+    # ring ties to the trunks
+    tie(canvas, "VSS", n_box[2] + ring / 2, snap((n_ring_bottom + n_ring_top) / 2), sum(VSS_TRUNK) / 2)
+    tie(canvas, "VDD", p_box[0] - ring / 2, snap((p_ring_bottom + p_ring_top) / 2), sum(VDD_TRUNK) / 2)
+    return n_lanes + p_lanes, channel_buses, p_ring_top
+
+
+def logic(canvas, risers):
+    obstacles = [("I", I_RISER, 70.0, HEIGHT), ("EN", EN_RISER, 70.0, HEIGHT),
+                 ("MID", MID_RISER, 0.0, HEIGHT), ("ZN", ZN_RISER, 0.0, HEIGHT),
+                 ("PU", PU_RISER, 0.0, HEIGHT), ("RX", RX_RISER, 0.0, HEIGHT),
+                 ("PD", PD_RISER, 0.0, HEIGHT)]
+    lanes_a, buses_a, top_a = row_pair(
+        canvas, DRIVER_N, DRIVER_P, 7.0, 6.0, 67.5,
+        ["I", "EN", "ENB", "PU1", "PU2", "PD1", "PD2", "PU", "PD"], ["NU1"], ["PP1"], obstacles)
+    draw_buses(canvas, lanes_a, buses_a, {"I": [I_RISER], "EN": [EN_RISER],
+                                          "PU": [PU_RISER], "PD": [PD_RISER]})
+    vwire(canvas, "Metal2", "PU", PU_RISER, risers["PU"][1], buses_a["PU"], LANE)
+    vwire(canvas, "Metal2", "PD", PD_RISER, risers["PD"][1], buses_a["PD"], LANE)
+
+    lanes_b, buses_b, top_b = row_pair(
+        canvas, INPUT_N, INPUT_P, 26.0, 26.0, snap(top_a + 1.2),
+        ["MID", "RX", "RXB", "ZN1", "ZN"], [], [], obstacles)
+    draw_buses(canvas, lanes_b, buses_b, {"MID": [MID_RISER], "RX": [RX_RISER], "ZN": [ZN_RISER]})
+    vwire(canvas, "Metal2", "MID", MID_RISER, risers["MID"][1], buses_b["MID"], LANE)
+    vwire(canvas, "Metal2", "RX", RX_RISER, risers["RX"][1], buses_b["RX"], LANE)
+
+    # core pins on Metal2 at the top edge
+    for net, x, y in (("I", I_RISER, buses_a["I"]), ("EN", EN_RISER, buses_a["EN"]),
+                      ("ZN", ZN_RISER, buses_b["ZN"])):
+        vwire(canvas, "Metal2", net, x, y, HEIGHT, LANE)
+        canvas.net = net
+        canvas.pin("Metal2", net, snap(x - LANE / 2), HEIGHT - 2.0, snap(x + LANE / 2), HEIGHT)
+    return top_b
+
+
+# ==================================================================
 # Top
 # ==================================================================
 
@@ -296,7 +469,8 @@ def build():
     frame.draw_frame(canvas)
 
     risers = output_stage(canvas)
-    tracking(canvas, risers)
+    risers.update(tracking(canvas, risers))
+    logic(canvas, risers)
 
     # trunks
     wire(canvas, "Metal2", "VDD", VDD_TRUNK[0], 14.0, VDD_TRUNK[1], 178.0)

@@ -1,0 +1,431 @@
+# ------------------------------------------------------------------
+# lef.py    LEF macro reader and abstract writer
+# ------------------------------------------------------------------
+
+import argparse
+import shlex
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from layout import kit
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+USES       = {"VDD": "POWER", "IOVDD": "POWER", "VSS": "GROUND", "IOVSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+def microns(value):
+    return f"{value / 1000:.3f}"
+
+
+def format_rect(rect):
+    return " ".join(microns(value) for value in rect)
+
+
+# ==================================================================
+# Macro reader
+# ==================================================================
+
+@dataclass
+class Pin:
+    name: str
+    direction: str = ""
+    use: str = ""
+    shapes: list = field(default_factory=list)
+
+
+@dataclass
+class Macro:
+    name: str
+    size: tuple = None
+    pins: dict = field(default_factory=dict)
+    obstructions: list = field(default_factory=list)
+
+    def pin(self, name):
+        try:
+            return self.pins[name]
+        except KeyError:
+            raise LefError(f"macro {self.name} has no pin {name}") from None
+
+
+class MacroParser:
+    """Reads one MACRO block. Shapes are (layer, (x0, y0, x1, y1)) in nm."""
+
+    def __init__(self, path, tokens, position):
+        self.path = path
+        self.tokens = tokens
+        self.position = position
+
+    def fail(self, message):
+        line = self.tokens[min(self.position, len(self.tokens)) - 1][1]
+        raise LefError(f"{self.path}:{line}: {message}")
+
+    def take(self):
+        if self.position >= len(self.tokens):
+            self.fail("the file ends inside a macro")
+        word = self.tokens[self.position][0]
+        self.position += 1
+        return word
+
+    def expect(self, wanted):
+        word = self.take()
+        if word != wanted:
+            self.fail(f"expected {wanted!r}, found {word!r}")
+
+    def skip(self):
+        while self.take() != ";":
+            pass
+
+    def number(self):
+        word = self.take()
+        try:
+            return round(float(word) * 1000)
+        except ValueError:
+            self.fail(f"expected a number, found {word!r}")
+
+    def macro(self, name):
+        macro = Macro(name)
+        while True:
+            word = self.take()
+            if word == "END":
+                self.expect(name)
+                break
+            if word == "SIZE":
+                width = self.number()
+                self.expect("BY")
+                height = self.number()
+                self.expect(";")
+                macro.size = (width, height)
+            elif word == "PIN":
+                pin = self.pin()
+                macro.pins[pin.name] = pin
+            elif word == "OBS":
+                macro.obstructions = self.geometry()
+            else:
+                self.skip()
+        if macro.size is None:
+            self.fail(f"macro {name} has no SIZE")
+        return macro
+
+    def pin(self):
+        pin = Pin(self.take())
+        while True:
+            word = self.take()
+            if word == "END":
+                self.expect(pin.name)
+                return pin
+            if word == "DIRECTION":
+                pin.direction = self.take()
+                self.skip()
+            elif word == "USE":
+                pin.use = self.take()
+                self.skip()
+            elif word == "PORT":
+                pin.shapes += self.geometry()
+            else:
+                self.skip()
+
+    def geometry(self):
+        shapes = []
+        layer = None
+        while True:
+            word = self.take()
+            if word == "END":
+                return shapes
+            if word == "LAYER":
+                layer = self.take()
+                self.skip()
+            elif word == "RECT":
+                if layer is None:
+                    self.fail("RECT before any LAYER")
+                x0, y0, x1, y1 = (self.number() for _ in range(4))
+                self.expect(";")
+                shapes.append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+            elif word in ("POLYGON", "PATH", "VIA", "MASK"):
+                self.fail(f"{word} is not supported by this reader")
+            else:
+                self.skip()
+
+
+def tokenize(text):
+    tokens = []
+    for number, line in enumerate(text.splitlines(), 1):
+        for word in line.split("#", 1)[0].split():
+            tokens.append((word, number))
+    return tokens
+
+
+def read_macro(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"no LEF file at {path}")
+    tokens = tokenize(path.read_text())
+    for index in range(len(tokens) - 1):
+        if tokens[index][0] == "MACRO" and tokens[index + 1][0] == name:
+            return MacroParser(path, tokens, index + 2).macro(name)
+    raise LefError(f"{path} has no macro {name}")
+
+
+# ==================================================================
+# Layout reader
+# ==================================================================
+
+def read_layout(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"no layout at {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"cannot read layout {path}: {error}") from None
+    if abs(layout.dbu - kit.DBU) > 1e-12:
+        raise LefError(f"{path} has a database unit of {layout.dbu} um, not {kit.DBU}")
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"{path} holds no cell {cell_name}")
+    return layout, cell
+
+
+def region(layout, cell, name, purpose):
+    index = layout.find_layer(*kit.layer(name, purpose))
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index))
+
+
+def texts(layout, cell, name):
+    index = layout.find_layer(*kit.layer(name, "text"))
+    if index is None:
+        return []
+    return list(kdb.Texts(cell.begin_shapes_rec(index)).each())
+
+
+def as_rect(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def rectangles(polygons, where):
+    rects = []
+    for polygon in polygons:
+        if polygon.is_box():
+            rects.append(as_rect(polygon.bbox()))
+            continue
+        for piece in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+            if not piece.is_box():
+                place = format_rect(as_rect(polygon.bbox()))
+                raise LefError(f"{where} at {place} is not Manhattan")
+            rects.append(as_rect(piece.bbox()))
+    return rects
+
+
+def outline(layout, cell):
+    shapes = region(layout, cell, "prBoundary", "boundary")
+    if shapes.is_empty():
+        raise LefError(f"cell {cell.name} has no prBoundary.boundary shape")
+    return as_rect(shapes.bbox())
+
+
+def inside(rect, frame):
+    return (rect[0] >= frame[0] and rect[1] >= frame[1]
+            and rect[2] <= frame[2] and rect[3] <= frame[3])
+
+
+def layout_pins(layout, cell):
+    """Net name to a set of (layer, rect), from pin shapes and their labels."""
+    frame = outline(layout, cell)
+    pins = {}
+    for metal in kit.METALS:
+        labels = texts(layout, cell, metal)
+        for text in labels:
+            if not inside((text.x, text.y, text.x, text.y), frame):
+                raise LefError(f"label {text.string} on {metal} at "
+                               f"{microns(text.x)} {microns(text.y)} is outside the cell")
+
+        for polygon in region(layout, cell, metal, "pin").each():
+            place = format_rect(as_rect(polygon.bbox()))
+            names = {text.string for text in labels
+                     if polygon.inside(kdb.Point(text.x, text.y))}
+            if not names:
+                raise LefError(f"pin shape on {metal} at {place} carries no label")
+            if len(names) > 1:
+                raise LefError(f"pin shape on {metal} at {place} carries labels "
+                               f"{', '.join(sorted(names))}")
+            net = names.pop()
+            if not inside(as_rect(polygon.bbox()), frame):
+                raise LefError(f"pin {net} on {metal} at {place} is outside the cell "
+                               f"({format_rect(frame)})")
+            for rect in rectangles([polygon], f"pin {net} on {metal}"):
+                pins.setdefault(net, set()).add((metal, rect))
+    return pins
+
+
+def obstructions(layout, cell):
+    shapes = []
+    for metal in kit.METALS:
+        drawn = region(layout, cell, metal, "drawing").merged()
+        if drawn.is_empty():
+            continue
+        pins = region(layout, cell, metal, "pin").merged()
+
+        # Metal1 holds the device wiring, so one box stands for all of it
+        if metal == "Metal1" and pins.is_empty():
+            shapes.append((metal, as_rect(drawn.bbox())))
+            continue
+
+        rest = (drawn - pins).decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids)
+        for rect in rectangles(rest.each(), f"{metal} drawing"):
+            shapes.append((metal, rect))
+    return shapes
+
+
+# ==================================================================
+# Schematic pin directions
+# ==================================================================
+
+def pin_directions(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"no schematic at {path}")
+
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports = None
+    directions = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT" and len(words) > 1 and words[1] == cell_name:
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is not None and head == ".ENDS":
+            break
+        elif ports is not None and head == "*.PININFO":
+            for word in words[1:]:
+                name, _, code = word.rpartition(":")
+                if not name or code.upper() not in DIRECTIONS:
+                    raise LefError(f"{path}: cannot read the PININFO entry {word!r}")
+                directions[name] = DIRECTIONS[code.upper()]
+
+    if ports is None:
+        raise LefError(f"{path} has no .SUBCKT {cell_name}")
+    if not directions:
+        raise LefError(f"{path} has no *.PININFO line for {cell_name}")
+    if set(directions) != set(ports):
+        raise LefError(f"{path}: the PININFO of {cell_name} names "
+                       f"{' '.join(sorted(directions))}, the ports are {' '.join(sorted(ports))}")
+    return directions
+
+
+# ==================================================================
+# Abstract
+# ==================================================================
+
+def layer_order(shape):
+    return (kit.METALS.index(shape[0]), shape[1])
+
+
+def abstract(gds, cell_name, schematic, command):
+    layout, cell = read_layout(gds, cell_name)
+    frame = outline(layout, cell)
+    if frame[:2] != (0, 0):
+        raise LefError(f"the prBoundary of {cell_name} starts at "
+                       f"{microns(frame[0])} {microns(frame[1])}, not at 0 0")
+    pins = layout_pins(layout, cell)
+    directions = pin_directions(schematic, cell_name)
+
+    missing = sorted(set(directions) - set(pins))
+    if missing:
+        raise LefError(f"pins {' '.join(missing)} of {schematic} are not in the layout {gds}")
+    extra = sorted(set(pins) - set(directions))
+    if extra:
+        raise LefError(f"layout pins {' '.join(extra)} of {gds} "
+                       f"are not in the schematic {schematic}")
+
+    lines = [
+        "# Generated by tpad.lef from the layout, do not edit",
+        f"# {command}",
+        "",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell_name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0.000 0.000 ;",
+        f"  FOREIGN {cell_name} 0.000 0.000 ;",
+        f"  SIZE {microns(frame[2])} BY {microns(frame[3])} ;",
+    ]
+
+    for name in sorted(pins):
+        lines += [
+            f"  PIN {name}",
+            f"    DIRECTION {directions[name]} ;",
+            f"    USE {USES.get(name, 'SIGNAL')} ;",
+            "    PORT",
+        ]
+        lines += geometry_lines(sorted(pins[name], key=layer_order), "      ")
+        lines += ["    END", f"  END {name}"]
+
+    shapes = obstructions(layout, cell)
+    if shapes:
+        lines.append("  OBS")
+        lines += geometry_lines(sorted(shapes, key=layer_order), "    ")
+        lines.append("  END")
+
+    lines += [f"END {cell_name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def geometry_lines(shapes, indent):
+    lines = []
+    current = None
+    for layer, rect in shapes:
+        if layer != current:
+            lines.append(f"{indent}LAYER {layer} ;")
+            current = layer
+        lines.append(f"{indent}  RECT {format_rect(rect)} ;")
+    return lines
+
+
+# ==================================================================
+# Command line
+# ==================================================================
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python -m tpad.lef",
+                                     description="Write the LEF abstract of a generated cell.")
+    parser.add_argument("gds", help="layout (GDS)")
+    parser.add_argument("--cell", required=True, help="cell name")
+    parser.add_argument("--schematic", required=True, help="CDL with a *.PININFO line")
+    parser.add_argument("-o", "--output", required=True, help="LEF to write")
+    args = parser.parse_args(argv)
+
+    command = shlex.join(["python", "-m", "tpad.lef", *argv])
+    try:
+        text = abstract(args.gds, args.cell, args.schematic, command)
+    except LefError as error:
+        print(f"tpad.lef: {error}", file=sys.stderr)
+        return 1
+
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
