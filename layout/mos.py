@@ -25,6 +25,7 @@ M1_WIDTH = rule("M1_a")
 M1_SPACE = rule("M1_b")
 M1_WIDE_SPACE = rule("M1_e")
 M1_ENDCAP = rule("M1_c1")
+M1_AREA = rule("M1_d")
 VIA = rule("V1_a")
 VIA_SPACE = rule("V1_b")
 VIA_ARRAY_SPACE = rule("V1_b1")
@@ -194,10 +195,14 @@ def mos(canvas, name, kind, x0, y0, finger, length, fingers,
     first = snap(contact_bottom + (contact_top - contact_bottom - used) / 2)
     stripe_bottom = snap(first - M1_ENDCAP)
     stripe_top = snap(first + used + M1_ENDCAP)
-    shortfall = VIA + 2 * VIA_ENDCAP - (stripe_top - stripe_bottom)
+    # short stripes grow for Via1 and the Metal1 area rule, upward first
+    needed = max(VIA + 2 * VIA_ENDCAP, M1_AREA / STRIPE) + 0.01
+    shortfall = needed - (stripe_top - stripe_bottom)
     if shortfall > 0:
-        stripe_bottom = snap(stripe_bottom - shortfall / 2 - 0.005)
-        stripe_top = snap(stripe_top + shortfall / 2 + 0.005)
+        room = max(0.0, snap(ay1 + POLY_ENDCAP + CONT_POLY - M1_ENDCAP - M1_SPACE) - stripe_top)
+        up = min(room, shortfall)
+        stripe_top = snap(stripe_top + up)
+        stripe_bottom = snap(stripe_bottom - (shortfall - up) - 0.005)
 
     bar_top = snap(stripe_bottom - M1_WIDE_SPACE)
     bar_bottom = snap(bar_top - source_bar)

@@ -30,9 +30,10 @@ PU_RISER = 64.0
 RX_RISER = 66.0
 MID_RISER = 60.0
 PD_RISER = 69.6
-I_RISER = 18.475
-EN_RISER = 21.525
+I_RISER = 6.8
+EN_RISER = 7.8
 ZN_RISER = 59.975
+IOVSS_LINK = 73.5
 
 
 # ==================================================================
@@ -55,14 +56,15 @@ class Device:
     shape: object = field(default=None, repr=False)
 
 
-def place_row(canvas, devices, x, y0, gap=GAP, blocked=None):
+def place_row(canvas, devices, x, y0, gap=GAP, blocked=None, targets=None):
     """Devices side by side, each terminal brought out to a lane stub.
 
     A device not flipped has its gate above and its source below, and
     takes its gate up and its source down. The drain lane goes up or down
     as the device asks. Gate and source lanes sit left of the device, the
     drain lane right of it. A device moves right until blocked(net, x,
-    upward) is false for each of its lanes.
+    low, high) is false for its body and each of its lanes, which end on
+    the bus y that targets(net, upward) gives.
     """
     lanes = []
     for device in devices:
@@ -70,10 +72,18 @@ def place_row(canvas, devices, x, y0, gap=GAP, blocked=None):
         while True:
             x0 = snap(x + EXTEND)
             x1 = snap(x0 + mos.active_width(device.fingers, device.length))
+            if blocked is None:
+                break
+            middle = y0 + device.finger / 2
             stubs = [(device.gate, x0 - VIA_OFFSET, not device.flip),
                      (device.source, x0 - VIA_OFFSET, device.flip),
                      (device.drain, x1 + VIA_OFFSET, device.drain_up)]
-            if blocked is None or not any(blocked(*stub) for stub in stubs):
+            spans = [(net, lane, *sorted((middle, targets(net, up)))) for net, lane, up in stubs]
+            body = y0 - 1.0, y0 + device.finger + 1.0
+            step = 0.2
+            spans += [(device.drain, snap(x0 + k * step), *body)
+                      for k in range(int((x1 + VIA_OFFSET - x0) / step) + 2)]
+            if not any(blocked(*span) for span in spans):
                 break
             x = snap(x + 0.1)
         shape = mos.mos(canvas, device.name, device.kind, x0, y0, device.finger,
@@ -100,17 +110,15 @@ def place_row(canvas, devices, x, y0, gap=GAP, blocked=None):
     return lanes
 
 
-def blocker(obstacles, targets, y_from):
-    """A test for place_row: does a lane cross a Metal2 obstacle of another net?
+def blocker(obstacles):
+    """A test for place_row: does Metal2 of a net run into an obstacle of another?
 
-    obstacles hold (net, x, y_low, y_high); targets(net, upward) gives the
-    bus y a lane ends on.
+    obstacles hold (net, x, y_low, y_high) of vertical Metal2 lines.
     """
-    def blocked(net, x, upward):
-        y_to = targets(net, upward)
-        low, high = sorted((y_from, y_to))
+    def blocked(net, x, low, high):
         for other, ox, olow, ohigh in obstacles:
-            if other == net or abs(ox - x) >= PAD_SIZE + 0.3:
+            apart = abs(ox - x)
+            if apart >= PAD_SIZE + 0.3 or (other == net and apart < 0.001):
                 continue
             if min(high, ohigh) + 0.25 > max(low, olow) - 0.25:
                 return True
@@ -391,8 +399,9 @@ def row_pair(canvas, lower, upper, x_lower, x_upper, n_ring_bottom, channel, inn
     for net in inner_low:
         below[net] = snap(y + BUS / 2)
         y = snap(y + 1.0)
-    n_lanes = place_row(canvas, lower, x_lower, snap(y + 0.8),
-                        blocked=blocker(obstacles, lambda net, up: y + (10 if up else -3), y + 3))
+    y_n = snap(y + 0.8)
+    n_lanes = place_row(canvas, lower, x_lower, y_n, blocked=blocker(obstacles),
+                        targets=lambda net, up: y_n + 12 if up else y_n - 3)
     n_ring_top = snap(row_top(lower) + 0.7)
 
     channel_buses = {}
@@ -404,8 +413,8 @@ def row_pair(canvas, lower, upper, x_lower, x_upper, n_ring_bottom, channel, inn
     n_lanes = run_lanes(canvas, n_lanes, channel_buses, below)
     y_p = snap(p_ring_bottom + ring + 0.9)
     taken = obstacles + [(net, x, min(a, b), max(a, b)) for net, x, a, b in n_lanes]
-    p_lanes = place_row(canvas, upper, x_upper, y_p,
-                        blocked=blocker(taken, lambda net, up: y_p + 12 if up else channel_buses[net], y_p))
+    p_lanes = place_row(canvas, upper, x_upper, y_p, blocked=blocker(taken),
+                        targets=lambda net, up: y_p + 12 if up else channel_buses[net])
 
     above = {}
     y = snap(row_top(upper) + 0.6)
@@ -445,7 +454,7 @@ def logic(canvas, risers):
     vwire(canvas, "Metal2", "PD", PD_RISER, risers["PD"][1], buses_a["PD"], LANE)
 
     lanes_b, buses_b, top_b = row_pair(
-        canvas, INPUT_N, INPUT_P, 26.0, 26.0, snap(top_a + 1.2),
+        canvas, INPUT_N, INPUT_P, 40.0, 9.0, snap(top_a + 1.2),
         ["MID", "RX", "RXB", "ZN1", "ZN"], [], [], obstacles)
     draw_buses(canvas, lanes_b, buses_b, {"MID": [MID_RISER], "RX": [RX_RISER], "ZN": [ZN_RISER]})
     vwire(canvas, "Metal2", "MID", MID_RISER, risers["MID"][1], buses_b["MID"], LANE)
@@ -472,9 +481,20 @@ def build():
     risers.update(tracking(canvas, risers))
     logic(canvas, risers)
 
+    # the kit's supply bands come in pieces, joined here so that each is one net
+    for y0, y1 in ((32.0, 35.0), (91.0, 94.0)):
+        net = "IOVSS" if y0 < 50 else "IOVDD"
+        for x in (12.0, 68.0):
+            wire(canvas, "Metal4", net, x, y0, x + 2.0, y1)
+    wire(canvas, "Metal2", "IOVSS", IOVSS_LINK - 0.3, 58.6, IOVSS_LINK + 0.3, 127.6)
+    via23_box(canvas, "IOVSS", IOVSS_LINK - 0.3, 58.6, IOVSS_LINK + 0.3, 59.6)
+    via23_box(canvas, "IOVSS", IOVSS_LINK - 0.3, 126.6, IOVSS_LINK + 0.3, 127.6)
+
     # trunks
     wire(canvas, "Metal2", "VDD", VDD_TRUNK[0], 14.0, VDD_TRUNK[1], 178.0)
+    via23_box(canvas, "VDD", VDD_TRUNK[0], 160.6, VDD_TRUNK[1], 177.4)
     wire(canvas, "Metal2", "VSS", VSS_TRUNK[0], 4.0, VSS_TRUNK[1], 158.0)
+    via23_box(canvas, "VSS", VSS_TRUNK[0], 140.6, VSS_TRUNK[1], 157.4)
     return canvas
 
 
@@ -488,9 +508,9 @@ def main(argv=None):
     found = canvas.shorts()
     for item in found:
         print("short:", *item)
-    canvas.write(args.output)
     if found:
         return 1
+    canvas.write(args.output)
     return 0
 
 
