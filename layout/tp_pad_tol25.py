@@ -498,6 +498,20 @@ def build():
     return canvas
 
 
+INNER_NETS = ["NW", "PG", "G3", "G6", "MID", "RX", "RXB", "PU", "PD", "ENB", "ZN1"]
+
+
+def label_inner_nets(canvas):
+    """Text on one Metal2 shape of each inner net, so that probes find it by name."""
+    for net in INNER_NETS:
+        shapes = canvas.shapes.get(("Metal2", net))
+        if not shapes:
+            raise ValueError(f"inner net {net} has no Metal2 to label")
+        largest = max(shapes, key=lambda b: b.area())
+        centre = largest.center()
+        canvas.label("Metal2", net, centre.x * 0.001, centre.y * 0.001)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"Write the layout of {CELL}.")
     parser.add_argument("-o", "--output", default=f"build/gds/{CELL}.gds")
@@ -505,6 +519,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     canvas = build()
+    label_inner_nets(canvas)
     found = canvas.shorts()
     for item in found:
         print("short:", *item)
