@@ -37,19 +37,19 @@ MND3   PD   PD2  VSS  VSS  sg13_lv_nmos m=1 w=10.0u l=130.00n ng=2
 * Output stage
 * ==================================================================
 
-MPO1   PAD  PG   VDD  NW   sg13_lv_pmos m=1 w=240.0u l=130.00n ng=48
-MNO2   PAD  VDD  MID  VSS  sg13_lv_nmos m=1 w=200.0u l=130.00n ng=40
-MNO1   MID  PD   VSS  VSS  sg13_lv_nmos m=1 w=200.0u l=130.00n ng=40
-MPM1   MID  RXB  VDD  VDD  sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
+MPO1   PAD  PG   VDD  NW   sg13_lv_pmos m=1 w=160.0u l=130.00n ng=32
+MNO2   PAD  VDD  MID  VSS  sg13_lv_nmos m=1 w=140.0u l=130.00n ng=28
+MNO1   MID  PD   VSS  VSS  sg13_lv_nmos m=1 w=140.0u l=130.00n ng=28
+MPM1   MID  RXB  VDD  VDD  sg13_lv_pmos m=1 w=0.3u  l=4.0u    ng=1
 
 * ==================================================================
 * Floating N-well
 * ==================================================================
 
-MPO6   NW   G6   VDD  NW   sg13_lv_pmos m=1 w=20.0u l=130.00n ng=4
+MPO6   NW   G6   VDD  NW   sg13_lv_pmos m=1 w=60.0u l=130.00n ng=12
 MPO7   NW   VDD  PAD  NW   sg13_lv_pmos m=1 w=4.0u  l=130.00n ng=1
-MPO8   G6   VDD  PAD  NW   sg13_lv_pmos m=1 w=1.0u  l=130.00n ng=1
-MNO8   G6   VDD  PAD  VSS  sg13_lv_nmos m=1 w=1.0u  l=130.00n ng=1
+MPO8   G6   VDD  PAD  NW   sg13_lv_pmos m=1 w=8.0u  l=130.00n ng=2
+MNO8   G6   VDD  PAD  VSS  sg13_lv_nmos m=1 w=0.3u  l=260.00n ng=1
 
 * ==================================================================
 * Gate tracking
@@ -67,7 +67,7 @@ MNO3   PG   VDD  PU   VSS  sg13_lv_nmos m=1 w=20.0u l=130.00n ng=4
 * ==================================================================
 
 MNI1   RX   VDD  PAD  VSS  sg13_lv_nmos m=1 w=4.0u  l=130.00n ng=1
-MPI1   RX   RXB  VDD  VDD  sg13_lv_pmos m=1 w=0.5u  l=500.00n ng=1
+MPI1   RX   RXB  VDD  VDD  sg13_lv_pmos m=1 w=0.3u  l=8.0u    ng=1
 MPV1   RXB  RX   VDD  VDD  sg13_lv_pmos m=1 w=1.0u  l=130.00n ng=1
 MNV1   RXB  RX   VSS  VSS  sg13_lv_nmos m=1 w=2.0u  l=130.00n ng=1
 

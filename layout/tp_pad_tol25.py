@@ -13,6 +13,10 @@ from layout.route import NetCanvas, hwire, via12, via12_box, via23_box, vwire, w
 CELL = "tp_pad_tol25"
 WIDTH, HEIGHT = 80.0, 180.0
 
+# output stage fingers, 5 um each
+PO1_FINGERS = 32
+NO_FINGERS = 28
+
 LANE = 0.3
 BUS = 0.4
 PAD_SIZE = 0.4
@@ -24,7 +28,8 @@ GAP = 1.4
 VDD_TRUNK = (1.0, 5.0)
 VSS_TRUNK = (75.0, 79.0)
 PAD_RISER = (40.5, 42.5)
-PG_RISER = 36.0
+PG_VIA = 36.0
+PG_RISER = 38.5
 NW_RISER = 30.0
 PU_RISER = 64.0
 RX_RISER = 66.0
@@ -202,7 +207,7 @@ def bus(canvas, net, x0, x1, y):
 
 def output_stage(canvas):
     # Po1 in its own well, drains down to the pad
-    po1 = mos.mos(canvas, "Po1", "p", 10.0, 9.0, 5.0, 0.13, 48, source_bar=1.4,
+    po1 = mos.mos(canvas, "Po1", "p", 10.0, 9.0, 5.0, 0.13, PO1_FINGERS, source_bar=1.4,
                   drain_band=(0.4, 5.0), flip=True, nets=("PAD", "PG", "VDD"))
     dx0, dy0, dx1, dy1 = po1.drain
     wire(canvas, "Metal2", "PAD", dx0, 2.0, dx1, dy1)
@@ -214,22 +219,26 @@ def output_stage(canvas):
     mos.via1(canvas, sx0, strap_bottom, sx1, sy1)
 
     gx0, gy0, gx1, gy1 = po1.gate
-    wire(canvas, "Metal1", "PG", gx1 - 0.01, gy0, PG_RISER + 0.3, gy1)
-    wire(canvas, "Metal1", "PG", PG_RISER - 0.3, gy0, PG_RISER + 0.3, 16.2)
-    via12(canvas, "PG", PG_RISER, 16.0, 0.6, 0.6)
+    wire(canvas, "Metal1", "PG", gx1 - 0.01, gy0, PG_VIA + 0.3, gy1)
+    wire(canvas, "Metal1", "PG", PG_VIA - 0.3, gy0, PG_VIA + 0.3, 16.2)
+    via12(canvas, "PG", PG_VIA, 16.0, 0.6, 0.6)
+
+    # PG steps right in the reserved band, clear of Po1's rings
+    vwire(canvas, "Metal2", "PG", PG_VIA, 16.0, 40.0, LANE)
+    hwire(canvas, "Metal2", "PG", PG_VIA - LANE / 2, PG_RISER + LANE / 2, 40.0, LANE)
 
     guard(canvas, "n", "NW", (8.4, 7.0, 37.6, 17.8))
     guard(canvas, "p", "VSS", (7.06, 5.66, 38.94, 19.14))
     via12(canvas, "NW", NW_RISER, 17.5, 0.6, 0.6)
 
     # No2 over No1, drains of No2 down to the pad
-    no2 = mos.mos(canvas, "No2", "n", 48.0, 9.0, 5.0, 0.13, 40, source_bar=1.4,
+    no2 = mos.mos(canvas, "No2", "n", 48.0, 9.0, 5.0, 0.13, NO_FINGERS, source_bar=1.4,
                   drain_band=(0.4, 5.0), flip=True, nets=("PAD", "VDD", "MID"))
     dx0, dy0, dx1, dy1 = no2.drain
     wire(canvas, "Metal2", "PAD", dx0, 2.0, dx1, dy1)
     mid_bottom = snap(dy1 + 0.62)
 
-    no1 = mos.mos(canvas, "No1", "n", 48.0, 19.5, 5.0, 0.13, 40, source_bar=1.0,
+    no1 = mos.mos(canvas, "No1", "n", 48.0, 19.5, 5.0, 0.13, NO_FINGERS, source_bar=1.0,
                   drain_band=(0.0, 5.0), nets=("MID", "PD", "VSS"))
     mx0, my0, mx1, my1 = no1.drain
     wire(canvas, "Metal2", "MID", mx0, mid_bottom, mx1, my1)
@@ -269,7 +278,7 @@ def output_stage(canvas):
     wire(canvas, "Metal3", "VDD", VDD_TRUNK[0], 33.1, 72.8, 33.9)
     via23_box(canvas, "VDD", VDD_TRUNK[0], 33.1, VDD_TRUNK[1], 33.9)
 
-    return {"PG": (PG_RISER, 16.0), "NW": (NW_RISER, 17.5), "PD": (PD_RISER, 24.8),
+    return {"PG": (PG_RISER, 40.0), "NW": (NW_RISER, 17.5), "PD": (PD_RISER, 24.8),
             "MID": (MID_RISER, my1)}
 
 
@@ -278,9 +287,9 @@ def output_stage(canvas):
 # ==================================================================
 
 TRACK_P = [
-    Device("Po6", "p", 5.0, 0.13, 4, "NW", "G6", "VDD"),
+    Device("Po6", "p", 5.0, 0.13, 12, "NW", "G6", "VDD"),
     Device("Po7", "p", 4.0, 0.13, 1, "NW", "VDD", "PAD"),
-    Device("Po8", "p", 1.0, 0.13, 1, "G6", "VDD", "PAD"),
+    Device("Po8", "p", 4.0, 0.13, 2, "G6", "VDD", "PAD"),
     Device("Po2", "p", 4.0, 0.13, 1, "PG", "VDD", "PAD"),
     Device("Po3", "p", 4.0, 0.13, 2, "PG", "G3", "VDD"),
     Device("Po4", "p", 1.0, 0.13, 1, "G3", "VDD", "PAD"),
@@ -288,7 +297,7 @@ TRACK_P = [
 ]
 
 TRACK_N = [
-    Device("No8", "n", 1.0, 0.13, 1, "G6", "VDD", "PAD"),
+    Device("No8", "n", 0.3, 0.26, 1, "G6", "VDD", "PAD"),
     Device("No4", "n", 1.0, 0.13, 1, "G3", "VDD", "PAD"),
     Device("No3", "n", 5.0, 0.13, 4, "PG", "VDD", "PU"),
     Device("Ni1", "n", 4.0, 0.13, 1, "RX", "VDD", "PAD"),
@@ -303,19 +312,19 @@ def tracking(canvas, risers):
     # the Metal1 ring of the well is the NW bus
     ring_bottom, ring_top = 49.2, 59.4
     above["NW"] = snap(ring_top - 0.3)
-    p_lanes = run_lanes(canvas, place_row(canvas, TRACK_P, 7.0, y0), above, below)
-    n_lanes = run_lanes(canvas, place_row(canvas, TRACK_N, 37.5, y0), above, below)
-    lanes = p_lanes + n_lanes
-    risen = [(PG_RISER, 16.0, above["PG"]), (NW_RISER, 17.5, ring_bottom),
-             (PU_RISER, below["PU"], HEIGHT), (RX_RISER, above["RX"], HEIGHT),
-             (MID_RISER, 24.5, HEIGHT), (sum(PAD_RISER) / 2, 0.0, below["PAD"])]
-    for net, x, y_from, y_to in lanes:
-        for riser, low, high in risen:
-            apart = abs(x - riser) - (PAD_RISER[1] - PAD_RISER[0]) / 2 * (riser == risen[-1][0])
-            overlap = min(max(y_from, y_to), high) > max(min(y_from, y_to), low)
-            if overlap and apart < PAD_SIZE + 0.25:
-                raise ValueError(f"{net} lane at {x} runs into the riser at {riser}")
+    obstacles = [("PG", PG_RISER, 0.0, above["PG"]), ("NW", NW_RISER, 0.0, ring_bottom),
+              ("PU", PU_RISER, below["PU"], HEIGHT), ("RX", RX_RISER, above["RX"], HEIGHT),
+              ("MID", MID_RISER, 0.0, HEIGHT), ("PAD", PAD_RISER[0], 0.0, below["PAD"]),
+              ("PAD", PAD_RISER[1], 0.0, below["PAD"])]
 
+    def target(net, up):
+        return (above if up else below)[net] or ring_top
+
+    p_lanes = run_lanes(canvas, place_row(canvas, TRACK_P, 6.0, y0, blocked=blocker(obstacles),
+                                          targets=target), above, below)
+    n_lanes = run_lanes(canvas, place_row(canvas, TRACK_N, PG_RISER + 0.5, y0,
+                                          blocked=blocker(obstacles), targets=target), above, below)
+    lanes = p_lanes + n_lanes
     p_box = row_box(TRACK_P, p_lanes, 0.8)
     guard(canvas, "n", "NW", (p_box[0] - 0.6, ring_bottom, p_box[2] + 0.6, ring_top))
     n_box = row_box(TRACK_N, n_lanes, 0.8)
@@ -371,8 +380,8 @@ INPUT_N = [
 ]
 
 INPUT_P = [
-    Device("MPM1", "p", 2.0, 0.13, 1, "MID", "RXB", "VDD", drain_up=False, flip=True),
-    Device("MPI1", "p", 0.5, 0.5, 1, "RX", "RXB", "VDD", drain_up=False, flip=True),
+    Device("MPM1", "p", 0.3, 4.0, 1, "MID", "RXB", "VDD", drain_up=False, flip=True),
+    Device("MPI1", "p", 0.3, 8.0, 1, "RX", "RXB", "VDD", drain_up=False, flip=True),
     Device("MPV1", "p", 1.0, 0.13, 1, "RXB", "RX", "VDD", drain_up=False, flip=True),
     Device("MPZ1", "p", 4.0, 0.13, 2, "ZN1", "RXB", "VDD", drain_up=False, flip=True),
     Device("MPZ2", "p", 5.0, 0.13, 22, "ZN", "ZN1", "VDD", drain_up=False, flip=True),

@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------
+# measure.py    waveform reading and figures for the sizing benches
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# ==================================================================
+# ngspice raw files, binary, real
+# ==================================================================
+
+def read_raw(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary ngspice raw file")
+    header = data[:marker].decode("latin-1").splitlines()
+
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1].lower())
+                continue
+            in_variables = False
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        elif key:
+            fields[key.strip()] = value.strip()
+
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} has no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path} holds complex data")
+    if len(names) != count or points < 2:
+        raise MeasureError(f"{path} lists {len(names)} of {count} variables and {points} points")
+
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < points * count * 8:
+        raise MeasureError(f"{path} is cut short")
+    table = np.frombuffer(body, dtype="<f8", count=points * count).reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def signal(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise MeasureError(f"the raw file has no vector {name}")
+    return waves[key]
+
+
+# ==================================================================
+# Crossings and values
+# ==================================================================
+
+def crossing(time, values, level, rising, after=None):
+    """First point after `after` where values pass level in the given direction.
+
+    The abscissa may also be a falling DC sweep, if `after` is left out.
+    """
+    start = 0 if after is None else int(np.searchsorted(time, after, side="left"))
+    start = max(start - 1, 0)
+    below = values[start:] < level
+    if rising:
+        hits = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        hits = np.nonzero(~below[:-1] & below[1:])[0]
+    for hit in hits:
+        index = start + hit
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        crossed = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after is None or crossed >= after:
+            return float(crossed)
+    direction = "rising" if rising else "falling"
+    raise MeasureError(f"no {direction} crossing of {level:.4g} after {after}")
+
+
+def value_at(time, values, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"time {at:.4g} lies outside the run")
+    return float(np.interp(at, time, values))
+
+
+def settled_value(time, values, at, window=2e-9, tolerance=1e-3):
+    """Value at `at` and whether it moved by less than tolerance over the window before."""
+    if at - window < time[0] or at > time[-1]:
+        raise MeasureError(f"settling window ending at {at:.4g} lies outside the run")
+    inside = (time >= at - window) & (time <= at)
+    samples = np.concatenate((values[inside], [value_at(time, values, at - window), value_at(time, values, at)]))
+    spread = float(samples.max() - samples.min())
+    return value_at(time, values, at), spread < tolerance
+
+
+def charge(time, current, start, end):
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"charge window {start:.4g} to {end:.4g} lies outside the run")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def window_peak(time, values, start, end):
+    """Largest magnitude of values between start and end."""
+    inside = (time >= start) & (time <= end)
+    if not inside.any():
+        raise MeasureError(f"no samples between {start:.4g} and {end:.4g}")
+    return float(np.abs(values[inside]).max())
+
+
+def worst(figures, larger=True):
+    """Worst of several figures, the largest by default."""
+    values = [float(value) for value in figures]
+    if not values:
+        raise MeasureError("no figures to pick from")
+    if any(not np.isfinite(value) for value in values):
+        raise MeasureError("a figure is not finite")
+    return max(values) if larger else min(values)

@@ -1,0 +1,190 @@
+.. ------------------------------------------------------------------
+.. pad_sizing.rst    schematic sizing of tp_pad_tol25
+.. ------------------------------------------------------------------
+
+================================
+tp_pad_tol25: Schematic Sizing
+================================
+
+1 Design
+========
+
+The devices of ``tp_pad_tol25`` started from the first sizes of the
+architecture ("Tolerant Pad and PRBS Slice for IHP SG13G2: Architecture",
+section 2.1). They were then re-sized on the schematic
+(``cells/tp_pad_tol25.cdl``) with the kit's MOS models at tt and ss, and
+the topology and nets were left unchanged. Every figure in this document
+is a schematic-level figure without parasitics. The sign-off benches run
+later on the extracted netlist and their figures replace these.
+
+The output stage was made smaller because it had about twice the drive
+that the slew limit needs at ss. The weak restoring devices Pm1 and Pi1
+were made long and narrow to bound the current out of PAD in receive
+mode. The floating N-well devices were re-balanced so that NW holds VDD
+on a falling PAD edge in transmit mode without lagging a rising PAD in
+receive mode.
+
+2 Size Changes
+==============
+
+The devices whose size changed are listed below. Sizes are total width
+over length in um, with the number of fingers. The deck named in the last
+column is the one that gave the figure in the reason.
+
+======  ==================  ==================  ============================================  ===========
+Device  Old W / L (ng)      New W / L (ng)      Reason                                        Deck
+======  ==================  ==================  ============================================  ===========
+Po1     240 / 0.13 (48)     160 / 0.13 (32)     Rising slew at ss was 1.41 ns against         ``tx.cir``
+                                                3.0 ns. At 160 um it is 2.04 ns, which
+                                                leaves room for layout parasitics. With
+                                                No1 and No2 the charge from VDD on a
+                                                falling edge drops from 3.0 to 1.8 pC at
+                                                ss.
+No2     200 / 0.13 (40)     140 / 0.13 (28)     Falling slew at ss was 1.23 ns against        ``tx.cir``
+                                                3.0 ns. It is now 1.70 ns.
+No1     200 / 0.13 (40)     140 / 0.13 (28)     Kept equal to No2, its series partner.        ``tx.cir``
+Pm1     2 / 0.13 (1)        0.15 / 2.0 (1)      With PAD between the input threshold and      ``rx_dc.cir``
+                                                VDD less one threshold, Pm1 sources current
+                                                out of PAD through MID and No2. The peak
+                                                was 359 uA at tt and 602 uA at ff against
+                                                10 uA. It is now 3.8 uA at tt and 6.7 uA at
+                                                ff, together with Pi1.
+Pi1     0.5 / 0.5 (1)       0.15 / 4.0 (1)      The same path through RX and Ni1. A narrow    ``rx_dc.cir``
+                                                device keeps the gate load on RXB small, so
+                                                the receive delay does not grow.
+Po6     20 / 0.13 (4)       60 / 0.13 (12)      NW fell 173 mV below VDD on the falling PAD   ``tx.cir``
+                                                edge at 1 MHz against 100 mV, because G6
+                                                drifts up while PAD is high and Po6 is
+                                                nearly off when the edge comes. The wider
+                                                device holds NW harder, and its larger gate
+                                                slows the drift of G6.
+No8     1 / 0.13 (1)        0.15 / 0.13 (1)     Its subthreshold current from PAD is what     ``tx.cir``
+                                                lifts G6 while PAD is high in transmit
+                                                mode.
+Po8     1 / 0.13 (1)        8 / 0.13 (2)        G6 must follow a rising PAD past the larger   ``rx.cir``
+                                                gate of Po6. With Po8 at its first size,
+                                                PAD led NW by 0.82 V at tt on a rising
+                                                edge in receive mode. It now leads by
+                                                0.60 V (0.51 V with the first sizes).
+======  ==================  ==================  ============================================  ===========
+
+No other device changed. The pre-driver, the gate-tracking devices and
+the ZN buffer met their figures at the first sizes. A wider No4 or Po3
+was tried to shorten the time that PG spends at VDD less one threshold on
+a falling edge, and it slowed the rising edge more than it saved in
+crowbar charge.
+
+3 Figures Against the Specification
+===================================
+
+The table below gives the figures of the re-sized schematic beside the
+specification's limits. They are made by
+
+.. code-block:: sh
+
+   .venv/bin/python benches/sizing/run.py
+
+which writes ``build/sizing/figures.json`` and prints the same table. A
+delay or slew is the worse of the two edges and of the 1 MHz and 100 MHz
+runs. A level is taken from the 1 MHz run at the end of a half period,
+where every node has moved by less than 1 mV in the last 2 ns. Figures
+bounded by a maximum alone are magnitudes. The rx_dc rows are also run at
+ff, because the leakage rows name that corner.
+
+===============  ==================  ==========  ==========  ==========  ============
+Row              Figure              tt          ss          ff          Limit
+===============  ==================  ==========  ==========  ==========  ============
+tx_delay         pad_delay_ns        0.89        1.41                    max 2.5
+tx_slew          pad_slew_ns         1.32        2.04                    max 3.0
+tx_pg_low        pg_low_mv           0.0004      0.0012                  max 10
+tx_nw_hold       nw_dev_mv           60.3        51.1                    max 100
+tx_pad_high      pad_high_frac       1.000       1.000                   min 0.95
+tx_pad_low       pad_low_frac        < 0.001     < 0.001                 max 0.05
+rx_delay         zn_delay_ns         1.62        2.32                    max 3.0
+rx_zn_high       zn_high_frac        1.000       1.000                   min 0.95
+rx_zn_low        zn_low_frac         < 0.001     < 0.001                 max 0.05
+rx_nw_follow     nw_lag_mv           0.001       0.029       < 0.001     max 100
+rx_pg_follow     pg_lag_mv           < 0.001     0.002       < 0.001     max 100
+rx_leak_cold     pad_leak_na         9.4                     3.8         max 100
+rx_leak_hot      pad_leak_na                     119.7                   max 2000
+rx_leak_peak     peak_leak_ua        3.84        1.89        6.71        max 10
+rx_threshold     vth_frac            0.446       0.449                   0.35 to 0.65
+===============  ==================  ==========  ==========  ==========  ============
+
+With the first sizes, rx_leak_peak read 359 uA (tt), 209 uA (ss) and
+602 uA (ff), and tx_nw_hold read 173 mV (tt) and 172 mV (ss). Every other
+row passed at the first sizes. rx_leak_ratio needs ``tp_pad_conv`` and is
+not part of these runs.
+
+4 Other Figures
+===============
+
+The sizing also watched the figures below, which no row of the sizing
+runs bounds. The channel and junction figures are bounded by the oxide
+bench, which runs on the extracted netlist.
+
+==============================================  ==========  ==========  ==============
+Figure                                          tt          ss          Deck
+==============================================  ==========  ==========  ==============
+Charge from VDD per rising edge (pC)            37.4        33.6        ``tx.cir``
+Excess over the load charge, rising edge (pC)   1.43        1.19        ``tx.cir``
+Charge from VDD per falling edge (pC)           2.08        1.78        ``tx.cir``
+No2 drain to source, peak (V)                   1.63        1.72        ``rx.cir``
+No2 drain to source, settled at 1 MHz (V)       1.30        1.43        ``rx.cir``
+PAD over NW, peak on a rising edge (V)          0.60        0.61        ``rx.cir``
+PAD level where ZN crosses VDD/2 (V)            0.535       0.485       ``rx_dc.cir``
+==============================================  ==========  ==========  ==============
+
+The charge per edge includes the pre-driver's switching charge. The load
+takes 30 pF times the PAD swing on a rising edge, and the rest is the
+excess, which is mostly crowbar current through Po1 while PG is at VDD
+less one threshold.
+
+5 Testbenches
+=============
+
+The decks are in ``benches/sizing/``. The runner converts the CDL to an
+ngspice netlist (each M device becomes a call of the kit's subcircuit),
+writes the corner into ``setup.inc`` and runs every deck single-threaded
+with ``ngspice -b`` in its own folder under ``build/sizing/``, next to a
+copy of the kit's ``.spiceinit``. The stimuli are listed below.
+
+=============  =============================================  ==========  ==============
+Deck           Stimulus                                       Load        Largest step
+=============  =============================================  ==========  ==============
+``tx.cir``     EN = 0, I square wave 0 to VDD, 0.1 ns edges,  30 pF on    200 ps (1 MHz),
+               1 MHz (2 periods) and 100 MHz (4 periods)      PAD         20 ps (100 MHz)
+``rx.cir``     EN = VDD, PAD pulsed 0 to 2.5 V through        30 pF on    as ``tx.cir``
+               50 ohm, 1 ns edges, 1 MHz and 100 MHz          ZN
+``rx_dc.cir``  EN = VDD, PAD swept 0 to 2.5 V and back in     none        DC
+               10 mV steps
+=============  =============================================  ==========  ==============
+
+Every transient figure is taken from the last full period of its run. A 1 MHz run
+repeated with a 20 ps step agreed with the 200 ps run within 4 ps in
+delay and slew and within 1.1 mV in NW. The corners are tt (1.20 V,
+25 degC), ss (1.08 V, 125 degC) and ff (1.32 V, -40 degC) from the locked limits. The
+eleven runs take about 50 core-seconds together.
+
+6 Limitations
+=============
+
+The NW hold in transmit mode depends on how long PAD has been high. G6
+floats up towards VDD while PAD is high, so Po6 is weaker on the next
+falling edge. At 1 MHz G6 reaches 0.82 V at tt and the dip is 60 mV.
+With PAD held high for 10 us, G6 reaches 0.92 V and the dip is 137 mV at
+tt, above the 100 mV of tx_nw_hold. No size change removes this, because
+nothing pulls G6 down while PAD is at VDD.
+
+Pm1 is now too weak to restore MID within one edge. On a rising PAD edge
+MID follows PAD through No2 to VDD less one threshold, and Pm1 then
+needs about 90 ns at ss before MID moves by less than 1 mV in 2 ns.
+The peak drain-to-source voltage of No2 is therefore 1.72 V at ss,
+against the specification's 1.8 V peak bound, and at 100 MHz MID does
+not settle within a half period. The peak changed by less than 10 mV
+between a Pm1 of 0.15 / 4 um and one of 0.15 / 1 um. Only the first
+size brings it down (to 1.57 V at ss), and that size breaks
+rx_leak_peak.
+
+At ss and 100 MHz, ZN reaches only 0.935 VDD by the end of a 5 ns half
+period, so the receive levels hold for the 1 MHz run alone.

@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------
+# test_sizing.py    figures and raw reading of the sizing runner
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "sizing"))
+import measure
+import run
+from measure import MeasureError
+
+
+def write_raw(path, names, table):
+    header = [
+        "Title: test",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(table)}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    body = np.asarray(table, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\n").encode() + body)
+
+
+# ==================================================================
+# Raw files
+# ==================================================================
+
+def test_raw_round_trip(tmp_path):
+    path = tmp_path / "good.raw"
+    write_raw(path, ["time", "v(pad)"], [[0.0, 0.0], [1e-9, 1.2]])
+    waves = measure.read_raw(path)
+    assert waves["v(pad)"][1] == pytest.approx(1.2)
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+def test_raw_without_binary_marker_fails(tmp_path):
+    path = tmp_path / "ascii.raw"
+    path.write_text("Title: test\nNo. Variables: 2\nNo. Points: 2\nValues:\n0 0 0\n")
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
+
+
+def test_raw_cut_short_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    write_raw(path, ["time", "v(pad)"], [[0.0, 0.0], [1e-9, 1.2]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
+
+
+def test_raw_with_nan_fails(tmp_path):
+    path = tmp_path / "nan.raw"
+    write_raw(path, ["time", "v(pad)"], [[0.0, 0.0], [1e-9, float("nan")]])
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(MeasureError):
+        measure.signal({"time": np.zeros(2)}, "v(x1.pg)")
+
+
+# ==================================================================
+# Crossings, settling and charge
+# ==================================================================
+
+def test_crossing_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossing(time, values, 0.5, True) == pytest.approx(0.5)
+    assert measure.crossing(time, values, 0.5, False) == pytest.approx(2.5)
+
+
+def test_crossing_just_short_of_level_fails():
+    time = np.array([0.0, 1.0])
+    values = np.array([0.0, 0.599])
+    with pytest.raises(MeasureError):
+        measure.crossing(time, values, 0.6, True)
+
+
+def test_crossing_on_falling_sweep():
+    sweep = np.array([2.0, 1.0, 0.0])
+    values = np.array([0.0, 0.0, 1.2])
+    assert measure.crossing(sweep, values, 0.6, True) == pytest.approx(0.5)
+
+
+def test_settled_just_inside_and_just_outside():
+    time = np.linspace(0, 4e-9, 401)
+    inside = 0.5 + 0.9e-3 * (time > 2.5e-9)
+    outside = 0.5 + 1.1e-3 * (time > 2.5e-9)
+    assert measure.settled_value(time, inside, 4e-9)[1] is True
+    assert measure.settled_value(time, outside, 4e-9)[1] is False
+
+
+def test_settled_window_outside_run_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.settled_value(time, np.zeros(11), 1e-9)
+
+
+def test_charge_of_constant_current():
+    time = np.linspace(0, 10e-9, 11)
+    assert measure.charge(time, np.full(11, 1e-3), 2e-9, 7e-9) == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("figures", [(1.1, 2.3), (2.3, 1.1)])
+def test_worst_picks_largest_in_either_order(figures):
+    assert measure.worst(figures) == 2.3
+    assert measure.worst(figures, larger=False) == 1.1
+
+
+@pytest.mark.parametrize("figures", [(), (1.0, float("nan"))])
+def test_worst_without_clean_figures_fails(figures):
+    with pytest.raises(MeasureError):
+        measure.worst(figures)
+
+
+# ==================================================================
+# Limits and spec figures
+# ==================================================================
+
+def test_verdict_just_past_each_limit():
+    assert run.verdict({"max": 2.5}, 2.501) == "MISS"
+    assert run.verdict({"max": 2.5}, 2.499) == "pass"
+    assert run.verdict({"min": 0.95}, 0.949) == "MISS"
+    assert run.verdict({"min": 0.35, "max": 0.65}, 0.651) == "MISS"
+    assert run.verdict({"max": 100}, None) == "not run"
+
+
+def tx_result(rate, delay, settled=True):
+    figures = {
+        "delay_rise_ns": delay, "delay_fall_ns": 0.5, "slew_rise_ns": 1.0, "slew_fall_ns": 1.0,
+        "nw_dev_mv": 10.0, "pg_low_mv": 1.0, "pad_high_frac": 1.0, "pad_low_frac": 0.0, "settled": settled,
+    }
+    return {"deck": "tx", "corner": "tt", "rate": rate, "patch": "", "figures": figures}
+
+
+@pytest.mark.parametrize("delays", [(0.9, 1.4), (1.4, 0.9)])
+def test_spec_delay_is_worst_of_rates(delays):
+    results = {"tx_tt_1M": tx_result("1M", delays[0]), "tx_tt_100M": tx_result("100M", delays[1])}
+    assert run.spec_figures(results, "tt")["tx.pad_delay_ns"] == 1.4
+
+
+def test_patched_run_stays_out_of_spec_figures():
+    results = {"tx_tt_1M": tx_result("1M", 0.9), "tx_tt_1M_po5": dict(tx_result("1M", 3.0), patch="po5_gate_vdd")}
+    assert run.spec_figures(results, "tt")["tx.pad_delay_ns"] == 0.9
+
+
+def test_unsettled_level_is_not_run():
+    results = {"tx_tt_1M": tx_result("1M", 0.9, settled=False)}
+    figures = run.spec_figures(results, "tt")
+    row = {"name": "tx_pad_high", "figure": "tx.pad_high_frac", "min": 0.95}
+    assert run.compare([row], {"tt": figures}, {("tx", "tt")})[0][-1] == "not run"
+
+
+def test_compare_skips_corners_and_benches_not_run():
+    rows = [
+        {"name": "tx_delay", "figure": "tx.pad_delay_ns", "max": 2.5, "corners": ["tt", "ss"]},
+        {"name": "rx_delay", "figure": "rx.zn_delay_ns", "max": 3.0},
+        {"name": "rx_leak_ratio", "figure": "rx_dc.leak_ratio", "min": 1000},
+    ]
+    spec = {"tt": {"tx.pad_delay_ns": 2.6}, "ff": {"tx.pad_delay_ns": 9.0}}
+    lines = run.compare(rows, spec, {("tx", "tt"), ("tx", "ff")})
+    assert [(line[0], line[1], line[-1]) for line in lines] == [("tx_delay", "tt", "MISS")]
+
+
+# ==================================================================
+# Netlist
+# ==================================================================
+
+CDL = """.SUBCKT tp_pad_tol25 PAD I EN ZN VDD VSS IOVDD IOVSS
+
+MPO5   G3   PG   VDD  NW   sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
+.ENDS
+"""
+
+
+def test_netlist_devices_become_subcircuit_calls():
+    text = run.spice_netlist(CDL)
+    assert "XMPO5 G3 PG VDD NW sg13_lv_pmos" in text
+    assert "\n\n" in text
+
+
+def test_po5_patch_ties_gate_to_vdd():
+    assert "XMPO5 G3 VDD VDD NW" in run.spice_netlist(CDL, "po5_gate_vdd")
+
+
+def test_patch_without_device_fails():
+    with pytest.raises(MeasureError):
+        run.spice_netlist(CDL.replace("MPO5", "MPO9"), "po5_gate_vdd")
+
+
+def test_netlist_without_cell_fails():
+    with pytest.raises(MeasureError):
+        run.spice_netlist(CDL.replace("tp_pad_tol25", "other"))
