@@ -49,7 +49,7 @@ MPM1   MID  RXB  VDD  VDD  sg13_lv_pmos m=1 w=0.3u  l=4.0u    ng=1
 MPO6   NW   G6   VDD  NW   sg13_lv_pmos m=1 w=60.0u l=130.00n ng=12
 MPO7   NW   VDD  PAD  NW   sg13_lv_pmos m=1 w=4.0u  l=130.00n ng=1
 MPO8   G6   VDD  PAD  NW   sg13_lv_pmos m=1 w=8.0u  l=130.00n ng=2
-MNO8   G6   VDD  PAD  VSS  sg13_lv_nmos m=1 w=0.3u  l=260.00n ng=1
+MNO8   G6   VDD  PAD  VSS  sg13_lv_nmos m=1 w=0.3u  l=130.00n ng=1
 
 * ==================================================================
 * Gate tracking

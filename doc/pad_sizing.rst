@@ -43,30 +43,36 @@ Po1     240 / 0.13 (48)     160 / 0.13 (32)     Rising slew at ss was 1.41 ns ag
 No2     200 / 0.13 (40)     140 / 0.13 (28)     Falling slew at ss was 1.23 ns against        ``tx.cir``
                                                 3.0 ns. It is now 1.70 ns.
 No1     200 / 0.13 (40)     140 / 0.13 (28)     Kept equal to No2, its series partner.        ``tx.cir``
-Pm1     2 / 0.13 (1)        0.15 / 2.0 (1)      With PAD between the input threshold and      ``rx_dc.cir``
+Pm1     2 / 0.13 (1)        0.3 / 4.0 (1)       With PAD between the input threshold and      ``rx_dc.cir``
                                                 VDD less one threshold, Pm1 sources current
                                                 out of PAD through MID and No2. The peak
                                                 was 359 uA at tt and 602 uA at ff against
-                                                10 uA. It is now 3.8 uA at tt and 6.7 uA at
+                                                10 uA. It is now 3.6 uA at tt and 5.9 uA at
                                                 ff, together with Pi1.
-Pi1     0.5 / 0.5 (1)       0.15 / 4.0 (1)      The same path through RX and Ni1. A narrow    ``rx_dc.cir``
-                                                device keeps the gate load on RXB small, so
-                                                the receive delay does not grow.
+Pi1     0.5 / 0.5 (1)       0.3 / 8.0 (1)       The same path through RX and Ni1.             ``rx_dc.cir``
 Po6     20 / 0.13 (4)       60 / 0.13 (12)      NW fell 173 mV below VDD on the falling PAD   ``tx.cir``
                                                 edge at 1 MHz against 100 mV, because G6
                                                 drifts up while PAD is high and Po6 is
                                                 nearly off when the edge comes. The wider
                                                 device holds NW harder, and its larger gate
                                                 slows the drift of G6.
-No8     1 / 0.13 (1)        0.15 / 0.13 (1)     Its subthreshold current from PAD is what     ``tx.cir``
+No8     1 / 0.13 (1)        0.3 / 0.13 (1)      Its subthreshold current from PAD is what     ``tx.cir``
                                                 lifts G6 while PAD is high in transmit
-                                                mode.
+                                                mode. A longer device is worse, because it
+                                                pulls G6 down more slowly on the falling
+                                                edge (0.3 / 0.26 um gave 125 mV at tt).
 Po8     1 / 0.13 (1)        8 / 0.13 (2)        G6 must follow a rising PAD past the larger   ``rx.cir``
                                                 gate of Po6. With Po8 at its first size,
                                                 PAD led NW by 0.82 V at tt on a rising
                                                 edge in receive mode. It now leads by
                                                 0.60 V (0.51 V with the first sizes).
 ======  ==================  ==================  ============================================  ===========
+
+Pm1, Pi1 and No8 were first sized at 0.15 um wide. They are drawn at
+0.3 um, because the project's device generator puts its contacts on a
+straight active, which needs 0.30 um. Pm1 and Pi1 keep the W/L of the
+narrow sizes. The wider Pm1 and Pi1 add gate load on RXB, which lengthens
+the receive delay at ss from 2.32 ns to 2.52 ns.
 
 No other device changed. The pre-driver, the gate-tracking devices and
 the ZN buffer met their figures at the first sizes. A wider No4 or Po3
@@ -82,7 +88,7 @@ specification's limits. They are made by
 
 .. code-block:: sh
 
-   .venv/bin/python benches/sizing/run.py
+   .venv/bin/python benches/sizing/run.py --cases
 
 which writes ``build/sizing/figures.json`` and prints the same table. A
 delay or slew is the worse of the two edges and of the 1 MHz and 100 MHz
@@ -97,17 +103,17 @@ Row              Figure              tt          ss          ff          Limit
 tx_delay         pad_delay_ns        0.89        1.41                    max 2.5
 tx_slew          pad_slew_ns         1.32        2.04                    max 3.0
 tx_pg_low        pg_low_mv           0.0004      0.0012                  max 10
-tx_nw_hold       nw_dev_mv           60.3        51.1                    max 100
+tx_nw_hold       nw_dev_mv           69.4        67.1                    max 100
 tx_pad_high      pad_high_frac       1.000       1.000                   min 0.95
 tx_pad_low       pad_low_frac        < 0.001     < 0.001                 max 0.05
-rx_delay         zn_delay_ns         1.62        2.32                    max 3.0
+rx_delay         zn_delay_ns         1.76        2.52                    max 3.0
 rx_zn_high       zn_high_frac        1.000       1.000                   min 0.95
 rx_zn_low        zn_low_frac         < 0.001     < 0.001                 max 0.05
 rx_nw_follow     nw_lag_mv           0.001       0.029       < 0.001     max 100
 rx_pg_follow     pg_lag_mv           < 0.001     0.002       < 0.001     max 100
 rx_leak_cold     pad_leak_na         9.4                     3.8         max 100
 rx_leak_hot      pad_leak_na                     119.7                   max 2000
-rx_leak_peak     peak_leak_ua        3.84        1.89        6.71        max 10
+rx_leak_peak     peak_leak_ua        3.63        1.99        5.87        max 10
 rx_threshold     vth_frac            0.446       0.449                   0.35 to 0.65
 ===============  ==================  ==========  ==========  ==========  ============
 
@@ -171,7 +177,7 @@ eleven runs take about 50 core-seconds together.
 
 The NW hold in transmit mode depends on how long PAD has been high. G6
 floats up towards VDD while PAD is high, so Po6 is weaker on the next
-falling edge. At 1 MHz G6 reaches 0.82 V at tt and the dip is 60 mV.
+falling edge. At 1 MHz the dip is 69 mV at tt with the drawn No8.
 With PAD held high for 10 us, G6 reaches 0.92 V and the dip is 137 mV at
 tt, above the 100 mV of tx_nw_hold. No size change removes this, because
 nothing pulls G6 down while PAD is at VDD.

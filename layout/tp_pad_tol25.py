@@ -297,7 +297,7 @@ TRACK_P = [
 ]
 
 TRACK_N = [
-    Device("No8", "n", 0.3, 0.26, 1, "G6", "VDD", "PAD"),
+    Device("No8", "n", 0.3, 0.13, 1, "G6", "VDD", "PAD"),
     Device("No4", "n", 1.0, 0.13, 1, "G3", "VDD", "PAD"),
     Device("No3", "n", 5.0, 0.13, 4, "PG", "VDD", "PU"),
     Device("Ni1", "n", 4.0, 0.13, 1, "RX", "VDD", "PAD"),
