@@ -8,7 +8,7 @@ The cells and their present state are listed below.
 
 | Cell | Function | Release | State |
 |---|---|---|---|
-| `tp_pad_tol25` | 2.5 V-tolerant bidirectional pad, 80 um x 180 um | 1 | schematic written, layout being drawn |
+| `tp_pad_tol25` | 2.5 V-tolerant bidirectional pad, 80 um x 180 um | 1 | drawn; DRC, LVS, extraction, LEF and originality pass; benches and Liberty to come |
 | `tp_pad_conv` | conventional buffer, the reference that the pad is measured against | 1 | not drawn |
 | `tp_dfrq_1` | D flip-flop, rising edge, active-low asynchronous reset | 2 | not drawn |
 | `tp_xor2_1` | 2-input XOR | 2 | not drawn |
@@ -40,10 +40,10 @@ The library is built and checked with the tools below.
 |---|---|---|
 | Python | 3.12 | layout generators, tests |
 | gdsfactory | 9.51 | layout |
-| ihp-gdsfactory | 2.0.1, installed without dependencies | the kit's layer map and devices |
+| ihp-gdsfactory | 2.0.1, installed without dependencies | installed, no cell of it is used yet (see below) |
 | KLayout (`klayout.db`) | 0.30 | layout generation and GDS reading |
 | ngspice | 45 | simulation, with the kit's `.spiceinit` |
 | Magic | 8.3 | extraction, inside `signoff` |
 | netgen | 1.5 | LVS, inside `signoff` |
 
-Note that the transistor cells of ihp-gdsfactory are limited to 10 um of total width and do not strap their fingers. The pad's transistors are therefore drawn by the project's own `klayout.db` generator (`layout/mos.py`), which reads every rule value by name from the kit's DRC tables.
+Note that the transistor cells of ihp-gdsfactory are limited to 10 um of total width and do not strap their fingers, and its via rules differ from the kit's tables (a 0.26 um Via1 against the kit's 0.19 um). The pad's transistors, taps and vias are therefore drawn by the project's own `klayout.db` generator (`layout/mos.py`), which reads every rule value by name from the kit's DRC tables and every layer by name from the kit's layer properties. The pad frame (`layout/frame.py`) reads its rail bands from the kit's I/O LEF.
