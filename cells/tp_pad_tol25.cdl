@@ -62,11 +62,21 @@ MPO5   G3   PG   VDD  NW   sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
 MNO4   G3   VDD  PAD  VSS  sg13_lv_nmos m=1 w=1.0u  l=130.00n ng=1
 MNO3   PG   VDD  PU   VSS  sg13_lv_nmos m=1 w=20.0u l=130.00n ng=4
 
+* clear of G3 on entry to receive mode
+MPD1   PUD  PU2  VDD  VDD  sg13_lv_pmos m=1 w=0.3u  l=2.0u    ng=1
+MND1   PUD  PU2  VSS  VSS  sg13_lv_nmos m=1 w=0.3u  l=0.5u    ng=1
+MPC1   CL1  ENB  VDD  VDD  sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
+MPC2   CLR  PUD  CL1  VDD  sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
+MNC1   CLR  ENB  VSS  VSS  sg13_lv_nmos m=1 w=1.0u  l=130.00n ng=1
+MNC2   CLR  PUD  VSS  VSS  sg13_lv_nmos m=1 w=2.0u  l=1.0u    ng=1
+MNO5   G3   VDD  G3S  VSS  sg13_lv_nmos m=1 w=8.0u  l=130.00n ng=2
+MNO6   G3S  CLR  VSS  VSS  sg13_lv_nmos m=1 w=0.3u  l=1.0u    ng=1
+
 * ==================================================================
 * Input stage
 * ==================================================================
 
-MNI1   RX   VDD  PAD  VSS  sg13_lv_nmos m=1 w=4.0u  l=130.00n ng=1
+MNI1   RX   VDD  PAD  VSS  sg13_lv_nmos m=1 w=16.0u l=130.00n ng=4
 MPI1   RX   RXB  VDD  VDD  sg13_lv_pmos m=1 w=0.3u  l=8.0u    ng=1
 MPV1   RXB  RX   VDD  VDD  sg13_lv_pmos m=1 w=1.0u  l=130.00n ng=1
 MNV1   RXB  RX   VSS  VSS  sg13_lv_nmos m=1 w=2.0u  l=130.00n ng=1

@@ -28,12 +28,14 @@ GAP = 1.4
 VDD_TRUNK = (1.0, 5.0)
 VSS_TRUNK = (75.0, 79.0)
 PAD_RISER = (40.5, 42.5)
-PG_VIA = 36.0
-PG_RISER = 38.5
+PG_RISER = 36.0
 NW_RISER = 30.0
-PU_RISER = 64.0
+PU_RISER = 64.6
 RX_RISER = 66.0
-MID_RISER = 60.0
+MID_TAP = 61.5
+MID_RISER = 67.8
+JOG_Y = 40.0
+CLR_RISER = 63.3
 PD_RISER = 69.6
 I_RISER = 6.8
 EN_RISER = 7.8
@@ -219,13 +221,11 @@ def output_stage(canvas):
     mos.via1(canvas, sx0, strap_bottom, sx1, sy1)
 
     gx0, gy0, gx1, gy1 = po1.gate
-    wire(canvas, "Metal1", "PG", gx1 - 0.01, gy0, PG_VIA + 0.3, gy1)
-    wire(canvas, "Metal1", "PG", PG_VIA - 0.3, gy0, PG_VIA + 0.3, 16.2)
-    via12(canvas, "PG", PG_VIA, 16.0, 0.6, 0.6)
+    wire(canvas, "Metal1", "PG", gx1 - 0.01, gy0, PG_RISER + 0.3, gy1)
+    wire(canvas, "Metal1", "PG", PG_RISER - 0.3, gy0, PG_RISER + 0.3, 16.2)
+    via12(canvas, "PG", PG_RISER, 16.0, 0.6, 0.6)
 
-    # PG steps right in the reserved band, clear of Po1's rings
-    vwire(canvas, "Metal2", "PG", PG_VIA, 16.0, 40.0, LANE)
-    hwire(canvas, "Metal2", "PG", PG_VIA - LANE / 2, PG_RISER + LANE / 2, 40.0, LANE)
+    vwire(canvas, "Metal2", "PG", PG_RISER, 16.0, JOG_Y, LANE)
 
     guard(canvas, "n", "NW", (8.4, 7.0, 37.6, 17.8))
     guard(canvas, "p", "VSS", (7.06, 5.66, 38.94, 19.14))
@@ -242,6 +242,10 @@ def output_stage(canvas):
                   drain_band=(0.0, 5.0), nets=("MID", "PD", "VSS"))
     mx0, my0, mx1, my1 = no1.drain
     wire(canvas, "Metal2", "MID", mx0, mid_bottom, mx1, my1)
+
+    # MID steps right in the reserved band, clear of the tracking row
+    vwire(canvas, "Metal2", "MID", MID_TAP, my1, JOG_Y, LANE)
+    hwire(canvas, "Metal2", "MID", MID_TAP - LANE / 2, MID_RISER + LANE / 2, JOG_Y, LANE)
     sx0, sy0, sx1, sy1 = no2.source
     canvas.net = "MID"
     mos.via1(canvas, max(sx0, mx0), mid_bottom, min(sx1, mx1), sy1)
@@ -278,8 +282,8 @@ def output_stage(canvas):
     wire(canvas, "Metal3", "VDD", VDD_TRUNK[0], 33.1, 72.8, 33.9)
     via23_box(canvas, "VDD", VDD_TRUNK[0], 33.1, VDD_TRUNK[1], 33.9)
 
-    return {"PG": (PG_RISER, 40.0), "NW": (NW_RISER, 17.5), "PD": (PD_RISER, 24.8),
-            "MID": (MID_RISER, my1)}
+    return {"PG": (PG_RISER, JOG_Y), "NW": (NW_RISER, 17.5), "PD": (PD_RISER, 24.8),
+            "MID": (MID_RISER, JOG_Y)}
 
 
 # ==================================================================
@@ -300,41 +304,48 @@ TRACK_N = [
     Device("No8", "n", 0.3, 0.13, 1, "G6", "VDD", "PAD"),
     Device("No4", "n", 1.0, 0.13, 1, "G3", "VDD", "PAD"),
     Device("No3", "n", 5.0, 0.13, 4, "PG", "VDD", "PU"),
-    Device("Ni1", "n", 4.0, 0.13, 1, "RX", "VDD", "PAD"),
+    Device("Ni1", "n", 4.0, 0.13, 4, "RX", "VDD", "PAD"),
+    Device("No5", "n", 4.0, 0.13, 2, "G3", "VDD", "G3S"),
+    Device("No6", "n", 0.3, 1.0, 1, "G3S", "CLR", "VSS", drain_up=False),
 ]
 
 
 def tracking(canvas, risers):
     y0 = 52.0
-    below = {"PAD": 46.0, "VDD": 47.0, "PU": 48.0}
-    above = {"NW": None, "G3": 61.0, "PG": 62.0, "G6": 63.0, "RX": 64.0, "VDD": 65.0}
+    below = {"G3S": 45.0, "PAD": 46.0, "VDD": 47.0, "PU": 48.0, "VSS": None}
+    above = {"NW": None, "G3": 61.0, "PG": 62.0, "G6": 63.0, "RX": 64.0, "VDD": 65.0, "CLR": 66.0}
 
     # the Metal1 ring of the well is the NW bus
     ring_bottom, ring_top = 49.2, 59.4
     above["NW"] = snap(ring_top - 0.3)
+    below["VSS"] = snap(ring_bottom + 0.3)
     obstacles = [("PG", PG_RISER, 0.0, above["PG"]), ("NW", NW_RISER, 0.0, ring_bottom),
               ("PU", PU_RISER, below["PU"], HEIGHT), ("RX", RX_RISER, above["RX"], HEIGHT),
-              ("MID", MID_RISER, 0.0, HEIGHT), ("PAD", PAD_RISER[0], 0.0, below["PAD"]),
-              ("PAD", PAD_RISER[1], 0.0, below["PAD"])]
+              ("MID", MID_TAP, 0.0, JOG_Y), ("MID", MID_RISER, JOG_Y, HEIGHT),
+              ("PAD", PAD_RISER[0], 0.0, below["PAD"]),
+              ("PAD", PAD_RISER[1], 0.0, below["PAD"]), ("PAD", sum(PAD_RISER) / 2, 0.0, below["PAD"]),
+              ("CLR", CLR_RISER, above["CLR"], HEIGHT)]
 
     def target(net, up):
         return (above if up else below)[net] or ring_top
 
-    p_lanes = run_lanes(canvas, place_row(canvas, TRACK_P, 6.0, y0, blocked=blocker(obstacles),
+    p_lanes = run_lanes(canvas, place_row(canvas, TRACK_P, 6.0, y0, gap=1.2, blocked=blocker(obstacles),
                                           targets=target), above, below)
-    n_lanes = run_lanes(canvas, place_row(canvas, TRACK_N, PG_RISER + 0.5, y0,
+    n_lanes = run_lanes(canvas, place_row(canvas, TRACK_N, PG_RISER + 0.4, y0, gap=1.2,
                                           blocked=blocker(obstacles), targets=target), above, below)
     lanes = p_lanes + n_lanes
-    p_box = row_box(TRACK_P, p_lanes, 0.8)
+    p_box = row_box(TRACK_P, p_lanes, 0.5)
     guard(canvas, "n", "NW", (p_box[0] - 0.6, ring_bottom, p_box[2] + 0.6, ring_top))
-    n_box = row_box(TRACK_N, n_lanes, 0.8)
+    n_box = row_box(TRACK_N, n_lanes, 0.5)
     guard(canvas, "p", "VSS", (n_box[0] - 0.6, ring_bottom, n_box[2] + 0.6, ring_top))
+    tie(canvas, "VSS", n_box[2] + 0.3, snap((ring_bottom + ring_top) / 2), sum(VSS_TRUNK) / 2)
 
     # buses and their ties
     vdd_x = sum(VDD_TRUNK) / 2
     pad_x = sum(PAD_RISER) / 2
     draw_buses(canvas, lanes, below, {"VDD": [vdd_x], "PAD": [pad_x], "PU": [PU_RISER]})
-    draw_buses(canvas, lanes, above, {"VDD": [vdd_x], "PG": [PG_RISER], "RX": [RX_RISER]})
+    draw_buses(canvas, lanes, above, {"VDD": [vdd_x], "PG": [PG_RISER], "RX": [RX_RISER],
+                                      "CLR": [CLR_RISER]})
     via12(canvas, "NW", NW_RISER, ring_bottom + 0.3, PAD_SIZE, 0.5)
 
     pg_x, pg_y = risers["PG"]
@@ -342,7 +353,8 @@ def tracking(canvas, risers):
     nw_x, nw_y = risers["NW"]
     vwire(canvas, "Metal2", "NW", NW_RISER, nw_y, ring_bottom + 0.3, LANE)
     wire(canvas, "Metal2", "PAD", PAD_RISER[0], 2.0, PAD_RISER[1], below["PAD"] + 0.2)
-    return {"PU": (PU_RISER, below["PU"]), "RX": (RX_RISER, above["RX"])}
+    return {"PU": (PU_RISER, below["PU"]), "RX": (RX_RISER, above["RX"]),
+            "CLR": (CLR_RISER, above["CLR"])}
 
 
 # ==================================================================
@@ -359,6 +371,9 @@ DRIVER_N = [
     Device("MNDB", "n", 1.0, 0.13, 1, "PD1", "EN", "VSS"),
     Device("MND2", "n", 2.5, 0.13, 1, "PD2", "PD1", "VSS"),
     Device("MND3", "n", 5.0, 0.13, 2, "PD", "PD2", "VSS"),
+    Device("MND1", "n", 0.3, 0.5, 1, "PUD", "PU2", "VSS"),
+    Device("MNC1", "n", 1.0, 0.13, 1, "CLR", "ENB", "VSS"),
+    Device("MNC2", "n", 2.0, 1.0, 1, "CLR", "PUD", "VSS"),
 ]
 
 DRIVER_P = [
@@ -371,6 +386,9 @@ DRIVER_P = [
     Device("MPDB", "p", 3.0, 0.13, 1, "PP1", "EN", "VDD", drain_up=True, flip=True),
     Device("MPD2", "p", 5.0, 0.13, 1, "PD2", "PD1", "VDD", drain_up=False, flip=True),
     Device("MPD3", "p", 5.0, 0.13, 4, "PD", "PD2", "VDD", drain_up=False, flip=True),
+    Device("MPD1", "p", 0.3, 2.0, 1, "PUD", "PU2", "VDD", drain_up=False, flip=True),
+    Device("MPC1", "p", 2.0, 0.13, 1, "CL1", "ENB", "VDD", drain_up=True, flip=True),
+    Device("MPC2", "p", 2.0, 0.13, 1, "CLR", "PUD", "CL1", drain_up=False, flip=True),
 ]
 
 INPUT_N = [
@@ -453,12 +471,14 @@ def logic(canvas, risers):
     obstacles = [("I", I_RISER, 70.0, HEIGHT), ("EN", EN_RISER, 70.0, HEIGHT),
                  ("MID", MID_RISER, 0.0, HEIGHT), ("ZN", ZN_RISER, 0.0, HEIGHT),
                  ("PU", PU_RISER, 0.0, HEIGHT), ("RX", RX_RISER, 0.0, HEIGHT),
-                 ("PD", PD_RISER, 0.0, HEIGHT)]
+                 ("PD", PD_RISER, 0.0, HEIGHT), ("CLR", CLR_RISER, 0.0, HEIGHT)]
     lanes_a, buses_a, top_a = row_pair(
         canvas, DRIVER_N, DRIVER_P, 7.0, 6.0, 67.5,
-        ["I", "EN", "ENB", "PU1", "PU2", "PD1", "PD2", "PU", "PD"], ["NU1"], ["PP1"], obstacles)
-    draw_buses(canvas, lanes_a, buses_a, {"I": [I_RISER], "EN": [EN_RISER],
+        ["I", "EN", "ENB", "PU1", "PU2", "PD1", "PD2", "PUD", "CLR", "PU", "PD"],
+        ["NU1"], ["PP1", "CL1"], obstacles)
+    draw_buses(canvas, lanes_a, buses_a, {"I": [I_RISER], "EN": [EN_RISER], "CLR": [CLR_RISER],
                                           "PU": [PU_RISER], "PD": [PD_RISER]})
+    vwire(canvas, "Metal2", "CLR", CLR_RISER, risers["CLR"][1], buses_a["CLR"], LANE)
     vwire(canvas, "Metal2", "PU", PU_RISER, risers["PU"][1], buses_a["PU"], LANE)
     vwire(canvas, "Metal2", "PD", PD_RISER, risers["PD"][1], buses_a["PD"], LANE)
 
@@ -507,7 +527,7 @@ def build():
     return canvas
 
 
-INNER_NETS = ["NW", "PG", "G3", "G6", "MID", "RX", "RXB", "PU", "PD", "ENB", "ZN1"]
+INNER_NETS = ["NW", "PG", "G3", "G6", "MID", "RX", "RXB", "PU", "PD", "ENB", "ZN1", "CLR", "PUD", "G3S"]
 
 
 def label_inner_nets(canvas):
