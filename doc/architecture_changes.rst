@@ -6,54 +6,86 @@
 Changes to the Tolerant Pad Architecture
 =========================================
 
-1 Receive mode after a transmitted high
+1 Receive Mode After a Transmitted High
 =======================================
 
 When ``tp_pad_tol25`` has driven PAD high and EN rises, PU returns to VDD
-and No3 lifts PG only to VDD less one NMOS threshold (about 0.85 V at tt).
-G3 is still at VDD, held there by Po5, whose gate is PG, and No4 cannot
-pull it down while PAD is at VDD. Po3 therefore stays off, PG never
-reaches VDD and Po1 (160 um) conducts with about 0.35 V of gate drive. A
-17 kohm pull to ground leaves PAD at 1.107 V at tt and 0.975 V at ss
-(signoff's logic check of the extracted cell), so the pad does not release
-the line in receive mode.
+and No3 lifts PG only to VDD less one NMOS threshold (0.85 V at tt). G3 is
+still at VDD, held there by Po5, whose gate is PG, and No4 cannot pull it
+down while PAD is at VDD. Po3 therefore stays off, PG never reaches VDD
+and Po1 conducts with about 0.35 V of gate drive. In signoff's logic check
+of the extracted cell, a 17 kohm pull to ground 5.4 ns after EN rose left
+PAD at 1.011 V at tt and 0.871 V at ss, so the pad did not release the
+line in receive mode.
 
-The change adds a short clear pulse on the rising edge of EN. The devices
-are listed below.
+A short clear pulse on entry to receive mode removes the fault. The added
+devices are listed below (terminals drain, gate, source, body).
 
 =======  ======  =====  =====  =====  =====  ================
 Device   Kind    D      G      S      B      W / L (um)
 =======  ======  =====  =====  =====  =====  ================
-Pd1      pmos    ED     ENB    VDD    VDD    0.3 / 1.0
-Nd1      nmos    ED     ENB    VSS    VSS    0.3 / 1.0
+Pd1      pmos    PUD    PU2    VDD    VDD    0.3 / 2.0
+Nd1      nmos    PUD    PU2    VSS    VSS    0.3 / 0.5
 Pc1      pmos    CL1    ENB    VDD    VDD    2.0 / 0.13
-Pc2      pmos    CLR    ED     CL1    VDD    2.0 / 0.13
+Pc2      pmos    CLR    PUD    CL1    VDD    2.0 / 0.13
 Nc1      nmos    CLR    ENB    VSS    VSS    1.0 / 0.13
-Nc2      nmos    CLR    ED     VSS    VSS    1.0 / 0.13
-No5      nmos    G3     VDD    G3S    VSS    2.0 / 0.13
-No6      nmos    G3S    CLR    VSS    VSS    2.0 / 0.13
+Nc2      nmos    CLR    PUD    VSS    VSS    2.0 / 1.0
+No5      nmos    G3     VDD    G3S    VSS    8.0 / 0.13, 2 fingers
+No6      nmos    G3S    CLR    VSS    VSS    0.3 / 1.0
 =======  ======  =====  =====  =====  =====  ================
 
-ED is EN delayed by one slow inverter fed from ENB. CLR = NOR(ENB, ED) is
-high from the moment EN rises until ED follows, about 1 ns. During that
-time No5 and No6 pull G3 to VSS, Po3 turns on and lifts PG to VDD, and Po5
-turns off as PG rises. After the pulse G3 is left low, as it is in receive
-mode whenever PAD has been low, and Po4 takes it to PAD if PAD later rises
-above VDD. No5 keeps No6 below VDD less one threshold, so neither device
-carries more than VDD across any pair of terminals while PAD is at or
-below VDD.
+PUD is PU delayed by one slow inverter fed from PU2, and CLR = NOR(ENB,
+PUD). CLR rises as soon as EN rises and falls only after PU has risen
+and PUD has followed it, so the pulse always outlasts the pre-driver's
+own delay. During the pulse No5 and No6 pull G3 down, Po3 turns on and
+lifts PG to VDD, and Po5 turns off as PG rises. When EN rises while PAD is
+low, PU is already high, PUD stays high and no pulse is made. Nc2 is long
+and wide so that its gate loads PUD, which sets the pulse width and keeps
+PUD within the rails when PU2 switches.
+
+The schematic-level figures of the change are given below. They were made
+by a turnaround deck (transmit high, EN rises at 20 ns, 17 kohm to ground,
+then 2.5 V through 50 ohm from 60 ns to 300 ns).
+
+========================================  ======  ======  ======
+Figure                                    tt      ss      ff
+========================================  ======  ======  ======
+CLR pulse width (ns)                      2.18    3.35    1.60
+PG 35 ns after EN rises (V)               1.200   1.080   1.320
+PAD 35 ns after EN rises, 17 kohm (V)     0.048   0.046   0.054
+No5 drain to source, PAD at 2.5 V (V)     1.43    1.49    1.35
+No5 drain to source, peak (V)             1.66    1.74    1.55
+Ni1 drain to source, peak (V)             1.66    1.77    1.53
+PUD lowest (V)                            -0.05   -0.02   -0.10
+========================================  ======  ======  ======
 
 The pulse adds one operating condition. After EN rises, the far end may
-drive PAD above VDD only after 5 ns. Inside that time Po4 and the stack
-would fight over G3 and No5 could see up to PAD across its channel.
+drive PAD above VDD only after 5 ns, which is the pulse width at ss with
+1.6 ns of margin. Inside that time Po4 and the stack would fight over G3,
+and No5 could carry up to PAD across its channel.
 
-2 Weak MID restore
-==================
+No5 holds G3S one threshold below VDD less its subthreshold drop while
+PAD is at 2.5 V, so its settled drain-source voltage at ss (1.49 V) lies
+only 10 mV inside the specification's 1.5 V. The oxide bench on the
+extracted netlist must confirm it. A PMOS that restores G3S to VDD would
+gain at most 80 mV and would add a path for current out of PAD.
+
+2 Weak MID and RX Restore
+=========================
 
 Pm1 holds MID at VDD while PAD is high, so that No2 never carries more
 than PAD less VDD. With Pm1 at 2 / 0.13 um, a receive-mode PAD falling
 below VDD less one threshold turns No2 on in reverse, and Pm1 then sources
 a few hundred microamperes out of PAD through MID. Pm1 is reduced to
-0.3 / 4 um, which limits that current to a few microamperes and still
-restores MID between edges at 1 MHz. Pi1 is reduced to 0.3 / 8 um for the
-same reason.
+0.3 / 4 um and Pi1 to 0.3 / 8 um, which limit that current to 3.6 uA at tt
+and 5.9 uA at ff. The weaker Pi1 restores RX more slowly, so Ni1 is
+widened from 4 um to 16 um to keep its peak drain-source voltage at ss
+below 1.8 V.
+
+The restores still leave a weak keeper. While RXB is low and PAD lies
+between the input threshold and VDD less one threshold, Pm1 feeds PAD
+through MID and No2, and Pi1 through RX and Ni1. In signoff's logic check
+of the extracted cell, a 17 kohm pull to ground left PAD at 0.710 V at tt
+5.4 ns after the pad had been released from a high. A restore that turns
+on only once PAD is above VDD would remove it, and none has been found
+that keeps every device within its limits.

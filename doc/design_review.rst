@@ -51,7 +51,7 @@ The findings are listed below in order of severity.
      - high
      - Pm1 (VDD to MID, gate on RXB) holds MID at VDD while PAD is high.
        The drain-source limit is split into 1.5 V settled and 1.8 V peak.
-       The schematic contains Pm1 at 2 um.
+       The schematic contains Pm1, now at 0.3 / 4 um after the second review (section 2, case 1).
      - oxide bench at tt, ss and ff, rows channel_settled and channel_peak,
        judged by the project's oxide check. Neither the bench nor the check
        exists yet. Both come with release 1.
@@ -149,45 +149,118 @@ weakened or altered for the sake of a test.
 2 Cases from the second review
 ==============================
 
-The cases below were found by reading the plan and the specification, and
-none had been simulated when it was entered. Each stays open until the
-shortest simulation that shows it has been run.
+The cases below were found by reading the plan and the specification. Each
+was then worked by the shortest simulation that shows it, on the
+schematic at tt and ss (``benches/sizing/run.py --cases``), and by the
+logic check of the sign-off run on the extracted cell.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 66 10 20
+   :widths: 4 42 8 26 20
 
    * - No.
      - Case
      - Severity
-     - Status
+     - Status and fix
+     - Covered by
    * - 1
-     - Receive mode at tt, with PAD falling from 1.2 V to 0.7 V and still
-       above the input threshold. RXB is low, so Pm1 is fully on, and No2
-       conducts with its gate at VDD. A few hundred microamperes flow from
-       VDD through Pm1, MID and No2 out of PAD, and Pi1 adds more through
-       Ni1. Taken as a magnitude this is far past the 10 uA of rx_leak_peak,
-       and against a 10 kohm pull-down PAD stays near 0.85 V with ZN held
-       low. Shrinking Pm1 does not help, because MID must then still rise
-       within about 1 ns to keep No2 under the 1.8 V peak at ss.
+     - Receive mode, PAD falling from 1.2 V through 10 kohm. RXB is low, so
+       Pm1 is on and No2 conducts with its gate at VDD, and current flows
+       from VDD through Pm1, MID and No2 out of PAD. With the first sizes
+       PAD stalled at 0.764 V at tt with 76 uA out of it, and the DC peak
+       was 359 uA at tt and 602 uA at ff against 10 uA.
      - high
-     - open
+     - Still open, and listed. Pm1 is 0.3 / 4 um and Pi1 0.3 / 8 um,
+       which cut the DC peak to 3.6 uA at tt and 5.9 uA at ff, and PAD now
+       falls to 0.1 mV through 10 kohm on the schematic. The few
+       microamperes that remain still hold PAD near VDD less one threshold
+       against the logic check's pull on the extracted cell (0.71 V at tt
+       after 5.4 ns). Ni1 was widened to 16 um so that its peak
+       drain-source voltage at ss stays at 1.77 V.
+     - case1 and rx_dc sizing decks; logic check of the sign-off run,
+       pending as tp:logic:tp_pad_tol25/*/verilog/PAD; row rx_leak_peak,
+       whose extracted bench is pending.
    * - 2
      - The loopback rows run at 100 Mb/s, whose fastest pattern (1010) is a
        50 MHz square wave, while the paper's 100 MHz and the pad benches
        use 5 ns per level. A link that first fails at 125 Mb/s would pass
        loop_errors_100 and be reported as meeting the 100 MHz target.
-       Matching the paper needs 5 ns bits, which is 200 Mb/s.
-     - high
-     - open
+     - medium
+     - Not built yet. The loopback of release 3 must also run at
+       200 Mb/s (5 ns bits) and report both Mb/s and the equivalent MHz.
+       The locked rows stay at 100 Mb/s.
+     - pending row case/loop_200mbps.
    * - 3
-     - Transmit mode with I high leaves PAD at 1.2 V, PG at 0 V and G3 at
-       1.2 V. When EN rises, No3 lifts PG quickly only to about 0.8 V, Po3
-       stays off because G3 is high, and No4 cannot pull G3 down while PAD
-       is high. If another driver then takes PAD towards 2.5 V through
-       50 ohm, Po1 conducts on the order of 10 mA from PAD to VDD and holds
-       PAD near 1.6 V for several nanoseconds. No planned bench covers this
-       sequence, because the rx benches start with PAD at 0 V and the oxide
-       bench switches EN only with PAD at 0 V and 1.2 V.
+     - Transmit mode with I high leaves PAD at VDD, PG at 0 V and G3 at VDD.
+       When EN rises, No3 lifts PG only to 0.85 V at tt, Po5 keeps G3 high
+       and Po3 off, so Po1 stays on. A 17 kohm pull to ground left PAD at
+       1.011 V at tt 5.4 ns after EN rose (logic check of the extracted
+       cell), and a 2.5 V driver 10 ns later drew 2.8 mA into VDD.
      - high
-     - open
+     - Fixed by the clear pulse of the architecture change (section 3).
+       PG reaches VDD 1.6 ns after EN rises at tt and 2.6 ns at ss, and
+       the peak current into VDD falls to 0.46 mA.
+     - logic check of the sign-off run (the pull after a transmitted
+       high) and the case3 sizing deck. A turnaround bench on the
+       extracted netlist is pending (case/turnaround).
+
+3 Review of the architecture change
+===================================
+
+The clear pulse and the weak restores of "Changes to the Tolerant Pad
+Architecture" were reviewed before they were built, by a reviewer who was
+given only the statement of work, the plan and the change. The reviewer
+worked each case on a schematic model of the reviewer's own, with an
+assumed pre-driver. The findings and what was done with them are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 42 8 26 20
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Transmit high, EN rises. The first pulse, made from ENB by one slow
+       inverter, lasted 0.19 ns at ff and 0.44 ns at ss. Delaying PU by
+       15 ps to 25 ps made the clear fail and left PAD at 1.23 V at ff.
+     - high
+     - The pulse is now timed from PU2, so it always ends after PU has
+       risen, and Nc2 loads PUD. It lasts 1.6 ns (ff) to 3.35 ns (ss).
+     - turnaround deck of the change; logic check of the sign-off run.
+   * - C2
+     - Receive mode, PAD at 2.5 V. The node between the two stack devices
+       rests one threshold below VDD, so No5 carries 1.51 V settled at ss
+       against 1.5 V.
+     - high
+     - No5 is widened to 8 um and No6 narrowed to 0.3 / 1.0 um, which lifts
+       the node by its subthreshold balance. No5 carries 1.49 V at ss on
+       the schematic, 10 mV inside the limit. A restoring PMOS was tried by
+       the reviewer and raised the current out of PAD at ff to 9.7 uA. The
+       margin stays thin and is an open risk.
+     - row channel_settled on the extracted netlist, whose oxide bench is
+       pending.
+   * - C3
+     - Receive at ss, PAD 0 V to 2.5 V in 1 ns. With Pi1 at 0.3 / 8 um, RX
+       is still at 0.67 V when PAD reaches 2.45 V, and Ni1 peaks at 1.83 V
+       against 1.8 V.
+     - medium
+     - Ni1 widened from 4 um to 16 um. It peaks at 1.77 V at ss.
+     - turnaround deck; row channel_peak, pending.
+   * - C4
+     - The slow inverter's channel capacitance kicked its output past the
+       rails (1.65 V at ff), over the gate limit of the NOR's devices.
+     - low
+     - The output now drives the gate of the long Nc2. PUD stays between
+       -0.10 V and VDD at ff.
+     - turnaround deck; row oxide_gate, pending.
+   * - C5
+     - The 5 ns wait after EN rises was not derived, and no abuse case
+       covers a far end that drives early.
+     - low
+     - 5 ns is the pulse width at ss (3.35 ns) with margin. An early drive
+       is an abuse case like the two of the plan.
+     - pending row case/early_drive.
