@@ -178,7 +178,7 @@ logic check of the sign-off run on the extracted cell.
        after 5.4 ns). Ni1 was widened to 16 um so that its peak
        drain-source voltage at ss stays at 1.77 V.
      - case1 and rx_dc sizing decks; logic check of the sign-off run,
-       pending as tp:logic:tp_pad_tol25/*/verilog/PAD; row rx_leak_peak,
+       pending as ``tp:logic:tp_pad_tol25/*/verilog/PAD``; row rx_leak_peak,
        whose extracted bench is pending.
    * - 2
      - The loopback rows run at 100 Mb/s, whose fastest pattern (1010) is a
