@@ -64,26 +64,24 @@ def count(span, size, space):
 # Cuts
 # ==================================================================
 
+def spread(low, high, size, space, what):
+    """Starts of as many cuts as fit between low and high, centred."""
+    number = count(high - low, size, space)
+    if number == 0:
+        raise ValueError(f"no room for one {what} between {low} and {high}")
+    used = number * size + (number - 1) * space
+    start = low + (high - low - used) / 2
+    return [snap(start + index * (size + space)) for index in range(number)]
+
+
 def cut_row(canvas, layer_name, x0, x1, yc, size, space):
     """Cuts centred on yc, spread evenly over x0..x1."""
-    number = count(x1 - x0, size, space)
-    if number == 0:
-        raise ValueError(f"no room for one {layer_name} between {x0} and {x1}")
-    used = number * size + (number - 1) * space
-    start = x0 + (x1 - x0 - used) / 2
-    for index in range(number):
-        left = snap(start + index * (size + space))
+    for left in spread(x0, x1, size, space, layer_name):
         canvas.rect(layer_name, left, snap(yc - size / 2), snap(left + size), snap(yc + size / 2))
 
 
 def cut_column(canvas, layer_name, xc, y0, y1, size, space):
-    number = count(y1 - y0, size, space)
-    if number == 0:
-        raise ValueError(f"no room for one {layer_name} between {y0} and {y1}")
-    used = number * size + (number - 1) * space
-    start = y0 + (y1 - y0 - used) / 2
-    for index in range(number):
-        bottom = snap(start + index * (size + space))
+    for bottom in spread(y0, y1, size, space, layer_name):
         canvas.rect(layer_name, snap(xc - size / 2), bottom, snap(xc + size / 2), snap(bottom + size))
 
 
