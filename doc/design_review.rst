@@ -207,11 +207,12 @@ logic check of the sign-off run on the extracted cell.
 3 Review of the architecture change
 ===================================
 
-The clear pulse and the weak restores of "Changes to the Tolerant Pad
-Architecture" were reviewed before they were built, by a reviewer who was
-given only the statement of work, the plan and the change. The reviewer
-worked each case on a schematic model of the reviewer's own, with an
-assumed pre-driver. The findings and what was done with them are listed
+The first version of the clear pulse and the weak restores ("Changes to
+the Tolerant Pad Architecture") was reviewed before anything of it was
+built, on the statement of work, the plan and the change alone. Each case
+was worked on a schematic model built from the plan, with an assumed
+pre-driver. The revised change answers the findings below and was not
+reviewed again. The findings and what was done with them are listed
 below.
 
 .. list-table::
