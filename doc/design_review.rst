@@ -14,9 +14,9 @@ This table carries the findings of the review of the library's architecture
 made on the plan alone, before any design work, and each finding was worked
 by hand through a concrete case without simulation. Every finding has been
 fixed in the plan or is kept with its reason. The last column names the
-bench, row or test that must show the fix. Only the schematic and the layout
-of tp_pad_tol25 are under way at present, so no covering bench has been
-written yet and each one is named with the release that brings it. Every
+bench, row or test that must show the fix. The schematic and the layout of
+tp_pad_tol25 exist, but no covering bench on the extracted netlist has
+been written yet, so each one is named with the release that brings it. Every
 coverage item that is still missing stands on the pending list.
 
 The findings are listed below in order of severity.
