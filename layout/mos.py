@@ -31,19 +31,11 @@ VIA_SPACE = rule("V1_b")
 VIA_ARRAY_SPACE = rule("V1_b1")
 VIA_ENCLOSURE = rule("V1_c")
 VIA_ENDCAP = rule("V1_c1")
-ACTIV_SPACE = rule("Act_b")
 PSD_ACTIV = rule("pSD_c")
 PSD_GATE = rule("pSD_i")
 PSD_TIE = rule("pSD_c1")
-PSD_NGATE = rule("pSD_j")
-PSD_NACTIV = rule("pSD_d")
-NWELL_PACTIV = rule("NW_c")
-NWELL_NACTIV = rule("NW_d")
 NWELL_TIE = rule("NW_e")
-NWELL_PTIE = rule("NW_f")
 
-# one S/D column: contact with its gate spacing on both sides
-SD_WIDTH = snap(max(CONT + 2 * CONT_ACTIV, CONT))
 STRIPE = snap(max(VIA + 2 * VIA_ENCLOSURE, M1_WIDTH, CONT) + 0.01)
 GATE_BAR = snap(CONT + 2 * CONT_POLY)
 
@@ -151,6 +143,8 @@ def mos(canvas, name, kind, x0, y0, finger, length, fingers,
         source_bar=0.4, drain_band=None, flip=False, nets=("D", "G", "S")):
     """Multi-finger device with its active's lower left corner at x0, y0.
 
+    The caller draws the NWell of a PMOS, which rows of devices share.
+
     Even columns are sources, odd columns drains. The sources join on a
     Metal1 bar below the active, the drains on a Metal2 band over it
     through Via1, and the gates on a poly bar above it with a Metal1
@@ -232,19 +226,12 @@ def mos(canvas, name, kind, x0, y0, finger, length, fingers,
     dx0 = snap(drains[0] - STRIPE / 2)
     dx1 = snap(drains[-1] + STRIPE / 2)
     rect("Metal2", dx0, band_bottom, dx1, band_top)
+    via_bottom = max(band_bottom, stripe_bottom) + VIA_ENDCAP
+    via_top = min(band_top, stripe_top) - VIA_ENDCAP
+    via_rows = spread(via_bottom, via_top, VIA, VIA_SPACE, f"Via1 on a drain of {name}")
     for xc in drains:
-        cut_column_flipped = [(snap(xc - VIA / 2), snap(xc + VIA / 2))]
-        via_bottom = max(band_bottom, stripe_bottom) + VIA_ENDCAP
-        via_top = min(band_top, stripe_top) - VIA_ENDCAP
-        n = count(via_top - via_bottom, VIA, VIA_SPACE)
-        if n == 0:
-            raise ValueError(f"{name}: no room for Via1 on a drain")
-        span = n * VIA + (n - 1) * VIA_SPACE
-        start = via_bottom + (via_top - via_bottom - span) / 2
-        for k in range(n):
-            bottom = snap(start + k * (VIA + VIA_SPACE))
-            left, right = cut_column_flipped[0]
-            rect("Via1", left, bottom, right, snap(bottom + VIA))
+        for bottom in via_rows:
+            rect("Via1", snap(xc - VIA / 2), bottom, snap(xc + VIA / 2), snap(bottom + VIA))
 
     # gate poly and bar
     canvas.net = gate_net
@@ -277,10 +264,6 @@ def mos(canvas, name, kind, x0, y0, finger, length, fingers,
     if kind == "p":
         rect("pSD", snap(ax0 - PSD_ACTIV), snap(ay0 - PSD_GATE),
              snap(ax1 + PSD_ACTIV), snap(ay1 + PSD_GATE))
-        nx0, ny0 = snap(ax0 - NWELL_PACTIV), snap(ay0 - NWELL_PACTIV)
-        nx1, ny1 = snap(ax1 + NWELL_PACTIV), snap(ay1 + NWELL_PACTIV)
-    else:
-        nx0 = ny0 = nx1 = ny1 = None
 
     def box(bottom, top, left, right):
         b, t = sorted((y(bottom), y(top)))

@@ -85,11 +85,6 @@ def via12(canvas, net, x, y, width=0.4, height=0.4):
     mos.via1_box(canvas, x0, y0, x1, y1)
 
 
-def via12_box(canvas, net, x0, y0, x1, y1):
-    canvas.net = net
-    mos.via1_box(canvas, snap(x0), snap(y0), snap(x1), snap(y1))
-
-
 def via23_box(canvas, net, x0, y0, x1, y1):
     canvas.net = net
     mos.via2_box(canvas, snap(x0), snap(y0), snap(x1), snap(y1))

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 from layout import frame, mos
 from layout.kit import snap
-from layout.route import NetCanvas, hwire, via12, via12_box, via23_box, vwire, wire
+from layout.route import NetCanvas, hwire, via12, via23_box, vwire, wire
 
 CELL = "tp_pad_tol25"
 WIDTH, HEIGHT = 80.0, 180.0
@@ -348,10 +348,8 @@ def tracking(canvas, risers):
                                       "CLR": [CLR_RISER]})
     via12(canvas, "NW", NW_RISER, ring_bottom + 0.3, PAD_SIZE, 0.5)
 
-    pg_x, pg_y = risers["PG"]
-    vwire(canvas, "Metal2", "PG", PG_RISER, pg_y, above["PG"], LANE)
-    nw_x, nw_y = risers["NW"]
-    vwire(canvas, "Metal2", "NW", NW_RISER, nw_y, ring_bottom + 0.3, LANE)
+    vwire(canvas, "Metal2", "PG", PG_RISER, risers["PG"][1], above["PG"], LANE)
+    vwire(canvas, "Metal2", "NW", NW_RISER, risers["NW"][1], ring_bottom + 0.3, LANE)
     wire(canvas, "Metal2", "PAD", PAD_RISER[0], 2.0, PAD_RISER[1], below["PAD"] + 0.2)
     return {"PU": (PU_RISER, below["PU"]), "RX": (RX_RISER, above["RX"]),
             "CLR": (CLR_RISER, above["CLR"])}
