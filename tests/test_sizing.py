@@ -9,9 +9,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "sizing"))
-import measure
 import run
-from measure import MeasureError
+from tpad import wave
+from tpad.wave import MeasureError
 
 
 def write_raw(path, names, table):
@@ -36,20 +36,20 @@ def write_raw(path, names, table):
 def test_raw_round_trip(tmp_path):
     path = tmp_path / "good.raw"
     write_raw(path, ["time", "v(pad)"], [[0.0, 0.0], [1e-9, 1.2]])
-    waves = measure.read_raw(path)
+    waves = wave.read_raw(path)
     assert waves["v(pad)"][1] == pytest.approx(1.2)
 
 
 def test_raw_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
-        measure.read_raw(tmp_path / "absent.raw")
+        wave.read_raw(tmp_path / "absent.raw")
 
 
 def test_raw_without_binary_marker_fails(tmp_path):
     path = tmp_path / "ascii.raw"
     path.write_text("Title: test\nNo. Variables: 2\nNo. Points: 2\nValues:\n0 0 0\n")
     with pytest.raises(MeasureError):
-        measure.read_raw(path)
+        wave.read_raw(path)
 
 
 def test_raw_cut_short_fails(tmp_path):
@@ -57,19 +57,19 @@ def test_raw_cut_short_fails(tmp_path):
     write_raw(path, ["time", "v(pad)"], [[0.0, 0.0], [1e-9, 1.2]])
     path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(MeasureError):
-        measure.read_raw(path)
+        wave.read_raw(path)
 
 
 def test_raw_with_nan_fails(tmp_path):
     path = tmp_path / "nan.raw"
     write_raw(path, ["time", "v(pad)"], [[0.0, 0.0], [1e-9, float("nan")]])
     with pytest.raises(MeasureError):
-        measure.read_raw(path)
+        wave.read_raw(path)
 
 
 def test_missing_vector_fails():
     with pytest.raises(MeasureError):
-        measure.signal({"time": np.zeros(2)}, "v(x1.pg)")
+        wave.signal({"time": np.zeros(2)}, "v(x1.pg)")
 
 
 # ==================================================================
@@ -79,52 +79,84 @@ def test_missing_vector_fails():
 def test_crossing_rising_and_falling():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     values = np.array([0.0, 1.0, 1.0, 0.0])
-    assert measure.crossing(time, values, 0.5, True) == pytest.approx(0.5)
-    assert measure.crossing(time, values, 0.5, False) == pytest.approx(2.5)
+    assert wave.crossing(time, values, 0.5, True) == pytest.approx(0.5)
+    assert wave.crossing(time, values, 0.5, False) == pytest.approx(2.5)
 
 
 def test_crossing_just_short_of_level_fails():
     time = np.array([0.0, 1.0])
     values = np.array([0.0, 0.599])
     with pytest.raises(MeasureError):
-        measure.crossing(time, values, 0.6, True)
+        wave.crossing(time, values, 0.6, True)
 
 
 def test_crossing_on_falling_sweep():
     sweep = np.array([2.0, 1.0, 0.0])
     values = np.array([0.0, 0.0, 1.2])
-    assert measure.crossing(sweep, values, 0.6, True) == pytest.approx(0.5)
+    assert wave.crossing(sweep, values, 0.6, True) == pytest.approx(0.5)
 
 
 def test_settled_just_inside_and_just_outside():
     time = np.linspace(0, 4e-9, 401)
     inside = 0.5 + 0.9e-3 * (time > 2.5e-9)
     outside = 0.5 + 1.1e-3 * (time > 2.5e-9)
-    assert measure.settled_value(time, inside, 4e-9)[1] is True
-    assert measure.settled_value(time, outside, 4e-9)[1] is False
+    assert wave.settled_value(time, inside, 4e-9)[1] is True
+    assert wave.settled_value(time, outside, 4e-9)[1] is False
 
 
 def test_settled_window_outside_run_fails():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
-        measure.settled_value(time, np.zeros(11), 1e-9)
+        wave.settled_value(time, np.zeros(11), 1e-9)
+
+
+def ramp_then_flat(time, stop, slope=1e6):
+    return slope * np.minimum(time, stop)
+
+
+def test_settle_time_after_last_move():
+    time = np.linspace(0, 40e-9, 4001)
+    settle = wave.settle_time(time, [ramp_then_flat(time, 10e-9)], 1e-9)
+    assert settle == pytest.approx(10e-9 + 2e-9 - 1e-3 / 1e6, abs=0.25e-9)
+
+
+@pytest.mark.parametrize("stops", [(8e-9, 20e-9), (20e-9, 8e-9)])
+def test_settle_time_waits_for_slowest_trace_in_either_order(stops):
+    time = np.linspace(0, 40e-9, 4001)
+    traces = [ramp_then_flat(time, stop) for stop in stops]
+    assert wave.settle_time(time, traces, 1e-9) == pytest.approx(21e-9, abs=0.25e-9)
+
+
+def test_settle_time_just_inside_and_just_outside_tolerance():
+    time = np.linspace(0, 40e-9, 4001)
+    slow = 0.45e-3 / 1e-9 * time
+    fast = 0.55e-3 / 1e-9 * time
+    assert wave.settle_time(time, [slow], 1e-9) == pytest.approx(3e-9, abs=0.25e-9)
+    with pytest.raises(MeasureError):
+        wave.settle_time(time, [fast], 1e-9)
+
+
+def test_settle_time_without_window_fails():
+    time = np.linspace(0, 4e-9, 41)
+    with pytest.raises(MeasureError):
+        wave.settle_time(time, [np.zeros(41)], 3e-9)
 
 
 def test_charge_of_constant_current():
     time = np.linspace(0, 10e-9, 11)
-    assert measure.charge(time, np.full(11, 1e-3), 2e-9, 7e-9) == pytest.approx(5e-12)
+    assert wave.charge(time, np.full(11, 1e-3), 2e-9, 7e-9) == pytest.approx(5e-12)
 
 
 @pytest.mark.parametrize("figures", [(1.1, 2.3), (2.3, 1.1)])
 def test_worst_picks_largest_in_either_order(figures):
-    assert measure.worst(figures) == 2.3
-    assert measure.worst(figures, larger=False) == 1.1
+    assert wave.worst(figures) == 2.3
+    assert wave.worst(figures, larger=False) == 1.1
 
 
 @pytest.mark.parametrize("figures", [(), (1.0, float("nan"))])
 def test_worst_without_clean_figures_fails(figures):
     with pytest.raises(MeasureError):
-        measure.worst(figures)
+        wave.worst(figures)
 
 
 # ==================================================================

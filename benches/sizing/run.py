@@ -5,10 +5,7 @@
 
 import argparse
 import json
-import os
-import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -18,12 +15,13 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure
-from measure import MeasureError, signal
-
 BENCH_DIR = Path(__file__).resolve().parent
 ROOT      = BENCH_DIR.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tpad import spice, wave
+from tpad.wave import MeasureError, signal
+
 LIMITS    = ROOT / "signoff" / "tp.limits.toml"
 CELL      = "tp_pad_tol25"
 
@@ -37,7 +35,7 @@ RATES = {
     "100M": (10e-9, 4, 20e-12),
 }
 
-CASE_STEP = {"case1": 100e-12, "case3": 20e-12}
+CASE_STEP = {"case1": 100e-12, "case3": 20e-12, "rx_step": 100e-12}
 
 
 # ==================================================================
@@ -119,43 +117,17 @@ def setup_text(run, corner):
     return "\n".join(lines) + "\n"
 
 
-def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasureError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise MeasureError(f"no {path}")
-    return path
-
-
 def simulate(run, corner, cdl_text, out):
     folder = out / run.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(kit_spiceinit(), folder / ".spiceinit")
     shutil.copy(BENCH_DIR / f"{run.deck}.cir", folder)
     (folder / f"{CELL}.spice").write_text(spice_netlist(cdl_text, run.patch))
     (folder / "setup.inc").write_text(setup_text(run, corner))
 
-    # The login shell may name another kit in PDK, and the kit's
-    # .spiceinit builds its paths from it.
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.monotonic()
-    result = subprocess.run(
-        ["ngspice", "-b", "-o", "ngspice.log", f"{run.deck}.cir"],
-        cwd=folder, env=env, timeout=TIMEOUT,
-        stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
-    )
-    seconds = time.monotonic() - start
-
-    log_path = folder / "ngspice.log"
-    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    trouble = re.findall(r"(?im)^.*(?:error|fatal|timestep too small|aborted|interrupted).*$", log)
-    if result.returncode != 0 or trouble:
-        first = trouble[0] if trouble else f"exit {result.returncode}"
-        raise MeasureError(f"{run.name}: ngspice failed ({first.strip()})")
-    return folder, seconds
+    spice.run_deck(folder, f"{run.deck}.cir", TIMEOUT)
+    return folder, time.monotonic() - start
 
 
 # ==================================================================
@@ -170,7 +142,7 @@ def edges(run):
 
 
 def tx_figures(folder, run, vdd):
-    waves = measure.read_raw(folder / "tx.raw")
+    waves = wave.read_raw(folder / "tx.raw")
     t = signal(waves, "time")
     stimulus = signal(waves, "v(i)")
     pad = signal(waves, "v(pad)")
@@ -182,24 +154,24 @@ def tx_figures(folder, run, vdd):
 
     figures = {}
     for label, start, rising in (("rise", rise, True), ("fall", fall, False)):
-        edge = measure.crossing(t, stimulus, half, rising, after=start - 1e-12)
-        figures[f"delay_{label}_ns"] = (measure.crossing(t, pad, half, rising, after=edge) - edge) * 1e9
-        first = measure.crossing(t, pad, (0.1 if rising else 0.9) * vdd, rising, after=start)
-        last = measure.crossing(t, pad, (0.9 if rising else 0.1) * vdd, rising, after=first)
+        edge = wave.crossing(t, stimulus, half, rising, after=start - 1e-12)
+        figures[f"delay_{label}_ns"] = (wave.crossing(t, pad, half, rising, after=edge) - edge) * 1e9
+        first = wave.crossing(t, pad, (0.1 if rising else 0.9) * vdd, rising, after=start)
+        last = wave.crossing(t, pad, (0.9 if rising else 0.1) * vdd, rising, after=first)
         figures[f"slew_{label}_ns"] = (last - first) * 1e9
 
-    high, high_settled = measure.settled_value(t, pad, fall)
-    low, low_settled = measure.settled_value(t, pad, end)
-    gate, gate_settled = measure.settled_value(t, pg, fall)
+    high, high_settled = wave.settled_value(t, pad, fall)
+    low, low_settled = wave.settled_value(t, pad, end)
+    gate, gate_settled = wave.settled_value(t, pg, fall)
     figures["pad_high_frac"] = high / vdd
     figures["pad_low_frac"] = abs(low) / vdd
     figures["pg_low_mv"] = abs(gate) * 1e3
-    figures["nw_dev_mv"] = measure.window_peak(t, nw - vdd, t[0], t[-1]) * 1e3
+    figures["nw_dev_mv"] = wave.window_peak(t, nw - vdd, t[0], t[-1]) * 1e3
     figures["settled"] = high_settled and low_settled and gate_settled
 
-    drawn_rise = measure.charge(t, supply, rise, fall)
-    drawn_fall = measure.charge(t, supply, fall, end)
-    load = LOAD * (measure.value_at(t, pad, fall) - measure.value_at(t, pad, rise))
+    drawn_rise = wave.charge(t, supply, rise, fall)
+    drawn_fall = wave.charge(t, supply, fall, end)
+    load = LOAD * (wave.value_at(t, pad, fall) - wave.value_at(t, pad, rise))
     figures["charge_rise_pc"] = drawn_rise * 1e12
     figures["charge_fall_pc"] = drawn_fall * 1e12
     figures["excess_rise_pc"] = (drawn_rise - load) * 1e12
@@ -211,7 +183,7 @@ def tx_figures(folder, run, vdd):
 # ==================================================================
 
 def rx_figures(folder, run, vdd):
-    waves = measure.read_raw(folder / "rx.raw")
+    waves = wave.read_raw(folder / "rx.raw")
     t = signal(waves, "time")
     pad = signal(waves, "v(pad)")
     zn = signal(waves, "v(zn)")
@@ -220,23 +192,23 @@ def rx_figures(folder, run, vdd):
 
     figures = {}
     for label, start, rising in (("rise", rise, True), ("fall", fall, False)):
-        edge = measure.crossing(t, pad, PAD_HIGH / 2, rising, after=start)
-        figures[f"delay_{label}_ns"] = (measure.crossing(t, zn, vdd / 2, not rising, after=edge) - edge) * 1e9
+        edge = wave.crossing(t, pad, PAD_HIGH / 2, rising, after=start)
+        figures[f"delay_{label}_ns"] = (wave.crossing(t, zn, vdd / 2, not rising, after=edge) - edge) * 1e9
 
-    high, high_settled = measure.settled_value(t, zn, rise)
-    low, low_settled = measure.settled_value(t, zn, fall)
+    high, high_settled = wave.settled_value(t, zn, rise)
+    low, low_settled = wave.settled_value(t, zn, fall)
     figures["zn_high_frac"] = high / vdd
     figures["zn_low_frac"] = abs(low) / vdd
     figures["settled"] = high_settled and low_settled
     figures["no2_vds_peak_v"] = float(np.max(pad - mid))
-    figures["no2_vds_end_v"] = measure.value_at(t, pad - mid, fall)
+    figures["no2_vds_end_v"] = wave.value_at(t, pad - mid, fall)
     figures["pad_over_nw_peak_v"] = float(np.max(pad - signal(waves, "v(x1.nw)")))
     figures["pad_over_pg_peak_v"] = float(np.max(pad - signal(waves, "v(x1.pg)")))
     return figures
 
 
 def sweep(folder, name):
-    waves = measure.read_raw(folder / name)
+    waves = wave.read_raw(folder / name)
     pad = signal(waves, "v(pad)")
     if np.any(np.abs(np.diff(pad)) < 1e-6):
         raise MeasureError(f"{name} is not a sweep of PAD")
@@ -261,8 +233,26 @@ def rx_dc_figures(folder, run, vdd):
     figures["peak_leak_at_v"] = float(levels[peaks.argmax()])
     figures["peak_leak_up_ua"] = float(np.abs(current_up).max()) * 1e6
 
-    figures["vth_frac"] = measure.crossing(pad_up, signal(up, "v(zn)"), vdd / 2, rising=False) / vdd
-    figures["vth_down_frac"] = measure.crossing(pad_down, signal(down, "v(zn)"), vdd / 2, rising=True) / vdd
+    figures["vth_frac"] = wave.crossing(pad_up, signal(up, "v(zn)"), vdd / 2, rising=False) / vdd
+    figures["vth_down_frac"] = wave.crossing(pad_down, signal(down, "v(zn)"), vdd / 2, rising=True) / vdd
+    return figures
+
+
+def rx_step_figures(folder, run, vdd):
+    waves = wave.read_raw(folder / "rx_step.raw")
+    t = signal(waves, "time")
+    pad = signal(waves, "v(pad)")
+    no5 = signal(waves, "v(x1.g3)") - signal(waves, "v(x1.g3s)")
+    no2 = pad - signal(waves, "v(x1.mid)")
+    nodes = [pad] + [signal(waves, f"v(x1.{net})") for net in ("g3", "g3s", "mid", "rx", "nw", "pg")]
+    settle = wave.settle_time(t, nodes, 11e-9)
+    after = t >= settle
+
+    figures = {"settle_ns": settle * 1e9}
+    for label, vds in (("no5", no5), ("no2", no2)):
+        figures[f"{label}_vds_peak_v"] = float(np.abs(vds).max())
+        figures[f"{label}_vds_30ns_v"] = wave.value_at(t, vds, 30e-9)
+        figures[f"{label}_vds_settled_v"] = float(np.abs(vds[after]).max())
     return figures
 
 
@@ -271,7 +261,7 @@ def rx_dc_figures(folder, run, vdd):
 # ==================================================================
 
 def case1_figures(folder, run, vdd):
-    waves = measure.read_raw(folder / "case1.raw")
+    waves = wave.read_raw(folder / "case1.raw")
     t = signal(waves, "time")
     pad = signal(waves, "v(pad)")
     zn = signal(waves, "v(zn)")
@@ -279,12 +269,12 @@ def case1_figures(folder, run, vdd):
 
     figures = {}
     figures["peak_out_ua"] = float(outward.max()) * 1e6
-    figures["pad_end_v"], pad_settled = measure.settled_value(t, pad, t[-1])
-    figures["zn_end_v"], zn_settled = measure.settled_value(t, zn, t[-1])
+    figures["pad_end_v"], pad_settled = wave.settled_value(t, pad, t[-1])
+    figures["zn_end_v"], zn_settled = wave.settled_value(t, zn, t[-1])
     figures["out_end_ua"] = float(outward[-1]) * 1e6
     figures["settled"] = pad_settled and zn_settled
     try:
-        figures["zn_high_after_ns"] = (measure.crossing(t, zn, vdd / 2, True, after=10e-9) - 10e-9) * 1e9
+        figures["zn_high_after_ns"] = (wave.crossing(t, zn, vdd / 2, True, after=10e-9) - 10e-9) * 1e9
     except MeasureError:
         figures["zn_high_after_ns"] = None
     return figures
@@ -301,12 +291,12 @@ def case1_dc_figures(folder, run, vdd):
         outward = -current
         figures[f"peak_out_{label}_ua"] = float(outward.max()) * 1e6
         figures[f"peak_out_{label}_at_v"] = float(pad[outward.argmax()])
-        figures[f"vth_{label}_v"] = measure.crossing(pad, signal(waves, "v(zn)"), vdd / 2, rising)
+        figures[f"vth_{label}_v"] = wave.crossing(pad, signal(waves, "v(zn)"), vdd / 2, rising)
     return figures
 
 
 def case3_figures(folder, run, vdd):
-    waves = measure.read_raw(folder / "case3.raw")
+    waves = wave.read_raw(folder / "case3.raw")
     t = signal(waves, "time")
     pad = signal(waves, "v(pad)")
     pg = signal(waves, "v(x1.pg)")
@@ -317,19 +307,19 @@ def case3_figures(folder, run, vdd):
     full = drive + 1e-9
 
     figures = {}
-    figures["pg_before_drive_v"] = measure.value_at(t, pg, drive)
-    figures["pad_before_drive_v"] = measure.value_at(t, pad, drive)
+    figures["pg_before_drive_v"] = wave.value_at(t, pg, drive)
+    figures["pad_before_drive_v"] = wave.value_at(t, pad, drive)
     try:
-        figures["pg_at_vdd_after_en_ns"] = (measure.crossing(t, pg, vdd - 0.01, True, after=enable) - enable) * 1e9
+        figures["pg_at_vdd_after_en_ns"] = (wave.crossing(t, pg, vdd - 0.01, True, after=enable) - enable) * 1e9
     except MeasureError:
         figures["pg_at_vdd_after_en_ns"] = None
     inside = t >= drive
     figures["peak_into_vdd_ma"] = float(into_supply[inside].max()) * 1e3
-    figures["charge_into_vdd_pc"] = measure.charge(t, np.maximum(into_supply, 0), drive, t[-1]) * 1e12
+    figures["charge_into_vdd_pc"] = wave.charge(t, np.maximum(into_supply, 0), drive, t[-1]) * 1e12
     figures["peak_into_pad_ma"] = float(into_pad[inside].max()) * 1e3
     for label, level in (("2v4", 2.4), ("2v49", PAD_HIGH - 0.01)):
         try:
-            reach = measure.crossing(t, pad, level, True, after=drive)
+            reach = wave.crossing(t, pad, level, True, after=drive)
             figures[f"pad_{label}_after_ns"] = (reach - full) * 1e9
         except MeasureError:
             figures[f"pad_{label}_after_ns"] = None
@@ -350,6 +340,7 @@ FIGURES = {
     "case1":    case1_figures,
     "case1_dc": case1_dc_figures,
     "case3":    case3_figures,
+    "rx_step":  rx_step_figures,
 }
 
 
@@ -370,16 +361,16 @@ def spec_figures(results, corner):
     # because the 100 MHz half period is too short for ZN to settle at ss.
     tx = runs("tx")
     if tx:
-        figures["tx.pad_delay_ns"] = measure.worst(f[k] for f in tx for k in ("delay_rise_ns", "delay_fall_ns"))
-        figures["tx.pad_slew_ns"] = measure.worst(f[k] for f in tx for k in ("slew_rise_ns", "slew_fall_ns"))
-        figures["tx.nw_dev_mv"] = measure.worst(f["nw_dev_mv"] for f in tx)
+        figures["tx.pad_delay_ns"] = wave.worst(f[k] for f in tx for k in ("delay_rise_ns", "delay_fall_ns"))
+        figures["tx.pad_slew_ns"] = wave.worst(f[k] for f in tx for k in ("slew_rise_ns", "slew_fall_ns"))
+        figures["tx.nw_dev_mv"] = wave.worst(f["nw_dev_mv"] for f in tx)
         for slow in runs("tx", "1M"):
             for key in ("pg_low_mv", "pad_high_frac", "pad_low_frac"):
                 figures[f"tx.{key}"] = slow[key] if slow["settled"] else None
 
     rx = runs("rx")
     if rx:
-        figures["rx.zn_delay_ns"] = measure.worst(f[k] for f in rx for k in ("delay_rise_ns", "delay_fall_ns"))
+        figures["rx.zn_delay_ns"] = wave.worst(f[k] for f in rx for k in ("delay_rise_ns", "delay_fall_ns"))
         for slow in runs("rx", "1M"):
             for key in ("zn_high_frac", "zn_low_frac"):
                 figures[f"rx.{key}"] = slow[key] if slow["settled"] else None
@@ -434,7 +425,7 @@ def plan(corners, benches, cases):
                 runs.append(Run(deck, corner))
     if cases:
         for corner in ("tt", "ss"):
-            runs += [Run("case1", corner), Run("case1_dc", corner), Run("case3", corner)]
+            runs += [Run("case1", corner), Run("case1_dc", corner), Run("case3", corner), Run("rx_step", corner)]
             runs.append(Run("tx", corner, "1M", "po5_gate_vdd"))
     return runs
 
@@ -466,7 +457,7 @@ def main(argv=None):
         for run, future in zip(runs, futures):
             try:
                 run, seconds, figures = future.result()
-            except (MeasureError, subprocess.TimeoutExpired) as error:
+            except MeasureError as error:
                 failures.append(f"{run.name}: {error}")
                 continue
             results[run.name] = {

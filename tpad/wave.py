@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# measure.py    waveform reading and figures for the sizing benches
+# wave.py    waveform reading and figures for the benches
 # ------------------------------------------------------------------
 
 from pathlib import Path
@@ -108,6 +108,31 @@ def settled_value(time, values, at, window=2e-9, tolerance=1e-3):
     samples = np.concatenate((values[inside], [value_at(time, values, at - window), value_at(time, values, at)]))
     spread = float(samples.max() - samples.min())
     return value_at(time, values, at), spread < tolerance
+
+
+def settle_time(time, traces, start, window=2e-9, tolerance=1e-3):
+    """First time after which every trace moves by less than tolerance in any window.
+
+    Samples are taken on a grid of a tenth of the window, so that a coarse
+    time step does not hide a move.
+    """
+    end = time[-1]
+    if start + window > end:
+        raise MeasureError(f"no settling window between {start:.4g} and the end of the run")
+    grid = np.arange(start, end + window / 20, window / 10)
+    grid = grid[grid <= end]
+    span = 10
+    moving = np.zeros(len(grid), dtype=bool)
+    for trace in traces:
+        sampled = np.interp(grid, time, trace)
+        for index in range(span, len(grid)):
+            piece = sampled[index - span:index + 1]
+            if piece.max() - piece.min() >= tolerance:
+                moving[index] = True
+    moving[:span] = True
+    if moving[-1]:
+        raise MeasureError("the traces still move at the end of the run")
+    return float(grid[np.nonzero(moving)[0][-1] + 1])
 
 
 def charge(time, current, start, end):
