@@ -70,7 +70,10 @@ MPC2   CLR  PUD  CL1  VDD  sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
 MNC1   CLR  ENB  VSS  VSS  sg13_lv_nmos m=1 w=1.0u  l=130.00n ng=1
 MNC2   CLR  PUD  VSS  VSS  sg13_lv_nmos m=1 w=2.0u  l=1.0u    ng=1
 MNO5   G3   VDD  G3S  VSS  sg13_lv_nmos m=1 w=8.0u  l=130.00n ng=2
-MNO6   G3S  CLR  VSS  VSS  sg13_lv_nmos m=1 w=0.3u  l=1.0u    ng=1
+MNO6   G3S  CLR  VSS  VSS  sg13_lv_nmos m=1 w=1.0u  l=130.00n ng=1
+
+* G3S follows MID outside the clear pulse, so No5 carries no more than No2
+MPS1   G3S  CLR  MID  VDD  sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
 
 * ==================================================================
 * Input stage

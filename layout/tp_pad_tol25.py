@@ -36,6 +36,7 @@ MID_TAP = 61.5
 MID_RISER = 67.8
 JOG_Y = 40.0
 CLR_RISER = 63.3
+G3S_RISER = 71.0
 PD_RISER = 69.6
 I_RISER = 6.8
 EN_RISER = 7.8
@@ -306,7 +307,7 @@ TRACK_N = [
     Device("No3", "n", 5.0, 0.13, 4, "PG", "VDD", "PU"),
     Device("Ni1", "n", 4.0, 0.13, 4, "RX", "VDD", "PAD"),
     Device("No5", "n", 4.0, 0.13, 2, "G3", "VDD", "G3S"),
-    Device("No6", "n", 0.3, 1.0, 1, "G3S", "CLR", "VSS", drain_up=False),
+    Device("No6", "n", 1.0, 0.13, 1, "G3S", "CLR", "VSS", drain_up=False),
 ]
 
 
@@ -324,7 +325,7 @@ def tracking(canvas, risers):
               ("MID", MID_TAP, 0.0, JOG_Y), ("MID", MID_RISER, JOG_Y, HEIGHT),
               ("PAD", PAD_RISER[0], 0.0, below["PAD"]),
               ("PAD", PAD_RISER[1], 0.0, below["PAD"]), ("PAD", sum(PAD_RISER) / 2, 0.0, below["PAD"]),
-              ("CLR", CLR_RISER, above["CLR"], HEIGHT)]
+              ("CLR", CLR_RISER, above["CLR"], HEIGHT), ("G3S", G3S_RISER, below["G3S"], HEIGHT)]
 
     def target(net, up):
         return (above if up else below)[net] or ring_top
@@ -343,7 +344,7 @@ def tracking(canvas, risers):
     # buses and their ties
     vdd_x = sum(VDD_TRUNK) / 2
     pad_x = sum(PAD_RISER) / 2
-    draw_buses(canvas, lanes, below, {"VDD": [vdd_x], "PAD": [pad_x], "PU": [PU_RISER]})
+    draw_buses(canvas, lanes, below, {"VDD": [vdd_x], "PAD": [pad_x], "PU": [PU_RISER], "G3S": [G3S_RISER]})
     draw_buses(canvas, lanes, above, {"VDD": [vdd_x], "PG": [PG_RISER], "RX": [RX_RISER],
                                       "CLR": [CLR_RISER]})
     via12(canvas, "NW", NW_RISER, ring_bottom + 0.3, PAD_SIZE, 0.5)
@@ -352,7 +353,7 @@ def tracking(canvas, risers):
     vwire(canvas, "Metal2", "NW", NW_RISER, risers["NW"][1], ring_bottom + 0.3, LANE)
     wire(canvas, "Metal2", "PAD", PAD_RISER[0], 2.0, PAD_RISER[1], below["PAD"] + 0.2)
     return {"PU": (PU_RISER, below["PU"]), "RX": (RX_RISER, above["RX"]),
-            "CLR": (CLR_RISER, above["CLR"])}
+            "CLR": (CLR_RISER, above["CLR"]), "G3S": (G3S_RISER, below["G3S"])}
 
 
 # ==================================================================
@@ -401,6 +402,7 @@ INPUT_P = [
     Device("MPV1", "p", 1.0, 0.13, 1, "RXB", "RX", "VDD", drain_up=False, flip=True),
     Device("MPZ1", "p", 4.0, 0.13, 2, "ZN1", "RXB", "VDD", drain_up=False, flip=True),
     Device("MPZ2", "p", 5.0, 0.13, 22, "ZN", "ZN1", "VDD", drain_up=False, flip=True),
+    Device("MPS1", "p", 2.0, 0.13, 1, "G3S", "CLR", "MID", drain_up=False, flip=True),
 ]
 
 
@@ -411,12 +413,12 @@ def tie(canvas, net, x_ring, y, x_trunk):
 
 
 def row_pair(canvas, lower, upper, x_lower, x_upper, n_ring_bottom, channel, inner_low, inner_high,
-             obstacles):
+             obstacles, outer_high=()):
     """An NMOS row under a PMOS row, their gates and drains meeting in one channel.
 
     The NMOS ring is the VSS bus under its row and the PMOS ring the VDD
     bus over its row. inner_low and inner_high are nets whose buses lie
-    inside the rings.
+    inside the rings, outer_high nets whose buses lie over the PMOS ring.
     """
     ring = 0.6
     below = {"VSS": snap(n_ring_bottom + ring / 2)}
@@ -448,6 +450,9 @@ def row_pair(canvas, lower, upper, x_lower, x_upper, n_ring_bottom, channel, inn
         y = snap(y + 1.0)
     p_ring_top = snap(y + 0.2 + ring)
     above["VDD"] = snap(p_ring_top - ring / 2)
+    outer = {}
+    for k, net in enumerate(outer_high):
+        outer[net] = above[net] = snap(p_ring_top + 0.6 + BUS / 2 + k * 1.0)
 
     p_lanes = run_lanes(canvas, p_lanes, above, channel_buses)
 
@@ -462,15 +467,16 @@ def row_pair(canvas, lower, upper, x_lower, x_upper, n_ring_bottom, channel, inn
     # ring ties to the trunks
     tie(canvas, "VSS", n_box[2] + ring / 2, snap((n_ring_bottom + n_ring_top) / 2), sum(VSS_TRUNK) / 2)
     tie(canvas, "VDD", p_box[0] - ring / 2, snap((p_ring_bottom + p_ring_top) / 2), sum(VDD_TRUNK) / 2)
-    return n_lanes + p_lanes, channel_buses, p_ring_top
+    return n_lanes + p_lanes, channel_buses, p_ring_top, outer
 
 
 def logic(canvas, risers):
     obstacles = [("I", I_RISER, 70.0, HEIGHT), ("EN", EN_RISER, 70.0, HEIGHT),
                  ("MID", MID_RISER, 0.0, HEIGHT), ("ZN", ZN_RISER, 0.0, HEIGHT),
                  ("PU", PU_RISER, 0.0, HEIGHT), ("RX", RX_RISER, 0.0, HEIGHT),
-                 ("PD", PD_RISER, 0.0, HEIGHT), ("CLR", CLR_RISER, 0.0, HEIGHT)]
-    lanes_a, buses_a, top_a = row_pair(
+                 ("PD", PD_RISER, 0.0, HEIGHT), ("CLR", CLR_RISER, 0.0, HEIGHT),
+                 ("G3S", G3S_RISER, 0.0, HEIGHT)]
+    lanes_a, buses_a, top_a, _ = row_pair(
         canvas, DRIVER_N, DRIVER_P, 7.0, 6.0, 67.5,
         ["I", "EN", "ENB", "PU1", "PU2", "PD1", "PD2", "PUD", "CLR", "PU", "PD"],
         ["NU1"], ["PP1", "CL1"], obstacles)
@@ -480,12 +486,17 @@ def logic(canvas, risers):
     vwire(canvas, "Metal2", "PU", PU_RISER, risers["PU"][1], buses_a["PU"], LANE)
     vwire(canvas, "Metal2", "PD", PD_RISER, risers["PD"][1], buses_a["PD"], LANE)
 
-    lanes_b, buses_b, top_b = row_pair(
+    # Ps1's source takes MID over the ring, where the MID riser meets it
+    lanes_b, buses_b, top_b, outer_b = row_pair(
         canvas, INPUT_N, INPUT_P, 40.0, 9.0, snap(top_a + 1.2),
-        ["MID", "RX", "RXB", "ZN1", "ZN"], [], [], obstacles)
-    draw_buses(canvas, lanes_b, buses_b, {"MID": [MID_RISER], "RX": [RX_RISER], "ZN": [ZN_RISER]})
-    vwire(canvas, "Metal2", "MID", MID_RISER, risers["MID"][1], buses_b["MID"], LANE)
+        ["MID", "RX", "RXB", "ZN1", "ZN", "CLR", "G3S"], [], [], obstacles, outer_high=["MID"])
+    draw_buses(canvas, lanes_b, buses_b, {"MID": [MID_RISER], "RX": [RX_RISER], "ZN": [ZN_RISER],
+                                          "CLR": [CLR_RISER], "G3S": [G3S_RISER]})
+    draw_buses(canvas, lanes_b, outer_b, {"MID": [MID_RISER]})
+    vwire(canvas, "Metal2", "MID", MID_RISER, risers["MID"][1], outer_b["MID"], LANE)
     vwire(canvas, "Metal2", "RX", RX_RISER, risers["RX"][1], buses_b["RX"], LANE)
+    vwire(canvas, "Metal2", "CLR", CLR_RISER, buses_a["CLR"], buses_b["CLR"], LANE)
+    vwire(canvas, "Metal2", "G3S", G3S_RISER, risers["G3S"][1], buses_b["G3S"], LANE)
 
     # core pins on Metal2 at the top edge
     for net, x, y in (("I", I_RISER, buses_a["I"]), ("EN", EN_RISER, buses_a["EN"]),

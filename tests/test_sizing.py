@@ -176,18 +176,13 @@ def tx_result(rate, delay, settled=True):
         "delay_rise_ns": delay, "delay_fall_ns": 0.5, "slew_rise_ns": 1.0, "slew_fall_ns": 1.0,
         "nw_dev_mv": 10.0, "pg_low_mv": 1.0, "pad_high_frac": 1.0, "pad_low_frac": 0.0, "settled": settled,
     }
-    return {"deck": "tx", "corner": "tt", "rate": rate, "patch": "", "figures": figures}
+    return {"deck": "tx", "corner": "tt", "rate": rate, "figures": figures}
 
 
 @pytest.mark.parametrize("delays", [(0.9, 1.4), (1.4, 0.9)])
 def test_spec_delay_is_worst_of_rates(delays):
     results = {"tx_tt_1M": tx_result("1M", delays[0]), "tx_tt_100M": tx_result("100M", delays[1])}
     assert run.spec_figures(results, "tt")["tx.pad_delay_ns"] == 1.4
-
-
-def test_patched_run_stays_out_of_spec_figures():
-    results = {"tx_tt_1M": tx_result("1M", 0.9), "tx_tt_1M_po5": dict(tx_result("1M", 3.0), patch="po5_gate_vdd")}
-    assert run.spec_figures(results, "tt")["tx.pad_delay_ns"] == 0.9
 
 
 def test_unsettled_level_is_not_run():
@@ -221,17 +216,13 @@ MPO5   G3   PG   VDD  NW   sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
 
 def test_netlist_devices_become_subcircuit_calls():
     text = run.spice_netlist(CDL)
-    assert "XMPO5 G3 PG VDD NW sg13_lv_pmos" in text
+    assert "XMPO5   G3   PG   VDD  NW   sg13_lv_pmos" in text
     assert "\n\n" in text
 
 
-def test_po5_patch_ties_gate_to_vdd():
-    assert "XMPO5 G3 VDD VDD NW" in run.spice_netlist(CDL, "po5_gate_vdd")
-
-
-def test_patch_without_device_fails():
-    with pytest.raises(MeasureError):
-        run.spice_netlist(CDL.replace("MPO5", "MPO9"), "po5_gate_vdd")
+def test_extracted_netlist_is_taken_as_it_is():
+    extracted = CDL.replace("MPO5", "X12")
+    assert run.spice_netlist(extracted, extracted=True) == extracted
 
 
 def test_netlist_without_cell_fails():

@@ -72,30 +72,23 @@ class Run:
     deck:   str
     corner: str
     rate:   str = ""
-    patch:  str = ""
 
     @property
     def name(self):
-        parts = [self.deck, self.corner, self.rate, self.patch]
+        parts = [self.deck, self.corner, self.rate]
         return "_".join(part for part in parts if part)
 
 
-def spice_netlist(cdl_text, patch=""):
-    """CDL to ngspice: the kit's MOS devices are subcircuits, so M becomes XM."""
-    lines = []
-    patched = False
-    for line in cdl_text.splitlines():
-        if line[:1] and line[0] in "Mm":
-            fields = line.split()
-            if patch == "po5_gate_vdd" and fields[0].upper() == "MPO5":
-                fields[2] = "VDD"
-                patched = True
-            line = "X" + " ".join(fields)
-        lines.append(line)
-    if patch and not patched:
-        raise MeasureError(f"patch {patch} found no device to change")
+def spice_netlist(text, extracted=False):
+    """CDL to ngspice, where the kit's MOS devices are subcircuits, so M becomes XM.
+
+    An extracted netlist already calls them as subcircuits and is taken as it is.
+    """
+    lines = text.splitlines()
+    if not extracted:
+        lines = ["X" + line if line[:1] in ("M", "m") else line for line in lines]
     if not any(line.upper().startswith(".SUBCKT " + CELL.upper()) for line in lines):
-        raise MeasureError(f"the schematic holds no subcircuit {CELL}")
+        raise MeasureError(f"the netlist holds no subcircuit {CELL}")
     return "\n".join(lines) + "\n"
 
 
@@ -117,12 +110,12 @@ def setup_text(run, corner):
     return "\n".join(lines) + "\n"
 
 
-def simulate(run, corner, cdl_text, out):
+def simulate(run, corner, netlist, out):
     folder = out / run.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(BENCH_DIR / f"{run.deck}.cir", folder)
-    (folder / f"{CELL}.spice").write_text(spice_netlist(cdl_text, run.patch))
+    (folder / f"{CELL}.spice").write_text(netlist)
     (folder / "setup.inc").write_text(setup_text(run, corner))
 
     start = time.monotonic()
@@ -352,8 +345,7 @@ def spec_figures(results, corner):
     """Worst figure of every rate and edge, by the names of the spec rows."""
     def runs(deck, rate=None):
         return [result["figures"] for name, result in sorted(results.items())
-                if result["deck"] == deck and result["corner"] == corner and not result["patch"]
-                and rate in (None, result["rate"])]
+                if result["deck"] == deck and result["corner"] == corner and rate in (None, result["rate"])]
 
     figures = {}
 
@@ -426,13 +418,13 @@ def plan(corners, benches, cases):
     if cases:
         for corner in ("tt", "ss"):
             runs += [Run("case1", corner), Run("case1_dc", corner), Run("case3", corner), Run("rx_step", corner)]
-            runs.append(Run("tx", corner, "1M", "po5_gate_vdd"))
     return runs
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="schematic sizing runs of tp_pad_tol25")
     parser.add_argument("--cdl", type=Path, default=ROOT / "cells" / f"{CELL}.cdl")
+    parser.add_argument("--extracted", type=Path, help="an extracted netlist, run in place of the schematic")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing")
     parser.add_argument("--bench", nargs="*", default=["tx", "rx", "rx_dc"], choices=["tx", "rx", "rx_dc"])
     parser.add_argument("--cases", action="store_true", help="also run the review cases")
@@ -440,13 +432,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corners, specs = load_limits()
-    cdl_text = args.cdl.read_text()
+    source = args.extracted or args.cdl
+    if not source.is_file():
+        parser.error(f"no netlist {source}")
+    netlist = spice_netlist(source.read_text(), extracted=args.extracted is not None)
     runs = plan(corners, args.bench, args.cases)
     args.out.mkdir(parents=True, exist_ok=True)
 
     def one(run):
         corner = corners[run.corner]
-        folder, seconds = simulate(run, corner, cdl_text, args.out)
+        folder, seconds = simulate(run, corner, netlist, args.out)
         figures = FIGURES[run.deck](folder, run, corner["vdd"])
         return run, seconds, figures
 
@@ -461,11 +456,11 @@ def main(argv=None):
                 failures.append(f"{run.name}: {error}")
                 continue
             results[run.name] = {
-                "deck": run.deck, "corner": run.corner, "rate": run.rate, "patch": run.patch,
+                "deck": run.deck, "corner": run.corner, "rate": run.rate,
                 "seconds": round(seconds, 1), "figures": figures,
             }
 
-    report = {"cdl": str(args.cdl), "runs": results, "spec": {}, "failures": failures}
+    report = {"netlist": str(source), "runs": results, "spec": {}, "failures": failures}
     for corner in sorted({result["corner"] for result in results.values()}):
         report["spec"][corner] = spec_figures(results, corner)
     (args.out / "figures.json").write_text(json.dumps(report, indent=2) + "\n")
@@ -480,7 +475,7 @@ def main(argv=None):
             print(f"    {key:28s} {shown}")
 
     # spec table
-    decks_run = {(result["deck"], result["corner"]) for result in results.values() if not result["patch"]}
+    decks_run = {(result["deck"], result["corner"]) for result in results.values()}
     lines = compare(specs, report["spec"], decks_run)
     print()
     print(f"{'row':16s} {'corner':6s} {'figure':22s} {'value':>10s} {'min':>8s} {'max':>8s}  result")
