@@ -89,3 +89,79 @@ of the extracted cell, a 17 kohm pull to ground left PAD at 0.710 V at tt
 5.4 ns after the pad had been released from a high. A restore that turns
 on only once PAD is above VDD would remove it, and none has been found
 that keeps every device within its limits.
+
+3 Restore of G3S in Receive Mode
+================================
+
+No5 and No6 form the clear stack on G3. With PAD at 2.5 V in receive
+mode, G3 follows PAD through Po4 while No5, whose gate is on VDD, lifts
+G3S only to VDD less one threshold. G3S then rises further by No5's
+subthreshold current alone, so its drain-source voltage falls slowly and
+counts as settled while it is still above the specification's 1.5 V. A
+receive step to 2.5 V at ss gave 1.576 V 20 ns after the step and
+1.525 V once every node had settled (schematic, ``rx_step`` deck), and
+1.535 V settled on the extracted cell.
+
+G3S is now joined to MID by one PMOS whenever no clear pulse is on, and
+No6 is widened. The devices are listed below.
+
+=======  ======  =====  =====  =====  =====  ================  ================
+Device   Kind    D      G      S      B      W / L (um)        Before
+=======  ======  =====  =====  =====  =====  ================  ================
+Ps1      pmos    G3S    CLR    MID    VDD    2.0 / 0.13        none
+No6      nmos    G3S    CLR    VSS    VSS    1.0 / 0.13        0.3 / 1.0
+=======  ======  =====  =====  =====  =====  ================  ================
+
+MID is held at VDD by Pm1 while PAD is high, so G3S follows it to VDD
+and No5 carries exactly what No2 carries. With PAD low, No4 holds G3 at
+PAD, No2 holds MID at PAD and Pm1 is off, so G3S, G3 and MID sit at the
+same level and no new path from VDD to PAD exists. Between the input
+threshold and VDD less one threshold, Pm1 is the only source of current
+out of PAD, as before, and Ps1 only shares it between No2 and the path
+through No5 and No4. The keeper current is therefore unchanged. During
+the clear pulse CLR is high, Ps1 is off and No6 pulls G3S and G3 down as
+before. In transmit mode G3S follows MID to 0 V or VDD with the pad.
+
+No6 was made long and narrow only to lift G3S by its subthreshold
+balance, which Ps1 now does. At 1.0 / 0.13 um it pulls G3 down faster,
+so PG reaches VDD about three times sooner after EN rises. After the
+pulse, Ps1 lifts G3S to VDD again and No5 lifts G3 to VDD less one
+threshold, which leaves Po3 weakly on while PAD stays at VDD.
+
+Ps1 is wide enough that G3S keeps up with MID on a fast rising pad. At
+0.3 um wide, 20 fF of extra wiring on G3S raised No5's peak at ss from
+1.73 V to 1.78 V on the schematic, and at 2.0 um the same wiring gave
+1.75 V. Ps1 sits in the input stage's PMOS row, because it needs a well
+on VDD, and G3S reaches it by a Metal2 riser from the tracking row.
+
+Two other restores were simulated and rejected. A PMOS from VDD to G3S
+gated by RXB (0.3 / 8 um) settled No5 at 2.5 V less VDD within 50 ns,
+but its gate charge kicked G3S down as RXB fell, so No5 peaked at
+1.80 V at ss, and it added 1.9 uA to the keeper current at ff (7.8 uA).
+The same PMOS gated by a high-threshold inverter on RX flipped inside the
+keeper window at ff and raised the keeper current to 9.8 uA.
+
+The figures of the change are given below, on the schematic and on the
+netlist that ``signoff extract`` writes. They are made by
+``benches/sizing/run.py --cases`` and by the same command with
+``--extracted build/extracted/tp_pad_tol25.spice``, decks ``rx_step``,
+``case3`` and ``rx_dc``. A settled value is the largest after every
+probed node has moved by less than 1 mV in 2 ns.
+
+==========================================  ==========  ==========  ==========  ==========  ==========
+Figure                                      tt          ss          ff          tt, ext.    ss, ext.
+==========================================  ==========  ==========  ==========  ==========  ==========
+No5 drain to source, settled, before (V)    1.472       1.525                   1.479       1.535
+No5 drain to source, settled (V)            1.312       1.446                   1.322       1.461
+No2 drain to source, settled (V)            1.312       1.446                   1.322       1.461
+No5 drain to source, peak, before (V)       1.664       1.745                   1.597       1.679
+No5 drain to source, peak (V)               1.646       1.732                   1.618       1.702
+No2 drain to source, peak (V)               1.640       1.725                   1.615       1.701
+Settling time after the step (ns)           90.8        98.6                    124.6       125.2
+PG at VDD after EN rises, before (ns)       1.59        2.64                    2.04        3.53
+PG at VDD after EN rises (ns)               0.70        1.02                    0.95        1.46
+Keeper current, largest (uA)                3.62        1.99        5.87        3.62        1.99
+==========================================  ==========  ==========  ==========  ==========  ==========
+
+No5 and No2 now settle together, and the ss margin of both lies in
+MID's restore by Pm1, which stays weak to bound the keeper current.

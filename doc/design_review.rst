@@ -64,7 +64,7 @@ The findings are listed below in order of severity.
      - A tp_inv_1 is placed at the checker's input. A run passes only when
        ERR stays low, the sampled stream equals the LFSR model bit for bit
        and RXD toggles at least 60 times.
-     - loop bench, rows loop_errors_1 and loop_errors_100, and a test case
+     - loop bench, rows loop_errors_2 and loop_errors_200, and a test case
        with RXD held low that must fail. Neither exists yet. Both come with
        release 3.
    * - R4
@@ -96,8 +96,8 @@ The findings are listed below in order of severity.
        The ff corner was not budgeted for the pad benches either.
      - high
      - The rate sweep is not a locked row (the locked limits hold no such
-       row) and runs in ``make study``. CI runs the loopback at 1 Mb/s and
-       100 Mb/s at tt and ss only. The delay and level rows name tt and ss.
+       row) and runs in ``make study``. CI runs the loopback at 2 Mb/s and
+       200 Mb/s at tt and ss only. The delay and level rows name tt and ss.
        The budget is counted in core-minutes.
      - The CI run timed under ``taskset -c 0,1`` once per release, with the
        figure in the datasheet. CI has not been timed yet, and the first
@@ -186,10 +186,12 @@ logic check of the sign-off run on the extracted cell.
        use 5 ns per level. A link that first fails at 125 Mb/s would pass
        loop_errors_100 and be reported as meeting the 100 MHz target.
      - medium
-     - Not built yet. The loopback of release 3 must also run at
-       200 Mb/s (5 ns bits) and report both Mb/s and the equivalent MHz.
-       The locked rows stay at 100 Mb/s.
-     - pending row case/loop_200mbps.
+     - Fixed in the specification. The locked rows are now
+       loop_errors_2 and loop_errors_200 (the paper's 1 MHz and 100 MHz
+       square waves), and slice_errors runs at 200 Mb/s. The loopback is
+       not built yet.
+     - rows loop_errors_2, loop_errors_200 and slice_errors, pending until
+       release 3 and release 2 build their benches.
    * - 3
      - Transmit mode with I high leaves PAD at VDD, PG at 0 V and G3 at VDD.
        When EN rises, No3 lifts PG only to 0.85 V at tt, Po5 keeps G3 high
