@@ -66,7 +66,19 @@ Po8     1 / 0.13 (1)        8 / 0.13 (2)        G6 must follow a rising PAD past
                                                 PAD led NW by 0.82 V at tt on a rising
                                                 edge in receive mode. It now leads by
                                                 0.60 V (0.51 V with the first sizes).
+No6     0.3 / 1.0 (1)       1.0 / 0.13 (1)      Its narrow size lifted G3S by subthreshold    ``case3.cir``
+                                                balance, which Ps1 now does. The wider
+                                                device clears G3 faster, and PG reaches VDD
+                                                1.02 ns after EN rises at ss instead of
+                                                2.64 ns.
+Ps1     none                2.0 / 0.13 (1)      Added, joining G3S to MID outside the clear   ``rx_step.cir``
+                                                pulse, so that No5 settles at 1.446 V at ss
+                                                instead of 1.525 V. At 0.3 um, extra wiring
+                                                on G3S raised No5's peak by 50 mV.
 ======  ==================  ==================  ============================================  ===========
+
+Ps1 is a change of topology, recorded with its reasons in the project's
+record of architecture changes (section 3).
 
 Pm1, Pi1 and No8 were first sized at 0.15 um wide. They are drawn at
 0.3 um, because the project's device generator puts its contacts on a
@@ -165,6 +177,24 @@ Deck           Stimulus                                       Load        Larges
 ``rx_dc.cir``  EN = VDD, PAD swept 0 to 2.5 V and back in     none        DC
                10 mV steps
 =============  =============================================  ==========  ==============
+
+The review cases (``--cases``) add the decks below at tt and ss.
+
+================  ===========================================  ==========  ==============
+Deck              Stimulus                                     Load        Largest step
+================  ===========================================  ==========  ==============
+``case1.cir``     EN = VDD, PAD pulled from VDD to 0 V         none        100 ps
+                  through 10 kohm
+``case1_dc.cir``  EN = VDD, PAD swept from 0 V to VDD and     none        DC
+                  back in 10 mV steps
+``case3.cir``     transmit high, EN rises at 20 ns, 2.5 V      50 ohm      20 ps
+                  through 50 ohm from 30 ns
+``rx_step.cir``   EN = VDD, one step of PAD from 0 to 2.5 V    50 ohm      100 ps
+                  in 1 ns, held for 390 ns
+================  ===========================================  ==========  ==============
+
+``--extracted build/extracted/tp_pad_tol25.spice`` runs the same decks on
+the netlist that ``signoff extract`` writes, in place of the schematic.
 
 Every transient figure is taken from the last full period of its run. A 1 MHz run
 repeated with a 20 ps step agreed with the 200 ps run within 4 ps in
