@@ -112,20 +112,20 @@ ff, because the leakage rows name that corner.
 ===============  ==================  ==========  ==========  ==========  ============
 Row              Figure              tt          ss          ff          Limit
 ===============  ==================  ==========  ==========  ==========  ============
-tx_delay         pad_delay_ns        0.89        1.41                    max 2.5
-tx_slew          pad_slew_ns         1.32        2.04                    max 3.0
-tx_pg_low        pg_low_mv           0.0004      0.0012                  max 10
-tx_nw_hold       nw_dev_mv           69.4        67.1                    max 100
+tx_delay         pad_delay_ns        0.91        1.44                    max 2.5
+tx_slew          pad_slew_ns         1.32        2.05                    max 3.0
+tx_pg_low        pg_low_mv           0.0002      0.0018                  max 10
+tx_nw_hold       nw_dev_mv           68.1        67.3                    max 100
 tx_pad_high      pad_high_frac       1.000       1.000                   min 0.95
 tx_pad_low       pad_low_frac        < 0.001     < 0.001                 max 0.05
-rx_delay         zn_delay_ns         1.76        2.52                    max 3.0
+rx_delay         zn_delay_ns         1.75        2.52                    max 3.0
 rx_zn_high       zn_high_frac        1.000       1.000                   min 0.95
 rx_zn_low        zn_low_frac         < 0.001     < 0.001                 max 0.05
 rx_nw_follow     nw_lag_mv           0.001       0.029       < 0.001     max 100
 rx_pg_follow     pg_lag_mv           < 0.001     0.002       < 0.001     max 100
-rx_leak_cold     pad_leak_na         9.4                     3.8         max 100
-rx_leak_hot      pad_leak_na                     119.7                   max 2000
-rx_leak_peak     peak_leak_ua        3.63        1.99        5.87        max 10
+rx_leak_cold     pad_leak_na         9.5                     3.9         max 100
+rx_leak_hot      pad_leak_na                     120.3                   max 2000
+rx_leak_peak     peak_leak_ua        3.62        1.99        5.87        max 10
 rx_threshold     vth_frac            0.446       0.449                   0.35 to 0.65
 ===============  ==================  ==========  ==========  ==========  ============
 
@@ -144,16 +144,19 @@ bench, which runs on the extracted netlist.
 ==============================================  ==========  ==========  ==============
 Figure                                          tt          ss          Deck
 ==============================================  ==========  ==========  ==============
-Charge from VDD per rising edge (pC)            37.4        33.6        ``tx.cir``
-Excess over the load charge, rising edge (pC)   1.43        1.19        ``tx.cir``
-Charge from VDD per falling edge (pC)           2.08        1.78        ``tx.cir``
-No2 drain to source, peak (V)                   1.63        1.72        ``rx.cir``
+Charge from VDD per rising edge (pC)            37.5        33.7        ``tx.cir``
+Excess over the load charge, rising edge (pC)   1.51        1.28        ``tx.cir``
+Charge from VDD per falling edge (pC)           2.12        1.83        ``tx.cir``
+No2 drain to source, peak (V)                   1.64        1.72        ``rx.cir``
 No2 drain to source, settled at 1 MHz (V)       1.30        1.43        ``rx.cir``
-PAD over NW, peak on a rising edge (V)          0.60        0.61        ``rx.cir``
+No5 drain to source, peak (V)                   1.65        1.73        ``rx_step.cir``
+No5 drain to source, settled (V)                1.31        1.45        ``rx_step.cir``
+PAD over NW, peak on a rising edge (V)          0.59        0.60        ``rx.cir``
 PAD level where ZN crosses VDD/2 (V)            0.535       0.485       ``rx_dc.cir``
 ==============================================  ==========  ==========  ==============
 
-The charge per edge includes the pre-driver's switching charge. The load
+Charges are taken from the 1 MHz runs and peaks from both rates. The
+charge per edge includes the pre-driver's switching charge. The load
 takes 30 pF times the PAD swing on a rising edge, and the rest is the
 excess, which is mostly crowbar current through Po1 while PG is at VDD
 less one threshold.
