@@ -124,9 +124,14 @@ before. In transmit mode G3S follows MID to 0 V or VDD with the pad.
 
 No6 was made long and narrow only to lift G3S by its subthreshold
 balance, which Ps1 now does. At 1.0 / 0.13 um it pulls G3 down faster,
-so PG reaches VDD about three times sooner after EN rises. After the
-pulse, Ps1 lifts G3S to VDD again and No5 lifts G3 to VDD less one
-threshold, which leaves Po3 weakly on while PAD stays at VDD.
+so PG reaches VDD about three times sooner after EN rises. While G3 is
+low and PAD is still at VDD, No4 conducts from PAD into G3, so the pulse
+also draws the pad's own charge towards VSS. A pad left to a 50 kohm
+pull-down therefore releases in 5 ns to 8 ns instead of 37 ns to 40 ns
+(extracted). After the pulse, Ps1 lifts G3S to VDD again and No5 lifts
+G3 to VDD less one threshold, which leaves Po3 weakly on while PAD stays
+at VDD. PG is then held only by its own charge, and a falling PAD couples
+it down through Po1's gate overlap until No4 pulls G3 low again.
 
 Ps1 is wide enough that G3S keeps up with MID on a fast rising pad. At
 0.3 um wide, 20 fF of extra wiring on G3S raised No5's peak at ss from
@@ -145,7 +150,7 @@ The figures of the change are given below, on the schematic and on the
 netlist that ``signoff extract`` writes. They are made by
 ``benches/sizing/run.py --cases`` and by the same command with
 ``--extracted build/extracted/tp_pad_tol25.spice``, decks ``rx_step``,
-``case3`` and ``rx_dc``. A settled value is the largest after every
+``case3``, ``release`` and ``rx_dc``. A settled value is the largest after every
 probed node has moved by less than 1 mV in 2 ns.
 
 ==========================================  ==========  ==========  ==========  ==========  ==========
@@ -160,6 +165,10 @@ No2 drain to source, peak (V)               1.640       1.725                   
 Settling time after the step (ns)           90.8        98.6                    124.6       125.2
 PG at VDD after EN rises, before (ns)       1.59        2.64                    2.04        3.53
 PG at VDD after EN rises (ns)               0.70        1.02                    0.95        1.46
+Release, 50 kohm, before (ns)               28.5        26.5                    39.5        37.5
+Release, 50 kohm (ns)                       4.2         6.7                     5.2         8.3
+VDD less PG at EN + 5 ns, before (mV)      2.0         7.9                     4.6         6.5
+VDD less PG at EN + 5 ns (mV)              0.0         0.2                     -1.7        2.9
 Keeper current, largest (uA)                3.62        1.99        5.87        3.62        1.99
 ==========================================  ==========  ==========  ==========  ==========  ==========
 

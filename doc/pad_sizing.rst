@@ -194,6 +194,9 @@ Deck              Stimulus                                     Load        Large
                   through 50 ohm from 30 ns
 ``rx_step.cir``   EN = VDD, one step of PAD from 0 to 2.5 V    50 ohm      100 ps
                   in 1 ns, held for 390 ns
+``release.cir``   transmit high, EN rises at 20 ns, PAD left   50 kohm,    50 ps
+                  to a 50 kohm pull-down                       30 pF on
+                                                               ZN
 ================  ===========================================  ==========  ==============
 
 ``--extracted build/extracted/tp_pad_tol25.spice`` runs the same decks on

@@ -228,3 +228,46 @@ def test_extracted_netlist_is_taken_as_it_is():
 def test_netlist_without_cell_fails():
     with pytest.raises(MeasureError):
         run.spice_netlist(CDL.replace("tp_pad_tol25", "other"))
+
+
+# ==================================================================
+# Review-case figures
+# ==================================================================
+
+def write_release(folder, zn_rises=True):
+    time = np.linspace(0, 100e-9, 1001)
+    enable = np.where(time >= 20e-9, 1.2, 0.0)
+    zn = np.where(time >= 31e-9, 1.2, 0.0) if zn_rises else np.zeros_like(time)
+    pg = np.full_like(time, 1.2) - np.where((time > 26e-9) & (time < 29e-9), 0.05, 0.0)
+    write_raw(folder / "release.raw", ["time", "v(en)", "v(zn)", "v(x1.pg)"],
+              np.column_stack((time, enable, zn, pg)))
+
+
+def test_release_figures(tmp_path):
+    write_release(tmp_path)
+    figures = run.release_figures(tmp_path, None, 1.2)
+    assert figures["release_ns"] == pytest.approx(11.0, abs=0.15)
+    assert figures["pg_below_vdd_5ns_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["pg_below_vdd_worst_mv"] == pytest.approx(50.0)
+
+
+def test_release_without_zn_rising_fails(tmp_path):
+    write_release(tmp_path, zn_rises=False)
+    with pytest.raises(MeasureError):
+        run.release_figures(tmp_path, None, 1.2)
+
+
+def test_rx_step_figures_settle_after_last_move(tmp_path):
+    time = np.linspace(0, 200e-9, 2001)
+    pad = np.where(time >= 11e-9, 2.5, 0.0)
+    mid = np.where(time >= 11e-9, 1.2 - 0.4 * np.exp(-(time - 11e-9) / 10e-9), 0.0)
+    flat = np.zeros_like(time)
+    names = ["time", "v(pad)", "v(x1.g3)", "v(x1.g3s)", "v(x1.mid)", "v(x1.rx)", "v(x1.nw)", "v(x1.pg)"]
+    write_raw(tmp_path / "rx_step.raw", names, np.column_stack((time, pad, pad, mid, mid, flat, flat, flat)))
+    figures = run.rx_step_figures(tmp_path, None, 1.2)
+
+    # a 2 ns window moves 1 mV once the slope 1 ns before its end is 0.5 mV/ns
+    settle = 11e-9 + 10e-9 * np.log(0.4 / 10e-9 / 0.5e6) + 1e-9
+    assert figures["settle_ns"] * 1e-9 == pytest.approx(settle, abs=0.3e-9)
+    assert figures["no5_vds_peak_v"] == pytest.approx(1.7)
+    assert figures["no5_vds_settled_v"] == pytest.approx(1.3 + 0.4 * np.exp(-(settle - 11e-9) / 10e-9), abs=2e-3)

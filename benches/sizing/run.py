@@ -35,7 +35,7 @@ RATES = {
     "100M": (10e-9, 4, 20e-12),
 }
 
-CASE_STEP = {"case1": 100e-12, "case3": 20e-12, "rx_step": 100e-12}
+CASE_STEP = {"case1": 100e-12, "case3": 20e-12, "rx_step": 100e-12, "release": 50e-12}
 
 
 # ==================================================================
@@ -326,6 +326,24 @@ def case3_figures(folder, run, vdd):
     return figures
 
 
+def release_figures(folder, run, vdd):
+    waves = wave.read_raw(folder / "release.raw")
+    t = signal(waves, "time")
+    enable = signal(waves, "v(en)")
+    zn = signal(waves, "v(zn)")
+    pg = signal(waves, "v(x1.pg)")
+
+    edge = wave.crossing(t, enable, vdd / 2, True)
+    rise = wave.crossing(t, zn, vdd / 2, True, after=edge)
+    after = (t >= edge + 5e-9) & (t <= rise)
+    figures = {
+        "release_ns": (rise - edge) * 1e9,
+        "pg_below_vdd_5ns_mv": (vdd - wave.value_at(t, pg, edge + 5e-9)) * 1e3,
+        "pg_below_vdd_worst_mv": float((vdd - pg[after]).max()) * 1e3 if after.any() else None,
+    }
+    return figures
+
+
 FIGURES = {
     "tx":       tx_figures,
     "rx":       rx_figures,
@@ -334,6 +352,7 @@ FIGURES = {
     "case1_dc": case1_dc_figures,
     "case3":    case3_figures,
     "rx_step":  rx_step_figures,
+    "release":  release_figures,
 }
 
 
@@ -417,7 +436,8 @@ def plan(corners, benches, cases):
                 runs.append(Run(deck, corner))
     if cases:
         for corner in ("tt", "ss"):
-            runs += [Run("case1", corner), Run("case1_dc", corner), Run("case3", corner), Run("rx_step", corner)]
+            runs += [Run("case1", corner), Run("case1_dc", corner), Run("case3", corner), Run("rx_step", corner),
+                     Run("release", corner)]
     return runs
 
 
