@@ -239,11 +239,10 @@ below.
        rests one threshold below VDD, so No5 carries 1.51 V settled at ss
        against 1.5 V.
      - high
-     - No5 is widened to 8 um and No6 narrowed to 0.3 / 1.0 um, which lifts
-       the node by its subthreshold balance. No5 carries 1.49 V at ss on
-       the schematic, 10 mV inside the limit. A restoring PMOS was tried by
-       the reviewer and raised the current out of PAD at ff to 9.7 uA. The
-       margin stays thin and is an open risk.
+     - No5 was widened to 8 um and No6 narrowed to 0.3 / 1.0 um, which
+       lifted the node by its subthreshold balance. The extracted cell
+       then gave 1.535 V settled at ss, so the case came back as S5 of
+       section 4 and is fixed there by Ps1.
      - row channel_settled on the extracted netlist, whose oxide bench is
        pending.
    * - C3
@@ -267,3 +266,143 @@ below.
      - 5 ns is the pulse width at ss (3.35 ns) with margin. An early drive
        is an abuse case like the two of the plan.
      - pending row case/early_drive.
+
+4 Cases of the second review of the plan
+========================================
+
+The plan was reviewed again after the pad had been drawn and extracted
+("Tolerant Pad and PRBS Slice for IHP SG13G2: Design Review",
+section 3). Its cases are carried below with what now covers each. The
+figures were made on the extracted cell with the sizing runner
+(``benches/sizing/run.py --cases --extracted
+build/extracted/tp_pad_tol25.spice``) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Receive mode, PAD falling from 1.2 V to 0.7 V. While RXB is low,
+       Pm1 and Pi1 feed current out of PAD through No2 and Ni1.
+     - medium
+     - Pm1 and Pi1 are long and narrow. The largest keeper current is
+       3.62 uA (tt), 1.99 uA (ss) and 5.87 uA (ff) against 10 uA. Ps1
+       adds no source of current to the window.
+     - rx_input bench (keeper figures, no row); row rx_leak_peak, whose
+       rx_dc bench comes with release 1 and is pending.
+   * - S2
+     - The loopback target of 100 MHz was tested at 100 Mb/s, a 50 MHz
+       square wave, while the paper's benches run square waves.
+     - high
+     - The locked rows run the loopback at 2 Mb/s and 200 Mb/s and the
+       slice at 200 Mb/s.
+     - rows loop_errors_2, loop_errors_200 and slice_errors. Their benches
+       come with releases 2 and 3 and are pending.
+   * - S3
+     - After a transmitted high, EN rises and No3 lifts PG only to VDD
+       less one threshold, so Po1 conducts when the far end drives PAD
+       above VDD.
+     - high
+     - The clear pulse on G3, and the 5 ns turnaround condition. With No6
+       widened, PG reaches VDD 0.95 ns (tt) and 1.46 ns (ss) after EN
+       rises.
+     - case3 deck of the sizing runner. A turnaround bench under
+       sign-off is pending (case/turnaround).
+   * - S4
+     - signoff's logic check cannot judge PAD as floating, because its
+       pull moves at most about 0.11 pF to within 10 % of a rail and PAD
+       carries far more while MID and RX join it.
+     - high
+     - None in the circuit. The logic check now leaves PAD at 0.557 V
+       (tt), 0.479 V (ss) and 0.635 V (ff) after 5.4 ns. The pending row
+       gives these figures and the pad's measured capacitance. It becomes
+       a 'tool:' row only once the pad's Liberty exists and the check
+       still fails for this cause alone.
+     - rows rx_release and rx_leak_peak; rx_input bench for the
+       capacitance.
+   * - S5
+     - Receive mode at ss, PAD held at 2.5 V. No5 holds G3S one threshold
+       below VDD and its drain-source voltage counts as settled above
+       1.5 V.
+     - high
+     - Ps1 joins G3S to MID outside the clear pulse (the record of
+       architecture changes, section 3). No5 settles at 1.461 V at ss
+       (1.535 V before), equal to No2.
+     - rx_step deck of the sizing runner; row channel_settled at ss, whose
+       oxide bench comes with release 1 and is pending.
+   * - S6
+     - Receive mode at ss, each 2.5 V rising edge. MID starts at 0 V and
+       No2 carries 2.5 V less VDD less one threshold until Pm1 restores
+       MID.
+     - medium
+     - None. No2 peaks at 1.70 V and settles at 1.461 V at ss, within
+       1.8 V and 1.5 V.
+     - rx_step deck; rows channel_peak and channel_settled, pending with
+       the oxide bench.
+   * - S7
+     - Running the 2 Mb/s loopback at tt only would leave loop_errors_2
+       without its ss figure.
+     - medium
+     - No row loses a corner. The 2 Mb/s deck will set its own largest
+       time step.
+     - the CI run timed under two cores (pending row ci/timing).
+   * - S8
+     - The rate study starting at the target gives a corner that fails
+       200 Mb/s no highest passing rate.
+     - medium
+     - The study's list starts at 50 Mb/s.
+     - pending row study/rate, until release 3 builds the study.
+   * - S9
+     - Keeper at ff against a 50 kohm pull, estimated to stall PAD near
+       0.45 V.
+     - low
+     - None needed. The clear pulse now also draws the pad's charge
+       through No4, and ZN rises 5.2 ns (tt) and 8.3 ns (ss) after EN
+       (37 ns to 40 ns before the change).
+     - row rx_release at tt and ss (rx bench).
+
+5 Review of the G3S restore
+===========================
+
+The restore of G3S by Ps1 was reviewed before the change was built, on
+the statement of work, the plan, the locked limits and the record of
+architecture changes alone. The reviewer built a schematic model from
+those documents and worked each case in ngspice at tt, ss and ff. The
+version reviewed kept No6 at 0.3 / 1.0 um. The wider No6 was added
+afterwards and was not reviewed again. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 42 8 26 20
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Receive step to 2.5 V at ss with MID heavily loaded. No5 now
+       settles with No2, so its margin depends on MID's capacitance. With
+       about 440 fF of wiring on MID the model's No2 and No5 settle above
+       1.5 V (1.513 V at 560 fF).
+     - medium
+     - None needed for the drawn cell. Its extracted MID carries 89 fF of
+       wiring, and No2 and No5 settle at 1.461 V at ss.
+     - rx_step deck on the extracted cell; row channel_settled at ss,
+       pending with the oxide bench.
+   * - G2
+     - Transmitted high, then EN rises with PAD left to 50 kohm. After the
+       pulse Ps1 lifts G3 through No5, Po3 turns off before PG reaches
+       VDD, and PG sags 77 mV to 111 mV below VDD while PAD falls. Po1
+       then carries 0.38 uA at ss. No limit fails.
+     - low
+     - The wider No6 finishes the clear within the pulse and pulls PAD
+       down through No4, so on the extracted cell PG is within 3 mV of
+       VDD 5 ns after EN rises, and ZN rises before PG can sag further.
+       The record states PG at EN + 5 ns and describes the sag.
+     - release deck of the sizing runner; row rx_release.
