@@ -53,6 +53,7 @@ lef: $(LEF)
 # ==================================================================
 
 test: views
+	signoff extract signoff/tp.toml tp_pad_tol25
 	$(PY) -m pytest tests -q
 	signoff run signoff/tp.toml
 

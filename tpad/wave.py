@@ -159,3 +159,110 @@ def worst(figures, larger=True):
     if any(not np.isfinite(value) for value in values):
         raise MeasureError("a figure is not finite")
     return max(values) if larger else min(values)
+
+
+# ==================================================================
+# Final crossings, passages and sweep bands
+# ==================================================================
+
+def final_crossing(time, values, level, rising, after):
+    """Crossing after `after` beyond which values stay on the far side of level to the end.
+
+    A glitch that passes level and comes back is not taken, so a trace that
+    ends on the near side fails.
+    """
+    start = max(int(np.searchsorted(time, after, side="left")) - 1, 0)
+    below = values[start:] < level
+    near = below if rising else ~below
+    direction = "rising" if rising else "falling"
+    if near[-1]:
+        raise MeasureError(f"the trace ends at {values[-1]:.4g}, short of a {direction} crossing of {level:.4g}")
+    if not near.any():
+        raise MeasureError(f"the trace is already past {level:.4g} at {after:.4g}")
+    index = start + int(np.nonzero(near)[0][-1])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    crossed = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    if crossed < after:
+        raise MeasureError(f"the trace is already past {level:.4g} at {after:.4g}")
+    return crossed
+
+
+def passage_charge(time, sweep, current, start_level, end_level):
+    """Charge of current, and the time taken, while sweep passes from start_level to end_level."""
+    rising = end_level > start_level
+    start = crossing(time, sweep, start_level, rising)
+    end = crossing(time, sweep, end_level, rising, after=start)
+    return charge(time, current, start, end), end - start
+
+
+def split_passages(first, second, swing):
+    """Capacitance and steady current from two passages of one swing at different slopes.
+
+    Each passage is (charge, time taken), and its charge is C * swing + I * time.
+    The longer passage must take at least twice as long as the shorter, or
+    the two are too alike to separate.
+    """
+    (charge_first, time_first), (charge_second, time_second) = first, second
+    if not np.all(np.isfinite([charge_first, time_first, charge_second, time_second, swing])):
+        raise MeasureError("a passage is not finite")
+    if swing == 0 or min(time_first, time_second) <= 0:
+        raise MeasureError("a passage has no swing or no duration")
+    if max(time_first, time_second) < 2 * min(time_first, time_second):
+        raise MeasureError(f"passages of {time_first:.4g} s and {time_second:.4g} s are too alike to separate")
+    current = (charge_first - charge_second) / (time_first - time_second)
+    capacitance = (charge_first - current * time_first) / swing
+    return capacitance, current
+
+
+def ordered_sweep(levels, values):
+    """A DC sweep with its levels rising, whichever way it was run."""
+    steps = np.diff(levels)
+    if len(steps) == 0 or not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the levels are not a sweep in one direction")
+    if steps[0] < 0:
+        return levels[::-1], values[::-1]
+    return levels, values
+
+
+def sweep_peak(sweeps):
+    """Largest value over several (levels, values) sweeps, and the level where it lies."""
+    if not sweeps:
+        raise MeasureError("no sweep to pick from")
+    best = None
+    for levels, values in sweeps:
+        levels, values = ordered_sweep(levels, values)
+        index = int(np.argmax(values))
+        if best is None or values[index] > best[0]:
+            best = (float(values[index]), float(levels[index]))
+    return best
+
+
+def sweep_band(sweeps, threshold):
+    """Lowest and highest level where values exceed threshold, over several sweeps.
+
+    Each end is interpolated between the sweep points either side of it. A
+    band that reaches the end of a sweep has no measured end, so it fails.
+    """
+    if not sweeps:
+        raise MeasureError("no sweep to pick from")
+    lows, highs = [], []
+    for levels, values in sweeps:
+        levels, values = ordered_sweep(levels, values)
+        inside = np.nonzero(values > threshold)[0]
+        if len(inside) == 0:
+            continue
+        first, last = inside[0], inside[-1]
+        if first == 0 or last == len(levels) - 1:
+            raise MeasureError(f"values exceed {threshold:.4g} at an end of the sweep")
+        lows.append(level_between(levels, values, first - 1, threshold))
+        highs.append(level_between(levels, values, last, threshold))
+    if not lows:
+        raise MeasureError(f"no value exceeds {threshold:.4g}")
+    return min(lows), max(highs)
+
+
+def level_between(levels, values, index, threshold):
+    """Level where values reach threshold between points index and index + 1."""
+    v0, v1 = values[index], values[index + 1]
+    return float(levels[index] + (threshold - v0) * (levels[index + 1] - levels[index]) / (v1 - v0))

@@ -1,0 +1,108 @@
+# ------------------------------------------------------------------
+# pad.py    decks and runs shared by the pad bench commands
+# ------------------------------------------------------------------
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from tpad import spice
+from tpad.wave import MeasureError
+
+TIMEOUT = 1800
+
+PAD_AND_SUPPLIES = """\
+X1      PAD I EN ZN VDD VSS IOVDD IOVSS  tp_pad_tol25
+VVDD    VDD    0    {vdd}
+VVSS    VSS    0    0
+VIOVDD  IOVDD  0    0
+VIOVSS  IOVSS  0    0
+"""
+
+
+# ==================================================================
+# Run setting from signoff
+# ==================================================================
+
+@dataclass(frozen=True)
+class Setting:
+    header:  Path
+    netlist: Path
+    folder:  Path
+    vdd:     float
+
+
+def setting_from_environment():
+    environment = os.environ
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}, not a number") from None
+
+    header = Path(environment["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"no {path}")
+    folder = Path(environment["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return Setting(header, netlist, folder, vdd)
+
+
+# ==================================================================
+# Decks
+# ==================================================================
+
+def deck_text(title, setting, stimulus, control):
+    """A deck around the pad: the signoff header and cells, the stimulus, then the control block."""
+    return "\n".join([
+        title,
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        "",
+        PAD_AND_SUPPLIES,
+        stimulus.strip("\n"),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        control.strip("\n"),
+        ".endc",
+        "",
+        ".end",
+        "",
+    ])
+
+
+def simulate(setting, name, text, raws):
+    """Writes deck NAME.cir into the run folder and runs it, with its raw files cleared first."""
+    for raw in raws:
+        (setting.folder / raw).unlink(missing_ok=True)
+    deck = f"{name}.cir"
+    (setting.folder / deck).write_text(text)
+    spice.run_deck(setting.folder, deck, TIMEOUT)
+    return [setting.folder / raw for raw in raws]
+
+
+# ==================================================================
+# Command
+# ==================================================================
+
+def run_bench(name, parts):
+    """Runs every part and prints all figures, or none if any part fails."""
+    figures = {}
+    try:
+        setting = setting_from_environment()
+        for part in parts:
+            figures.update(part(setting))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.5g}")
+    return 0
