@@ -8,7 +8,7 @@ The cells and their present state are listed below.
 
 | Cell | Function | Release | State |
 |---|---|---|---|
-| `tp_pad_tol25` | 2.5 V-tolerant bidirectional pad, 80 um x 180 um | 1 | drawn; DRC, LVS, extraction, LEF and originality pass; benches and Liberty to come |
+| `tp_pad_tol25` | 2.5 V-tolerant bidirectional pad, 80 um x 180 um | 1 | drawn; DRC, LVS, extraction, LEF and originality pass; rx_release passes; the other benches and Liberty to come |
 | `tp_pad_conv` | conventional buffer, the reference that the pad is measured against | 1 | not drawn |
 | `tp_dfrq_1` | D flip-flop, rising edge, active-low asynchronous reset | 2 | not drawn |
 | `tp_xor2_1` | 2-input XOR | 2 | not drawn |
@@ -31,6 +31,8 @@ Two commands build and check the library from a clean clone.
 ## 3 Sign-off
 
 Sign-off is the `signoff` command (version 1.6), which the project needs but does not contain. It is installed on the machine, and `signoff help` describes it. The project configures it in `signoff/tp.toml`, which includes the locked limits in `signoff/tp.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of the pending list, and every open item is listed, one row each with its reason, in `signoff/pending`.
+
+The pad's benches are Python commands under `benches/` that signoff runs on the netlist of `signoff extract`. The `rx_input` bench (receive-mode capacitance and keeper current) feeds no row, so `signoff run` leaves it out; `signoff sim signoff/tp.toml rx_input` runs it for the datasheet. The schematic sizing runs are `benches/sizing/run.py`, which takes `--extracted build/extracted/tp_pad_tol25.spice` to run the same decks on the extracted cell.
 
 ## 4 Tools
 
