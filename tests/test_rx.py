@@ -17,24 +17,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pad
 import rx
 from tpad import wave
+from rawfile import write_raw
 from tpad.wave import MeasureError
 
 VDD = 1.2
-
-
-def write_raw(path, names, table):
-    header = [
-        "Title: test",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(table)}",
-        "Variables:",
-    ]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    header.append("Binary:")
-    body = np.asarray(table, dtype="<f8").tobytes()
-    path.write_bytes(("\n".join(header) + "\n").encode() + body)
 
 
 # ==================================================================

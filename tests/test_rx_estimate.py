@@ -4,7 +4,6 @@
 
 import ast
 import operator
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -16,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import pad
 import rx_input
+from tpad import spice
 
 EXTRACTED = ROOT / "build" / "extracted" / "tp_pad_tol25.spice"
 SMALL     = ROOT / "tests" / "cases" / "rx_estimate_small.spice"
@@ -45,16 +45,6 @@ SUFFIXES = {
 
 class EstimateError(RuntimeError):
     pass
-
-
-def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise EstimateError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not folder.is_dir():
-        raise EstimateError(f"no {folder}")
-    return folder
 
 
 # ==================================================================
@@ -336,7 +326,7 @@ def kit_header(path, models):
 
 def test_capacitance_at_1v1_against_hand_estimate(tmp_path):
     assert EXTRACTED.is_file(), f"no {EXTRACTED}; run signoff extract signoff/tp.toml {CELL}"
-    models = kit_models()
+    models = spice.kit_path("libs.tech", "ngspice", "models")
     parts = estimate(EXTRACTED, models)
     expected = sum(parts.values())
 

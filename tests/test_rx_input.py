@@ -11,8 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pad
 import rx_input
-from test_rx import write_raw
 from tpad import wave
+from rawfile import write_raw
 from tpad.wave import MeasureError
 
 CAPACITANCE = 0.8e-12

@@ -13,14 +13,19 @@ from tpad.wave import MeasureError
 TROUBLE = re.compile(r"(?im)^.*(?:error|fatal|timestep too small|aborted|interrupted).*$")
 
 
-def kit_spiceinit():
+def kit_path(*parts):
+    """A file or folder of the kit, under $PDK_ROOT/ihp-sg13g2."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise MeasureError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
+    path = Path(root, "ihp-sg13g2", *parts)
+    if not path.exists():
         raise MeasureError(f"no {path}")
     return path
+
+
+def kit_spiceinit():
+    return kit_path("libs.tech", "ngspice", ".spiceinit")
 
 
 def run_deck(folder, deck, timeout):
