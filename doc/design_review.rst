@@ -369,9 +369,10 @@ build/extracted/tp_pad_tol25.spice``) unless a row says otherwise.
 5 Review of the G3S restore
 ===========================
 
-The restore of G3S by Ps1 was reviewed before the change was built, on
-the statement of work, the plan, the locked limits and the record of
-architecture changes alone. The reviewer built a schematic model from
+The restore of G3S by Ps1 was reviewed on the statement of work, the
+plan, the locked limits and the record of architecture changes alone. The
+review started before the layout was changed and reported after the
+change had been drawn. The reviewer built a schematic model from
 those documents and worked each case in ngspice at tt, ss and ff. The
 version reviewed kept No6 at 0.3 / 1.0 um. The wider No6 was added
 afterwards and was not reviewed again. The findings are listed below.
