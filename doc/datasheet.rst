@@ -122,3 +122,7 @@ rebuilt views, and the rx_release row at tt and ss. The receive and
 transmit benches, the oxide check, the pad's Liberty and the conventional
 reference are not built yet, and every row they cover stands in the
 pending list ``signoff/pending`` with its reason.
+
+The whole of ``.ci/run`` was timed once on a clean clone under
+``taskset -c 0,1`` on 2026-12-20. The build and the tests took 229 s,
+of which most is the sign-off run.

@@ -100,9 +100,9 @@ The findings are listed below in order of severity.
        200 Mb/s at tt and ss only. The delay and level rows name tt and ss.
        The budget is counted in core-minutes.
      - The CI run timed under ``taskset -c 0,1`` once per release, with the
-       figure in the datasheet. CI has not been timed yet, and the first
-       timing comes with release 1. ``make study`` does not exist yet and
-       comes with release 3.
+       figure in the datasheet. A first timing with release 1 partly
+       built took 229 s for the build and the tests. ``make study`` does
+       not exist yet and comes with release 3.
    * - R7
      - Po5's gate cut, with the rshunt in place. The gate rests near VSS,
        Po5 is stuck on, PG still reaches 0 V in transmit mode and tx_pg_low
