@@ -26,6 +26,14 @@ RELEASE_STEP = 0.2e-9
 # share of VDD that the transmitted high must hold, as in tx_pad_high
 PAD_HIGH     = 0.95
 
+# pulses from a 50 ohm source: period, periods run, largest step
+PULSE_TOP    = 2.5
+PULSE_EDGE   = 1e-9
+PULSE_START  = 10e-9
+SOURCE       = 50.0
+RATES        = {"1mhz":   (1e-6,  2,  0.2e-9),
+                "100mhz": (10e-9, 12, 0.05e-9)}
+
 
 # ==================================================================
 # Release
@@ -73,10 +81,78 @@ def release(setting):
 
 
 # ==================================================================
+# Pulses
+# ==================================================================
+
+def pulse_deck(setting, rate):
+    period, count, step = RATES[rate]
+    width = period / 2 - PULSE_EDGE
+    stimulus = f"""
+VEN     EN     0    {{vdd}}
+VI      I      0    0
+VSRC    SRC    0    PULSE(0 {PULSE_TOP:g} {PULSE_START:g} {PULSE_EDGE:g} {PULSE_EDGE:g} {width:g} {period:g})
+RSRC    SRC    PAD  {SOURCE:g}
+CZN     ZN     VSS  {ZN_LOAD:g}
+
+.tran 10p {PULSE_START + count * period + PULSE_EDGE:g} 0 {step:g}
+"""
+    control = f"""
+save v(src) v(pad) v(zn)
+run
+write pulse_{rate}.raw
+"""
+    return pad.deck_text(f"tp_pad_tol25 receive pulses at {rate}", setting, stimulus, control)
+
+
+def pulse_figures(raw, vdd, period, count, settled):
+    """Delays and ZN levels over every edge of a pulse run.
+
+    Each half period's level is read where the next edge starts. With
+    settled set, it must also have stopped moving by then.
+    """
+    waves = wave.read_raw(raw)
+    time = signal(waves, "time")
+    level = signal(waves, "v(pad)")
+    zn = signal(waves, "v(zn)")
+    half = vdd / 2
+
+    delays, highs, lows = [], [], []
+    for edge in range(2 * count):
+        start = PULSE_START + edge * period / 2
+        end = start + period / 2
+        rising = edge % 2 == 0
+        # ZN may pass VDD/2 before PAD reaches half its swing, so both are sought from the edge's start
+        pad_mid = wave.crossing(time, level, PULSE_TOP / 2, rising, after=start)
+        zn_mid = wave.crossing(time, zn, half, not rising, after=start)
+        if zn_mid >= end:
+            raise MeasureError(f"ZN misses the edge at {start * 1e9:.1f} ns")
+        delays.append(abs(zn_mid - pad_mid) * 1e9)
+
+        value, still = wave.settled_value(time, zn, end)
+        if settled and not still:
+            raise MeasureError(f"ZN still moves at {end * 1e9:.1f} ns")
+        (lows if rising else highs).append(value / vdd)
+
+    return {"zn_delay_ns": wave.worst(delays),
+            "zn_high_frac": wave.worst(highs, larger=False),
+            "zn_low_frac": wave.worst(abs(value) for value in lows)}
+
+
+def pulses(setting):
+    figures = []
+    for rate, (period, count, _) in RATES.items():
+        raw = pad.simulate(setting, f"pulse_{rate}", pulse_deck(setting, rate), [f"pulse_{rate}.raw"])[0]
+        figures.append(pulse_figures(raw, setting.vdd, period, count, settled=period > 100e-9))
+    return {"zn_delay_ns": wave.worst(part["zn_delay_ns"] for part in figures),
+            "zn_high_frac": wave.worst((part["zn_high_frac"] for part in figures), larger=False),
+            "zn_low_frac": wave.worst(part["zn_low_frac"] for part in figures)}
+
+
+# ==================================================================
 # Command
 # ==================================================================
 
-PARTS = [release]
+PARTS = [pulses, release]
 
 if __name__ == "__main__":
     sys.exit(pad.run_bench("rx", PARTS))

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_rx.py    release figure and command of the rx bench
+# test_rx.py    figures and command of the rx bench
 # ------------------------------------------------------------------
 
 import os
@@ -159,6 +159,117 @@ def test_release_without_zn_fails(tmp_path):
 
 
 # ==================================================================
+# Pulse figures
+# ==================================================================
+
+PULSE_NAMES = ["time", "v(src)", "v(pad)", "v(zn)"]
+PERIOD, COUNT = 10e-9, 2
+
+
+def pulse_table(delays=(1.0e-9, 2.0e-9), levels=None, drift=0.0):
+    """PAD pulses as the deck drives them, and ZN a clean inverse.
+
+    delays gives the rising and falling PAD edge's delay; levels, if
+    given, ZN's level in each half period; drift, a slope on the last one.
+    """
+    edges = 2 * COUNT
+    if levels is None:
+        levels = [0.0 if edge % 2 == 0 else VDD for edge in range(edges)]
+    pad_points, zn_points = [(0.0, 0.0)], [(0.0, VDD)]
+    for edge in range(edges):
+        start = rx.PULSE_START + edge * PERIOD / 2
+        rising = edge % 2 == 0
+        top, bottom = (rx.PULSE_TOP, 0.0) if rising else (0.0, rx.PULSE_TOP)
+        pad_points += [(start, bottom), (start + rx.PULSE_EDGE, top)]
+        middle = start + rx.PULSE_EDGE / 2 + delays[0 if rising else 1]
+        previous = zn_points[-1][1]
+        zn_points += [(middle - 0.1e-9, previous), (middle + 0.1e-9, levels[edge])]
+    end = rx.PULSE_START + COUNT * PERIOD + rx.PULSE_EDGE
+    time = np.arange(0.0, end, 0.01e-9)
+    level = np.interp(time, *zip(*pad_points))
+    zn = np.interp(time, *zip(*zn_points))
+    zn = zn + drift * np.clip(time - (end - 4e-9), 0, None)
+    return np.column_stack([time, level, level, zn])
+
+
+def pulse_raw(tmp_path, **options):
+    path = tmp_path / "pulse.raw"
+    write_raw(path, PULSE_NAMES, pulse_table(**options))
+    return path
+
+
+def test_pulse_delays_take_the_worse_edge(tmp_path):
+    for delays in ((1.0e-9, 2.0e-9), (2.0e-9, 1.0e-9)):
+        figures = rx.pulse_figures(pulse_raw(tmp_path, delays=delays), VDD, PERIOD, COUNT, settled=True)
+        assert figures["zn_delay_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_pulse_delay_before_half_swing_is_a_magnitude(tmp_path):
+    figures = rx.pulse_figures(pulse_raw(tmp_path, delays=(-0.3e-9, 0.4e-9)), VDD, PERIOD, COUNT, settled=True)
+    assert figures["zn_delay_ns"] == pytest.approx(0.4, abs=0.01)
+    figures = rx.pulse_figures(pulse_raw(tmp_path, delays=(-0.4e-9, 0.3e-9)), VDD, PERIOD, COUNT, settled=True)
+    assert figures["zn_delay_ns"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_pulse_levels_take_the_worst_half_period(tmp_path):
+    for levels in ([0.02, 1.1, 0.05, 1.19], [0.05, 1.19, 0.02, 1.1]):
+        figures = rx.pulse_figures(pulse_raw(tmp_path, levels=levels), VDD, PERIOD, COUNT, settled=True)
+        assert figures["zn_high_frac"] == pytest.approx(1.1 / VDD)
+        assert figures["zn_low_frac"] == pytest.approx(0.05 / VDD)
+
+
+def test_pulse_low_below_ground_is_a_magnitude(tmp_path):
+    figures = rx.pulse_figures(pulse_raw(tmp_path, levels=[-0.03, VDD, 0.01, VDD]), VDD, PERIOD, COUNT,
+                               settled=True)
+    assert figures["zn_low_frac"] == pytest.approx(0.03 / VDD)
+
+
+def test_pulse_zn_just_short_of_half_misses_the_edge(tmp_path):
+    levels = [0.0, 0.499 * VDD, 0.0, VDD]
+    with pytest.raises(MeasureError):
+        rx.pulse_figures(pulse_raw(tmp_path, levels=levels), VDD, PERIOD, COUNT, settled=True)
+
+
+def test_pulse_zn_just_past_half_is_measured(tmp_path):
+    levels = [0.0, 0.501 * VDD, 0.0, VDD]
+    figures = rx.pulse_figures(pulse_raw(tmp_path, levels=levels), VDD, PERIOD, COUNT, settled=True)
+    assert figures["zn_high_frac"] == pytest.approx(0.501)
+
+
+def test_pulse_zn_later_than_the_next_edge_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        rx.pulse_figures(pulse_raw(tmp_path, delays=(1e-9, 5.5e-9)), VDD, PERIOD, COUNT, settled=True)
+
+
+def test_pulse_level_still_moving_fails_only_where_settled(tmp_path):
+    path = pulse_raw(tmp_path, drift=1e6)
+    with pytest.raises(MeasureError):
+        rx.pulse_figures(path, VDD, PERIOD, COUNT, settled=True)
+    figures = rx.pulse_figures(path, VDD, PERIOD, COUNT, settled=False)
+    assert figures["zn_high_frac"] == pytest.approx(1.0)
+
+
+def test_pulse_without_raw_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        rx.pulse_figures(tmp_path / "pulse.raw", VDD, PERIOD, COUNT, settled=True)
+
+
+def test_pulse_with_truncated_raw_fails(tmp_path):
+    path = pulse_raw(tmp_path)
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(MeasureError):
+        rx.pulse_figures(path, VDD, PERIOD, COUNT, settled=True)
+
+
+def test_pulse_without_pad_fails(tmp_path):
+    path = tmp_path / "pulse.raw"
+    table = pulse_table()
+    write_raw(path, ["time", "v(src)", "v(zn)"], table[:, [0, 1, 3]])
+    with pytest.raises(MeasureError):
+        rx.pulse_figures(path, VDD, PERIOD, COUNT, settled=True)
+
+
+# ==================================================================
 # Deck and command
 # ==================================================================
 
@@ -268,12 +379,33 @@ def run_command(tmp_path, cells):
                           capture_output=True, text=True, timeout=300)
 
 
-def test_command_prints_release_of_stand_in(tmp_path):
-    result = run_command(tmp_path, "rx_stub_release.spice")
+def test_command_on_an_ideal_receiver(tmp_path):
+    result = run_command(tmp_path, "rx_stub_inverter.spice")
     assert result.returncode == 0, result.stderr
-    printed = re.fullmatch(r"release_ns = (\S+)\n", result.stdout)
-    # ZN follows EN through 1 kohm into 30 pF
-    assert float(printed.group(1)) == pytest.approx(30e-9 * np.log(2) * 1e9, rel=0.02)
+    printed = dict(re.findall(r"(\w+) = (\S+)\n", result.stdout))
+    assert list(printed) == ["zn_delay_ns", "zn_high_frac", "zn_low_frac", "release_ns"]
+    figures = {name: float(value) for name, value in printed.items()}
+
+    # ZN settles through 100 ohm into 30 pF, tau 3 ns. The receiver switches
+    # at 0.6 V, which a 1 ns PAD edge of 2.5 V passes 0.26 ns before its middle
+    # when rising and 0.26 ns after it when falling, so the falling edge at
+    # 1 MHz is the worse one: 0.26 + 3 ln 2 = 2.339 ns. At 100 MHz ZN is read
+    # where the next edge starts: high after 4.24 ns and low after 4.76 ns of
+    # an exponential whose phases last 4.48 ns and 5.52 ns. The lowest high
+    # is the periodic one; the highest low is the first, which falls from VDD.
+    assert figures["zn_delay_ns"] == pytest.approx(0.26 + 3 * np.log(2), rel=0.02)
+    high_end = (1 - np.exp(-4.48 / 3)) / (1 - np.exp(-4.48 / 3) * np.exp(-5.52 / 3))
+    low_end = high_end * np.exp(-5.52 / 3)
+    assert figures["zn_high_frac"] == pytest.approx(1 - (1 - low_end) * np.exp(-4.24 / 3), rel=0.02)
+    assert figures["zn_low_frac"] == pytest.approx(np.exp(-4.76 / 3), rel=0.02)
+    assert figures["release_ns"] == pytest.approx(3 * np.log(2), rel=0.02)
+
+
+def test_command_with_zn_that_ignores_pad_fails(tmp_path):
+    result = run_command(tmp_path, "rx_stub_release.spice")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ZN" in result.stderr or "crossing" in result.stderr
 
 
 def test_command_with_zn_that_never_rises_fails(tmp_path):
