@@ -38,7 +38,7 @@ $(VENV)/.done: $(UV)
 
 views: $(GDS) $(LEF)
 
-build/gds/%.gds: layout/%.py layout/kit.py layout/mos.py layout/route.py layout/frame.py | setup
+build/gds/%.gds: layout/%.py layout/kit.py layout/mos.py layout/route.py layout/frame.py layout/pad.py | setup
 	$(PY) -m layout.$* -o $@
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl tpad/lef.py | setup
