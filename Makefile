@@ -8,7 +8,7 @@ PY         := $(VENV)/bin/python
 UV         := build/uv/bin/uv
 export UV_CACHE_DIR := $(CURDIR)/build/cache/uv
 
-PAD_CELLS  := tp_pad_tol25
+PAD_CELLS  := tp_pad_tol25 tp_pad_conv
 GDS        := $(PAD_CELLS:%=build/gds/%.gds)
 LEF        := $(PAD_CELLS:%=build/lef/%.lef)
 
@@ -54,6 +54,7 @@ lef: $(LEF)
 
 test: views
 	signoff extract signoff/tp.toml tp_pad_tol25
+	signoff extract signoff/tp.toml tp_pad_conv
 	$(PY) -m pytest tests -q
 	signoff run signoff/tp.toml
 
