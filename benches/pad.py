@@ -79,6 +79,25 @@ def deck_text(title, setting, stimulus, control):
     ])
 
 
+def step_grid(starts, span, step):
+    """A source on a node of its own whose corners hold ngspice's time step to at most step.
+
+    ngspice stops at every corner of a PWL source, and it often keeps the
+    largest step that .tran allows right through an edge, so a grid of
+    corners for span after each start is what resolves the edges.
+    """
+    points = []
+    for start in starts:
+        count = int(round(span / step))
+        points += [(start + index * step, (index % 2) * 1e-3) for index in range(count)]
+    points.sort()
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("step grid windows overlap")
+    corners = " ".join(f"{time:.9g} {value:g}" for time, value in points)
+    return f"VGRID   GRID   0    PWL({corners})\nRGRID   GRID   0    1k\n"
+
+
 def simulate(setting, name, text, raws):
     """Writes deck NAME.cir into the run folder and runs it, with its raw files cleared first."""
     for raw in raws:

@@ -34,6 +34,10 @@ SOURCE       = 50.0
 RATES        = {"1mhz":   (1e-6,  2,  0.2e-9),
                 "100mhz": (10e-9, 12, 0.05e-9)}
 
+# step held for a while after every PAD edge
+EDGE_STEP    = 20e-12
+EDGE_SPAN    = 8e-9
+
 
 # ==================================================================
 # Release
@@ -87,13 +91,15 @@ def release(setting):
 def pulse_deck(setting, rate):
     period, count, step = RATES[rate]
     width = period / 2 - PULSE_EDGE
+    starts = [PULSE_START + edge * period / 2 for edge in range(2 * count)]
+    grid = pad.step_grid(starts, min(EDGE_SPAN, period / 2), EDGE_STEP)
     stimulus = f"""
 VEN     EN     0    {{vdd}}
 VI      I      0    0
 VSRC    SRC    0    PULSE(0 {PULSE_TOP:g} {PULSE_START:g} {PULSE_EDGE:g} {PULSE_EDGE:g} {width:g} {period:g})
 RSRC    SRC    PAD  {SOURCE:g}
 CZN     ZN     VSS  {ZN_LOAD:g}
-
+{grid}
 .tran 10p {PULSE_START + count * period + PULSE_EDGE:g} 0 {step:g}
 """
     control = f"""
