@@ -86,8 +86,8 @@ MNV1   RXB  RX   VSS  VSS  sg13_lv_nmos m=1 w=2.0u  l=130.00n ng=1
 
 * ZN buffer
 MPZ1   ZN1  RXB  VDD  VDD  sg13_lv_pmos m=1 w=8.0u  l=130.00n ng=2
-MNZ1   ZN1  RXB  VSS  VSS  sg13_lv_nmos m=1 w=4.0u  l=130.00n ng=1
-MPZ2   ZN   ZN1  VDD  VDD  sg13_lv_pmos m=1 w=110.0u l=130.00n ng=22
+MNZ1   ZN1  RXB  VSS  VSS  sg13_lv_nmos m=1 w=6.0u  l=130.00n ng=2
+MPZ2   ZN   ZN1  VDD  VDD  sg13_lv_pmos m=1 w=154.0u l=130.00n ng=22
 MNZ2   ZN   ZN1  VSS  VSS  sg13_lv_nmos m=1 w=60.0u l=130.00n ng=12
 
 .ENDS

@@ -75,6 +75,14 @@ Ps1     none                2.0 / 0.13 (1)      Added, joining G3S to MID outsid
                                                 pulse, so that No5 settles at 1.446 V at ss
                                                 instead of 1.525 V. At 0.3 um, extra wiring
                                                 on G3S raised No5's peak by 50 mV.
+MPZ2    110 / 0.13 (22)     154 / 0.13 (22)     On the extracted cell at ss, ZN rose 2.0 ns   rx bench
+                                                after a falling PAD edge began and took
+                                                2.9 ns from 10 % to 90 % of VDD, so at
+                                                100 MHz it reached 0.909 of VDD when the
+                                                next edge came, against 0.95. It now
+                                                reaches 0.981.
+MNZ1    4 / 0.13 (1)        6 / 0.13 (2)        Drives the wider MPZ2 gate. With MPZ2 alone   rx bench
+                                                widened the level was 0.978.
 ======  ==================  ==================  ============================================  ===========
 
 Ps1 is a change of topology, recorded with its reasons in the project's
@@ -86,8 +94,17 @@ straight active, which needs 0.30 um. Pm1 and Pi1 keep the W/L of the
 narrow sizes. The wider Pm1 and Pi1 add gate load on RXB, which lengthens
 the receive delay at ss from 2.32 ns to 2.52 ns.
 
-No other device changed. The pre-driver, the gate-tracking devices and
-the ZN buffer met their figures at the first sizes. A wider No4 or Po3
+The ZN buffer was widened after the sign-off rx bench was written, and
+its figures come from that bench on the extracted cell
+(``signoff sim signoff/tp.toml rx --corner ss``, 2026-12-20). The bench
+reads a 100 MHz level where the next edge starts, which this schematic
+runner does not, and it reads the extracted cell's larger load on ZN1.
+The trial sizes scaled the fingers of the extracted netlist and ran its
+100 MHz deck at ss: MPZ2 at 154 um gave 0.978, with MNZ1 at 6 um 0.981,
+and with both at 176 um and 8 um 0.992.
+
+No other device changed. The pre-driver and the gate-tracking devices
+met their figures at the first sizes. A wider No4 or Po3
 was tried to shorten the time that PG spends at VDD less one threshold on
 a falling edge, and it slowed the rising edge more than it saved in
 crowbar charge.

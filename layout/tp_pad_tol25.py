@@ -222,7 +222,7 @@ DRIVER_P = [
 
 INPUT_N = [
     Device("MNV1", "n", 2.0, 0.13, 1, "RXB", "RX", "VSS"),
-    Device("MNZ1", "n", 4.0, 0.13, 1, "ZN1", "RXB", "VSS"),
+    Device("MNZ1", "n", 3.0, 0.13, 2, "ZN1", "RXB", "VSS"),
     Device("MNZ2", "n", 5.0, 0.13, 12, "ZN", "ZN1", "VSS"),
 ]
 
@@ -231,7 +231,7 @@ INPUT_P = [
     Device("MPI1", "p", 0.3, 8.0, 1, "RX", "RXB", "VDD", drain_up=False, flip=True),
     Device("MPV1", "p", 1.0, 0.13, 1, "RXB", "RX", "VDD", drain_up=False, flip=True),
     Device("MPZ1", "p", 4.0, 0.13, 2, "ZN1", "RXB", "VDD", drain_up=False, flip=True),
-    Device("MPZ2", "p", 5.0, 0.13, 22, "ZN", "ZN1", "VDD", drain_up=False, flip=True),
+    Device("MPZ2", "p", 7.0, 0.13, 22, "ZN", "ZN1", "VDD", drain_up=False, flip=True),
     Device("MPS1", "p", 2.0, 0.13, 1, "G3S", "CLR", "MID", drain_up=False, flip=True),
 ]
 
