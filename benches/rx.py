@@ -26,16 +26,18 @@ RELEASE_STEP = 0.2e-9
 # share of VDD that the transmitted high must hold, as in tx_pad_high
 PAD_HIGH     = 0.95
 
-# pulses from a 50 ohm source: period, periods run, largest step
+# pulses from a 50 ohm source
 PULSE_TOP    = 2.5
 PULSE_EDGE   = 1e-9
 PULSE_START  = 10e-9
 SOURCE       = 50.0
-RATES        = {"1mhz":   (1e-6,  2,  0.2e-9),
-                "100mhz": (10e-9, 12, 0.05e-9)}
 
-# step held for a while after every PAD edge
-EDGE_STEP    = 20e-12
+# period, periods run, largest step, and the step held for a while after
+# every edge, which the 100 MHz run's largest step already meets
+RATES        = {"1mhz":   (1e-6,  2,  0.2e-9,  25e-12),
+                "100mhz": (10e-9, 12, 0.05e-9, None)}
+
+# span of the held step after every PAD edge
 EDGE_SPAN    = 8e-9
 
 
@@ -89,10 +91,10 @@ def release(setting):
 # ==================================================================
 
 def pulse_deck(setting, rate):
-    period, count, step = RATES[rate]
+    period, count, step, edge_step = RATES[rate]
     width = period / 2 - PULSE_EDGE
     starts = [PULSE_START + edge * period / 2 for edge in range(2 * count)]
-    grid = pad.step_grid(starts, min(EDGE_SPAN, period / 2), EDGE_STEP)
+    grid = pad.step_grid(starts, min(EDGE_SPAN, period / 2), edge_step) if edge_step else ""
     stimulus = f"""
 VEN     EN     0    {{vdd}}
 VI      I      0    0
@@ -146,7 +148,7 @@ def pulse_figures(raw, vdd, period, count, settled):
 
 def pulses(setting):
     figures = []
-    for rate, (period, count, _) in RATES.items():
+    for rate, (period, count, _, _) in RATES.items():
         raw = pad.simulate(setting, f"pulse_{rate}", pulse_deck(setting, rate), [f"pulse_{rate}.raw"])[0]
         figures.append(pulse_figures(raw, setting.vdd, period, count, settled=period > 100e-9))
     return {"zn_delay_ns": wave.worst(part["zn_delay_ns"] for part in figures),

@@ -20,12 +20,12 @@ EDGE         = 0.1e-9
 START        = 10e-9
 PAD_LOAD     = 30e-12
 
-# period, periods run, largest step
-RATES        = {"1mhz":   (1e-6,  2,  0.2e-9),
-                "100mhz": (10e-9, 12, 0.05e-9)}
+# period, periods run, largest step, and the step held for a while after
+# every edge, which the 100 MHz run's largest step already meets
+RATES        = {"1mhz":   (1e-6,  2,  0.2e-9,  25e-12),
+                "100mhz": (10e-9, 12, 0.05e-9, None)}
 
-# step held for a while after every edge of I
-EDGE_STEP    = 20e-12
+# span of the held step after every edge of I
 EDGE_SPAN    = 8e-9
 
 # crowbar charge is summed over this long after each edge of the second period
@@ -98,10 +98,10 @@ def metered_netlist(text):
 # ==================================================================
 
 def pulse_deck(setting, rate, metered):
-    period, count, step = RATES[rate]
+    period, count, step, edge_step = RATES[rate]
     width = period / 2 - EDGE
     starts = [START + edge * period / 2 for edge in range(2 * count)]
-    grid = pad.step_grid(starts, min(EDGE_SPAN, period / 2), EDGE_STEP)
+    grid = pad.step_grid(starts, min(EDGE_SPAN, period / 2), edge_step) if edge_step else ""
     stimulus = f"""
 VEN     EN     0    0
 VI      I      0    PULSE(0 {{vdd}} {START:g} {EDGE:g} {EDGE:g} {width:g} {period:g})
@@ -196,7 +196,7 @@ def transmit(setting):
     metered.write_text(metered_netlist(setting.netlist.read_text()))
 
     figures, crowbar = [], None
-    for rate, (period, count, _) in RATES.items():
+    for rate, (period, count, _, _) in RATES.items():
         slow = period > 100e-9
         run_setting = dataclasses.replace(setting, netlist=metered) if slow else setting
         raw = pad.simulate(setting, f"tx_{rate}", pulse_deck(run_setting, rate, slow), [f"tx_{rate}.raw"])[0]
