@@ -14,10 +14,11 @@ This table carries the findings of the review of the library's architecture
 made on the plan alone, before any design work, and each finding was worked
 by hand through a concrete case without simulation. Every finding has been
 fixed in the plan or is kept with its reason. The last column names the
-bench, row or test that must show the fix. The schematic and the layout of
-tp_pad_tol25 exist, but no covering bench on the extracted netlist has
-been written yet, so each one is named with the release that brings it. Every
-coverage item that is still missing stands on the pending list.
+bench, row or test that must show the fix. The rx_dc, rx and tx benches
+run on the extracted tp_pad_tol25 in every sign-off run. The oxide, abuse
+and loopback benches are not written yet, so those rows name the release
+that brings them. Every coverage item that is still missing stands on the
+pending list.
 
 The findings are listed below in order of severity.
 
@@ -37,12 +38,15 @@ The findings are listed below in order of severity.
        which is longer than the 5 ns half period at 100 MHz.
      - high
      - INV1 is kept small and skewed towards a low threshold, and it drives
-       only Pi1 and a two-inverter ZN buffer whose last stage is 110 um
-       (PMOS) and 60 um (NMOS). The rx_delay limit was tightened from 6 ns
-       to 3 ns. The schematic contains the buffer at these sizes.
+       only Pi1 and a two-inverter ZN buffer. The rx_delay limit was
+       tightened from 6 ns to 3 ns. The buffer's last stage started at
+       110 um (PMOS) and 60 um (NMOS). On the extracted cell at ss, ZN then
+       reached only 0.909 of VDD by the end of a 100 MHz half period, so
+       the PMOS was widened to 154 um and its driver to 6 um (the project's
+       pad sizing record, section 2). ZN now crosses VDD/2 2.23 ns after
+       PAD at ss and reaches 0.981 of VDD.
      - rx bench at 1 MHz and 100 MHz, tt and ss, rows rx_delay, rx_zn_high
-       and rx_zn_low. The bench does not exist yet and comes with
-       release 1.
+       and rx_zn_low, in every sign-off run.
    * - R2
      - Receive mode at ss after a rising edge. MID has nothing to restore
        it and rests one threshold below VDD, so No2 holds about 1.87 V from
@@ -76,7 +80,8 @@ The findings are listed below in order of severity.
      - No circuit fix. Both are excluded by two operating conditions in the
        datasheet: EN may fall only with PAD at or below VDD, and VDD must
        be up before PAD rises above it. The oxide bench switches EN with
-       PAD at 0 V and 1.2 V only. The datasheet is not written yet.
+       PAD at 0 V and 1.2 V only. The datasheet states both conditions
+       (section 3).
      - abuse bench, rows abuse_turnaround and abuse_powerup, which gate
        nothing. The bench does not exist yet and comes with release 1.
    * - R5
@@ -88,8 +93,10 @@ The findings are listed below in order of severity.
      - The 0.3 V bound applies to settled values only. The transient forward
        peak is printed against 0.6 V in a row that gates nothing.
      - oxide bench, rows junction_forward (binding) and
-       junction_forward_peak (gates nothing). The bench does not exist yet
-       and comes with release 1.
+       junction_forward_peak (gates nothing). The rx bench now drives the
+       fast rising edges, but the oxide bench and the check that judges
+       the junctions are not written yet, and both rows stand on the
+       pending list.
    * - R6
      - A locked rate-sweep row would make CI run the sweep at every corner,
        which is 25 to 33 loopback runs and 101 to 117 minutes on two cores.
@@ -112,9 +119,15 @@ The findings are listed below in order of severity.
      - The cut is entered twice, once naming rx_pg_follow and once naming
        rx_leak_cold, because the stuck-on Po5 shows in receive mode. A third
        entry ties the gate to VDD and names tx_pg_low. Its outcome is
-       recorded whether it is caught or not.
-     - The three Po5 fault entries. None is written yet. They come with
-       release 1, together with the rx_dc and tx benches.
+       recorded whether it is caught or not. In the drawn cell the cut
+       gate (shunted by 1e14 ohm) leaves Po5 partly on, and PAD at 2.5 V
+       leaks 6.8 uA (tt) through Po4 and Po5 into VDD, while Po2 still
+       holds PG within 3 uV of PAD. The leak entry catches the cut and
+       the PG entry does not. With the gate on VDD, PG settles at 0.75 mV
+       (tt) and 0.99 mV (ss) in transmit mode against 10 mV, and the
+       entry is not caught.
+     - The three Po5 fault entries, run in every sign-off run. The two that
+       are not caught stand on the pending list with their figures.
    * - R8
      - Po1 at 800 um keeps 0.09 V of overdrive on every falling edge,
        because No3 lifts PG only to VDD less one threshold. This draws 10 mA
@@ -122,13 +135,16 @@ The findings are listed below in order of severity.
        than a 3 ns slew at ss needs, and its leakage at ff takes most of the
        100 nA bound.
      - medium
-     - Po1 starts at 240 um and No1 and No2 at 200 um each, as the
-       schematic contains. The datasheet reports the crowbar charge per
-       edge. A PG pull-up controlled by the pre-driver is left to the design
-       study.
+     - Po1 started at 240 um and No1 and No2 at 200 um each, and the
+       sizing brought them to 160 um and 140 um. The tx bench meters Po1
+       and No1 and prints the charge that they pass together on one falling
+       and one rising edge. At tt Po1 passes 0.69 pC on a falling edge,
+       about 0.73 mA for about 1 ns, and none on a rising edge, which a
+       hand estimate in the datasheet matches. A PG pull-up controlled by
+       the pre-driver is left to the design study.
      - tx bench, rows tx_delay and tx_slew at tt and ss, rx_dc bench, row
-       rx_leak_cold at ff, and the crowbar figure in the datasheet. None
-       exists yet. All come with release 1.
+       rx_leak_cold at ff, and the crowbar figures in the datasheet
+       (section 6).
    * - R9
      - The area goals were rounded below the kit's own areas (5.44 against
        5.4432 um2, 18.14 against 18.144 um2). A cell exactly as small as the
