@@ -59,7 +59,90 @@ devices see about 2.5 V across their oxide, whatever their sizes.
 - After EN rises, the far end may drive PAD above VDD only after 5 ns,
   once the clear pulse on entry to receive mode has ended.
 
-4 Receive-Mode Input
+4 Transmit Mode
+===============
+
+With EN low the cell drives PAD to the level of I. The figures below
+are the worse of the rising and falling edges and of a 1 MHz and a
+100 MHz run, with I switched from an ideal source in 0.1 ns and 30 pF on
+PAD. A level is read where the next edge of I starts, and at 1 MHz it
+must also have settled (every node moved by less than 1 mV in the last
+2 ns). They were made by the ``tx`` bench in ``signoff run
+signoff/tp.toml`` on 2026-12-20, on the netlist that ``signoff extract``
+writes.
+
+=====================================  ==========  ==========  ==============
+Figure                                 tt          ss          Limit
+=====================================  ==========  ==========  ==============
+I to PAD delay, 50 % to 50 % (ns)      0.96        1.52        max 2.5
+PAD slew, 10 % to 90 % (ns)            1.33        2.06        max 3.0
+PG while PAD is high (mV)              0.0075      0.059       max 10
+NW distance from VDD (mV)              74.5        70.5        max 100
+PAD high level (share of VDD)          0.99994     0.998       min 0.95
+PAD low level (share of VDD)           < 0.001     < 0.001     max 0.05
+=====================================  ==========  ==========  ==============
+
+On a falling edge No3 lifts PG only to VDD less its own threshold, so
+Po1 still conducts while No1 and No2 discharge PAD, until No4 lets G3
+follow PAD down and Po3 lifts PG to VDD. The bench meters Po1's source
+and No1's source separately and integrates each over 25 ns from the
+second period's edges of the 1 MHz run. The table below gives that charge
+(same run).
+
+=====================================  ==========  ==========
+Charge through Po1 and No1 (pC)        tt          ss
+=====================================  ==========  ==========
+Falling edge, through Po1              0.69        0.58
+Rising edge, through No1               -0.13       -0.11
+=====================================  ==========  ==========
+
+On a rising edge No1 turns off before Po1 turns on, and the negative
+figure is No1's gate charge returning through its source as PD falls.
+The falling-edge figure agrees with a hand estimate at tt. In the bench's
+waveform PG stays between 0.67 V and 0.71 V from about 0.4 ns after I
+falls until PAD passes 0.5 V. Po1 (160 um) at a gate of 0.68 V draws
+0.49 mA, 0.76 mA and 0.95 mA with PAD at 1.1 V, 0.8 V and 0.5 V (DC
+points of the kit's tt model), about 0.73 mA on average. PAD falls the
+0.7 V from VDD to 0.5 V in 0.97 ns at the slope of its 10 % to 90 % slew
+(0.96 V in 1.33 ns). The estimate is 0.73 mA times 0.97 ns, 0.71 pC,
+against 0.69 pC from the bench. A factor of 2 in the metering, or a
+swapped edge, which would read the 36 pC that charges the load, would
+show against it.
+
+5 Receive Mode
+==============
+
+With EN high the cell leaves PAD to the far end and drives ZN with the
+inverse of the pad level. The pulse figures below are the worse of the
+two edges and of 1 MHz and 100 MHz pulses of 0 V to 2.5 V, driven
+through 50 ohm with 1 ns edges, with 30 pF on ZN. A level is read where
+the next PAD edge starts, and at 1 MHz it must also have settled. The DC
+figures come from a sweep of PAD from 0 V to 2.5 V and back in 10 mV
+steps, and each is the worse of the two sweeps. A threshold is the PAD
+level at which ZN crosses VDD/2, and the worse of the two is the one
+further from half of VDD. The figures were made by the ``rx`` and
+``rx_dc`` benches in ``signoff run signoff/tp.toml`` on 2026-12-20.
+
+=========================================  ==========  ==========  ==========  ==============
+Figure                                     tt          ss          ff          Limit
+=========================================  ==========  ==========  ==========  ==============
+PAD to ZN delay, 50 % to 50 % (ns)         1.56        2.23                    max 3.0
+ZN high level (share of VDD)               0.9995      0.981                   min 0.95
+ZN low level (share of VDD)                < 0.001     0.007                   max 0.05
+Input threshold (share of VDD)             0.446       0.449                   0.35 to 0.65
+PAD less NW at 2.5 V (mV)                  0.0010      0.028       0.0003      max 100
+PAD less PG at 2.5 V (mV)                  0.0002      0.0019      0.0001      max 100
+Current into PAD at 2.5 V (nA)             9.23        119         3.55        max 100, 2000 at ss
+Largest current, 0 V to 2.5 V (uA)         3.62        1.99        5.87        max 10
+tp_pad_conv over tp_pad_tol25 at 2.5 V     2.0e8       1.8e7       4.4e8       min 1000
+=========================================  ==========  ==========  ==========  ==============
+
+The largest current in the sweep is the keeper current out of PAD
+(section 6). At 100 MHz and ss ZN crosses VDD/2 at most 2.23 ns after
+PAD and reaches 0.98 of VDD before the next edge, which is why the last
+stage of the ZN buffer is 154 um wide.
+
+6 Receive-Mode Input
 ====================
 
 In receive mode the pad presents its own wiring, junctions and gate
@@ -96,7 +179,7 @@ capacitance agrees with a hand estimate from the extracted netlist
 307.9 fF, against 312.3 fF measured at tt), in the test
 ``tests/test_rx_estimate.py``.
 
-5 Release After Transmit
+7 Release After Transmit
 ========================
 
 When the pad has transmitted a high and EN rises, a clear pulse turns
@@ -109,20 +192,89 @@ They were made by the ``rx`` bench in ``signoff run signoff/tp.toml``
 =======================  ==========  ==========  ==========
 Figure                   tt          ss          Limit
 =======================  ==========  ==========  ==========
-Release time (ns)        4.76        7.49        max 100
+Release time (ns)        4.52        7.10        max 100
 =======================  ==========  ==========  ==========
 
-6 Verification
-==============
+8 Simulation Settings
+=====================
+
+Every simulation carries the ngspice option ``rshunt=1e14``, a 1e14 ohm
+resistor from every node to ground. It gives a gate that a planted fault
+leaves on a net of its own a DC path, so that the gate settles instead
+of floating. At 1e12 ohm the shunt moved the pad's leakage at 2.5 V by
+1.4 % and PG's microvolt lag by up to 17 %, and at 1e13 ohm PG's lag
+still moved by 2.4 % at ff, so 1e14 ohm was chosen. The table below
+gives the figures of the rx_dc bench with and without it, from
+``signoff sim signoff/tp.toml rx_dc`` and the same with
+``-D shunt=""`` on 2026-12-20. The rx and tx benches printed every
+figure with and without the shunt within one unit of its fifth digit, at
+tt and ss.
+
+=========================================  =============  =============  =============
+Figure, with / without the shunt           tt             ss             ff
+=========================================  =============  =============  =============
+PAD less NW at 2.5 V (uV)                  1.0289 /       28.393 /       0.27295 /
+                                           1.0289         28.393         0.27294
+PAD less PG at 2.5 V (uV)                  0.22620 /      1.8871 /       0.13567 /
+                                           0.22579        1.8866         0.13534
+Current into PAD at 2.5 V (nA)             9.2263 /       119.34 /       3.5487 /
+                                           9.2249         119.34         3.5473
+Largest current, 0 V to 2.5 V (uA)         3.6235 /       1.9855 /       5.8680 /
+                                           3.6235         1.9855         5.8680
+Input threshold (share of VDD)             0.44627 /      0.44907 /      0.44318 /
+                                           0.44627        0.44907        0.44318
+Current ratio to tp_pad_conv               1.9698e8 /     1.8213e7 /     4.4351e8 /
+                                           1.9701e8       1.8214e7       4.4368e8
+=========================================  =============  =============  =============
+
+The largest change is 0.24 % (PG's lag at ff, 0.33 nV).
+
+9 Conventional Reference
+========================
+
+``tp_pad_conv`` is the buffer that the tolerant pad is measured
+against. It has the same frame, pins and pre-driver. Its Po1 (800 um,
+64 fingers of 12.5 um) has its body and well on VDD and its gate on PU,
+a single No1 (400 um, 32 fingers) drives PAD from PD, and INV1 reads PAD
+directly into the same ZN buffer as drawn at first (110 um and 60 um).
+With PAD at 2.5 V in receive mode the drain of Po1 forward-biases into
+its well on VDD. An ideal source then forces about 1.8 A into the pad at
+tt (the ratio in section 5 times the tolerant pad's 9.2 nA), which a real
+driver would limit by its own impedance. The cell is drawn and passes
+DRC, LVS, extraction, LEF and originality. It has no Liberty yet.
+
+10 Verification
+===============
 
 ``signoff run signoff/tp.toml`` is the library's sign-off, and only a run
 that ends in SIGNOFF PASS is signed off. The run of 2026-12-20 ended in
-SIGNOFF OPEN. The pad passes DRC, LVS, extraction, LEF, originality and
-rebuilt views, and the rx_release row at tt and ss. The receive and
-transmit benches, the oxide check, the pad's Liberty and the conventional
-reference are not built yet, and every row they cover stands in the
-pending list ``signoff/pending`` with its reason.
+SIGNOFF OPEN. Both pad cells pass DRC, LVS, extraction, LEF, originality
+and rebuilt views. Every rx, rx_dc and tx row passes at its corners.
+The oxide, abuse and kit benches, the oxide check and the Liberty of the
+pads are not built yet, and every row they cover stands in the pending
+list ``signoff/pending`` with its reason.
+
+Five faults are planted in copies of the cell by the same run, each a
+patch that changes the schematic and the layout alike, so that LVS
+still passes. They are listed below with what the named row read.
+
+===========================  ==============  ==================================  ==========
+Fault                        Row             Reading                             Caught
+===========================  ==============  ==================================  ==========
+Po5's gate cut               rx_leak_cold    5.1 uA to 6.8 uA against 100 nA     yes
+Po5's gate cut               rx_pg_follow    at most 0.0029 mV against 100 mV    no
+Po5's gate on VDD            tx_pg_low       0.75 mV (tt), 0.99 mV (ss)          no
+Po7's source cut from PAD    rx_nw_follow    197 mV to 512 mV against 100 mV     yes
+Po2 and Po4 gates swapped    tx_pg_low       unchanged, both gates are on VDD    no
+===========================  ==============  ==================================  ==========
+
+The cut leaves Po5 partly on, and PAD leaks through Po4 and Po5 into VDD,
+but Po2 alone holds PG with the pad, so only the leakage row sees it.
+With Po5's gate on VDD, No3 alone still pulls PG to within 1 mV of VSS.
+The three faults that are not caught stand on the pending list.
 
 The whole of ``.ci/run`` was timed once on a clean clone under
 ``taskset -c 0,1`` on 2026-12-20. The build and the tests took 229 s,
-of which most is the sign-off run.
+of which most is the sign-off run. That timing predates the rx_dc, rx
+and tx benches and the planted faults; ``make test`` now takes 309 s on
+eight cores.

@@ -144,7 +144,7 @@ The findings are listed below in order of severity.
        the pre-driver is left to the design study.
      - tx bench, rows tx_delay and tx_slew at tt and ss, rx_dc bench, row
        rx_leak_cold at ff, and the crowbar figures in the datasheet
-       (section 6).
+       (section 4).
    * - R9
      - The area goals were rounded below the kit's own areas (5.44 against
        5.4432 um2, 18.14 against 18.144 um2). A cell exactly as small as the

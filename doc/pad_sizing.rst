@@ -119,7 +119,8 @@ specification's limits. They are made by
 
    .venv/bin/python benches/sizing/run.py --cases
 
-which writes ``build/sizing/figures.json`` and prints the same table. A
+which writes ``build/sizing/figures.json`` and prints the same table
+(run of 2026-12-20, after the ZN buffer was widened). A
 delay or slew is the worse of the two edges and of the 1 MHz and 100 MHz
 runs. A level is taken from the 1 MHz run at the end of a half period,
 where every node has moved by less than 1 mV in the last 2 ns. Figures
@@ -131,11 +132,11 @@ Row              Figure              tt          ss          ff          Limit
 ===============  ==================  ==========  ==========  ==========  ============
 tx_delay         pad_delay_ns        0.91        1.44                    max 2.5
 tx_slew          pad_slew_ns         1.32        2.05                    max 3.0
-tx_pg_low        pg_low_mv           0.0002      0.0018                  max 10
-tx_nw_hold       nw_dev_mv           68.1        67.3                    max 100
+tx_pg_low        pg_low_mv           0.0006      0.0018                  max 10
+tx_nw_hold       nw_dev_mv           69.7        67.3                    max 100
 tx_pad_high      pad_high_frac       1.000       1.000                   min 0.95
 tx_pad_low       pad_low_frac        < 0.001     < 0.001                 max 0.05
-rx_delay         zn_delay_ns         1.75        2.52                    max 3.0
+rx_delay         zn_delay_ns         1.50        2.09                    max 3.0
 rx_zn_high       zn_high_frac        1.000       1.000                   min 0.95
 rx_zn_low        zn_low_frac         < 0.001     < 0.001                 max 0.05
 rx_nw_follow     nw_lag_mv           0.001       0.029       < 0.001     max 100
