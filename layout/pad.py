@@ -299,5 +299,7 @@ def main(cell, build, inner_nets, argv=None):
         print("short:", *item)
     if found:
         return 1
+    if args.shorts:
+        return 0
     canvas.write(args.output)
     return 0

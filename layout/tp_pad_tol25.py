@@ -11,7 +11,7 @@ from layout.pad import (LANE, PAD_SIZE, VDD_TRUNK, VSS_TRUNK, Device, blocker, d
 from layout.route import NetCanvas, hwire, via12, via23_box, vwire, wire
 
 CELL = "tp_pad_tol25"
-WIDTH, HEIGHT = 80.0, 180.0
+HEIGHT = 180.0
 
 # output stage fingers, 5 um each
 PO1_FINGERS = 32
