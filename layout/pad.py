@@ -251,6 +251,37 @@ def row_pair(canvas, lower, upper, x_lower, x_upper, n_ring_bottom, channel, inn
 
 
 # ==================================================================
+# Pre-driver rows shared by the pad cells
+# ==================================================================
+
+def predriver_rows():
+    """Fresh NMOS and PMOS rows of the enable inverter and the PU and PD chains."""
+    lower = [
+        Device("MNEN", "n", 0.5, 0.13, 1, "ENB", "EN", "VSS"),
+        Device("MNUA", "n", 2.0, 0.13, 1, "PU1", "I", "NU1"),
+        Device("MNUB", "n", 2.0, 0.13, 1, "NU1", "ENB", "VSS", drain_up=False),
+        Device("MNU2", "n", 2.5, 0.13, 1, "PU2", "PU1", "VSS"),
+        Device("MNU3", "n", 5.0, 0.13, 2, "PU", "PU2", "VSS"),
+        Device("MNDA", "n", 1.0, 0.13, 1, "PD1", "I", "VSS"),
+        Device("MNDB", "n", 1.0, 0.13, 1, "PD1", "EN", "VSS"),
+        Device("MND2", "n", 2.5, 0.13, 1, "PD2", "PD1", "VSS"),
+        Device("MND3", "n", 5.0, 0.13, 2, "PD", "PD2", "VSS"),
+    ]
+    upper = [
+        Device("MPEN", "p", 1.0, 0.13, 1, "ENB", "EN", "VDD", drain_up=False, flip=True),
+        Device("MPUA", "p", 1.5, 0.13, 1, "PU1", "I", "VDD", drain_up=False, flip=True),
+        Device("MPUB", "p", 1.5, 0.13, 1, "PU1", "ENB", "VDD", drain_up=False, flip=True),
+        Device("MPU2", "p", 5.0, 0.13, 1, "PU2", "PU1", "VDD", drain_up=False, flip=True),
+        Device("MPU3", "p", 5.0, 0.13, 4, "PU", "PU2", "VDD", drain_up=False, flip=True),
+        Device("MPDA", "p", 3.0, 0.13, 1, "PD1", "I", "PP1", drain_up=False, flip=True),
+        Device("MPDB", "p", 3.0, 0.13, 1, "PP1", "EN", "VDD", drain_up=True, flip=True),
+        Device("MPD2", "p", 5.0, 0.13, 1, "PD2", "PD1", "VDD", drain_up=False, flip=True),
+        Device("MPD3", "p", 5.0, 0.13, 4, "PD", "PD2", "VDD", drain_up=False, flip=True),
+    ]
+    return lower, upper
+
+
+# ==================================================================
 # Rails and trunks
 # ==================================================================
 

@@ -7,7 +7,7 @@ import sys
 from layout import frame, mos, pad
 from layout.kit import snap
 from layout.pad import (LANE, PAD_SIZE, VDD_TRUNK, VSS_TRUNK, Device, blocker, draw_buses,
-                        guard, place_row, row_box, row_pair, run_lanes, tie)
+                        guard, place_row, predriver_rows, row_box, row_pair, run_lanes, tie)
 from layout.route import NetCanvas, hwire, via12, via23_box, vwire, wire
 
 CELL = "tp_pad_tol25"
@@ -190,31 +190,14 @@ def tracking(canvas, risers):
 # Pre-driver, input stage and ZN buffer
 # ==================================================================
 
-DRIVER_N = [
-    Device("MNEN", "n", 0.5, 0.13, 1, "ENB", "EN", "VSS"),
-    Device("MNUA", "n", 2.0, 0.13, 1, "PU1", "I", "NU1"),
-    Device("MNUB", "n", 2.0, 0.13, 1, "NU1", "ENB", "VSS", drain_up=False),
-    Device("MNU2", "n", 2.5, 0.13, 1, "PU2", "PU1", "VSS"),
-    Device("MNU3", "n", 5.0, 0.13, 2, "PU", "PU2", "VSS"),
-    Device("MNDA", "n", 1.0, 0.13, 1, "PD1", "I", "VSS"),
-    Device("MNDB", "n", 1.0, 0.13, 1, "PD1", "EN", "VSS"),
-    Device("MND2", "n", 2.5, 0.13, 1, "PD2", "PD1", "VSS"),
-    Device("MND3", "n", 5.0, 0.13, 2, "PD", "PD2", "VSS"),
+# the clear pulse of G3 sits at the end of the pre-driver rows
+DRIVER_N, DRIVER_P = predriver_rows()
+DRIVER_N += [
     Device("MND1", "n", 0.3, 0.5, 1, "PUD", "PU2", "VSS"),
     Device("MNC1", "n", 1.0, 0.13, 1, "CLR", "ENB", "VSS"),
     Device("MNC2", "n", 2.0, 1.0, 1, "CLR", "PUD", "VSS"),
 ]
-
-DRIVER_P = [
-    Device("MPEN", "p", 1.0, 0.13, 1, "ENB", "EN", "VDD", drain_up=False, flip=True),
-    Device("MPUA", "p", 1.5, 0.13, 1, "PU1", "I", "VDD", drain_up=False, flip=True),
-    Device("MPUB", "p", 1.5, 0.13, 1, "PU1", "ENB", "VDD", drain_up=False, flip=True),
-    Device("MPU2", "p", 5.0, 0.13, 1, "PU2", "PU1", "VDD", drain_up=False, flip=True),
-    Device("MPU3", "p", 5.0, 0.13, 4, "PU", "PU2", "VDD", drain_up=False, flip=True),
-    Device("MPDA", "p", 3.0, 0.13, 1, "PD1", "I", "PP1", drain_up=False, flip=True),
-    Device("MPDB", "p", 3.0, 0.13, 1, "PP1", "EN", "VDD", drain_up=True, flip=True),
-    Device("MPD2", "p", 5.0, 0.13, 1, "PD2", "PD1", "VDD", drain_up=False, flip=True),
-    Device("MPD3", "p", 5.0, 0.13, 4, "PD", "PD2", "VDD", drain_up=False, flip=True),
+DRIVER_P += [
     Device("MPD1", "p", 0.3, 2.0, 1, "PUD", "PU2", "VDD", drain_up=False, flip=True),
     Device("MPC1", "p", 2.0, 0.13, 1, "CL1", "ENB", "VDD", drain_up=True, flip=True),
     Device("MPC2", "p", 2.0, 0.13, 1, "CLR", "PUD", "CL1", drain_up=False, flip=True),

@@ -2,9 +2,7 @@
 # test_rx.py    figures and command of the rx bench
 # ------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pad
 import rx
 from tpad import wave
+import command
 from rawfile import write_raw
 from tpad.wave import MeasureError
 
@@ -364,19 +363,7 @@ def test_command_without_environment_fails(monkeypatch, capsys):
 # ==================================================================
 
 def run_command(tmp_path, cells):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n.param vdd=1.2\n")
-    environment = dict(
-        os.environ,
-        SIGNOFF_HEADER=str(header),
-        SIGNOFF_NETLIST=str(CASES / cells),
-        SIGNOFF_DIR=str(tmp_path / "run"),
-        SIGNOFF_VDD="1.2",
-        SIGNOFF_CORNER="tt",
-        SIGNOFF_TEMP="25",
-    )
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "rx.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
+    return command.run_bench(tmp_path, "rx", cells)
 
 
 def test_command_on_an_ideal_receiver(tmp_path):

@@ -2,9 +2,7 @@
 # test_tx.py    figures, ammeters and command of the tx bench
 # ------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import pad
 import tx
+import command
 from rawfile import write_raw
 from tpad.wave import MeasureError
 
@@ -262,19 +261,7 @@ def test_crowbar_of_a_short_run_fails(tmp_path):
 # ==================================================================
 
 def run_command(tmp_path, cells):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n.param vdd=1.2\n")
-    environment = dict(
-        os.environ,
-        SIGNOFF_HEADER=str(header),
-        SIGNOFF_NETLIST=str(CASES / cells),
-        SIGNOFF_DIR=str(tmp_path / "run"),
-        SIGNOFF_VDD="1.2",
-        SIGNOFF_CORNER="tt",
-        SIGNOFF_TEMP="25",
-    )
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "tx.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
+    return command.run_bench(tmp_path, "tx", cells)
 
 
 def test_command_on_switches(tmp_path):

@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------
+# command.py    bench commands run as signoff runs them
+# ------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_bench(tmp_path, bench, cells):
+    """benches/BENCH.py on stand-in cells from tests/cases, at tt and 1.2 V."""
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=1.2\n")
+    environment = dict(
+        os.environ,
+        SIGNOFF_HEADER=str(header),
+        SIGNOFF_NETLIST=str(CASES / cells),
+        SIGNOFF_DIR=str(tmp_path / "run"),
+        SIGNOFF_VDD="1.2",
+        SIGNOFF_CORNER="tt",
+        SIGNOFF_TEMP="25",
+    )
+    return subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300)
