@@ -58,14 +58,20 @@ def setting_from_environment():
 # Decks
 # ==================================================================
 
-def deck_text(title, setting, stimulus, control):
-    """A deck around the pad: the signoff header and cells, the stimulus, then the control block."""
+def deck_text(title, setting, stimulus, control, vdd_source=None):
+    """A deck around the pad: the signoff header and cells, the stimulus, then the control block.
+
+    vdd_source, if given, replaces the constant value of VDD.
+    """
+    supplies = PAD_AND_SUPPLIES
+    if vdd_source:
+        supplies = supplies.replace("VVDD    VDD    0    {vdd}", f"VVDD    VDD    0    {vdd_source}")
     return "\n".join([
         title,
         f".include {setting.header}",
         f".include {setting.netlist}",
         "",
-        PAD_AND_SUPPLIES,
+        supplies,
         stimulus.strip("\n"),
         "",
         ".control",

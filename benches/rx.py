@@ -45,7 +45,7 @@ EDGE_SPAN    = 8e-9
 # Release
 # ==================================================================
 
-def release_deck(setting):
+def release_deck(setting, saves="v(i) v(en) v(pad) v(zn)"):
     stimulus = f"""
 VI      I      0    PWL(0 0 {DATA_RISE:g} 0 {DATA_RISE + EDGE:g} {{vdd}})
 VEN     EN     0    PWL(0 0 {ENABLE_RISE:g} 0 {ENABLE_RISE + EDGE:g} {{vdd}})
@@ -54,8 +54,8 @@ CZN     ZN     VSS  {ZN_LOAD:g}
 
 .tran 10p {ENABLE_RISE + RELEASE_RUN:g} 0 {RELEASE_STEP:g}
 """
-    control = """
-save v(i) v(en) v(pad) v(zn)
+    control = f"""
+save {saves}
 run
 write release.raw
 """
@@ -90,7 +90,7 @@ def release(setting):
 # Pulses
 # ==================================================================
 
-def pulse_deck(setting, rate):
+def pulse_deck(setting, rate, saves="v(src) v(pad) v(zn)"):
     period, count, step, edge_step = RATES[rate]
     width = period / 2 - PULSE_EDGE
     starts = [PULSE_START + edge * period / 2 for edge in range(2 * count)]
@@ -105,7 +105,7 @@ CZN     ZN     VSS  {ZN_LOAD:g}
 .tran 10p {PULSE_START + count * period + PULSE_EDGE:g} 0 {step:g}
 """
     control = f"""
-save v(src) v(pad) v(zn)
+save {saves}
 run
 write pulse_{rate}.raw
 """

@@ -97,7 +97,7 @@ def metered_netlist(text):
 # Decks
 # ==================================================================
 
-def pulse_deck(setting, rate, metered):
+def pulse_deck(setting, rate, metered, saves=None):
     period, count, step, edge_step = RATES[rate]
     width = period / 2 - EDGE
     starts = [START + edge * period / 2 for edge in range(2 * count)]
@@ -109,7 +109,7 @@ CPAD    PAD    VSS  {PAD_LOAD:g}
 {grid}
 .tran 10p {START + count * period + EDGE:g} 0 {step:g}
 """
-    probes = "v(i) v(pad) v(x1.pg) v(x1.nw)"
+    probes = saves or "v(i) v(pad) v(x1.pg) v(x1.nw)"
     if metered:
         probes += " i(v.x1.vpo1) i(v.x1.vno1)"
     control = f"""

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------
-# command.py    bench commands run as signoff runs them
+# command.py    bench commands and headers as signoff makes them
 # ------------------------------------------------------------------
 
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+from tpad import spice
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -26,3 +28,23 @@ def run_bench(tmp_path, bench, cells):
     )
     return subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=300)
+
+
+def kit_header(path, vdd=1.2):
+    """The typical corner's model libraries, as signoff's header gives them."""
+    models = spice.kit_path("libs.tech", "ngspice", "models")
+    lines = [
+        "* tt",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerHBT.lib hbt_typ",
+        f".lib {models}/cornerDIO.lib dio_tt",
+        f".include {models}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        ".temp 25",
+        f".param vdd={vdd}",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return path

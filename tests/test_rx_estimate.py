@@ -13,6 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import command
 import pad
 import rx_input
 from tpad import spice
@@ -306,31 +307,13 @@ def test_expression_with_unknown_name_fails():
 # Second opinion
 # ==================================================================
 
-def kit_header(path, models):
-    lines = [
-        "* tt",
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerMOShv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        f".lib {models}/cornerHBT.lib hbt_typ",
-        f".lib {models}/cornerDIO.lib dio_tt",
-        f".include {models}/sg13g2_bondpad.lib",
-        ".option seed=1",
-        ".temp 25",
-        f".param vdd={VDD}",
-    ]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def test_capacitance_at_1v1_against_hand_estimate(tmp_path):
     assert EXTRACTED.is_file(), f"no {EXTRACTED}; run signoff extract signoff/tp.toml {CELL}"
     models = spice.kit_path("libs.tech", "ngspice", "models")
     parts = estimate(EXTRACTED, models)
     expected = sum(parts.values())
 
-    setting = pad.Setting(kit_header(tmp_path / "header.spice", models), EXTRACTED, tmp_path, VDD)
+    setting = pad.Setting(command.kit_header(tmp_path / "header.spice"), EXTRACTED, tmp_path, VDD)
     measured = rx_input.ramps(setting)["cap_1v1_pf"] * 1e-12
 
     shown = ", ".join(f"{name} {value * 1e15:.1f} fF" for name, value in parts.items())
