@@ -195,7 +195,77 @@ Figure                   tt          ss          Limit
 Release time (ns)        4.52        7.10        max 100
 =======================  ==========  ==========  ==========
 
-8 Simulation Settings
+8 Device Stress
+===============
+
+The cell uses thin-oxide devices only, so every terminal pair of every
+device is held to the limits below, which come from the SG13G2 Process
+Specification (sections 2.1 and 2.2) and the header of the kit's
+thin-oxide model file. The ``oxide`` bench runs the stimuli of the rx and
+tx benches at both rates, the release after transmit, the receive-mode
+DC sweep from 0 V to 2.5 V and back, and EN rising and falling with PAD
+held at 0 V and at 1.2 V through 50 ohm. The project's check
+``tpad.oxide`` then reads every MOS device of the extracted cell with its
+drain, gate, source and body nets and takes the largest value of each
+pair over all of these runs. A settled value is one where every device
+net has moved by less than 1 mV in the last 2 ns, and every point of a
+DC sweep. The figures below come from ``signoff sim signoff/tp.toml
+oxide`` at each corner on 2026-12-20.
+
+=========================================  ==========  ==========  ==========  ==============
+Figure (V)                                 tt          ss          ff          Limit
+=========================================  ==========  ==========  ==========  ==============
+Gate to drain, source or body              1.34        1.42        1.47        max 1.65
+Drain to source, settled                   1.32        1.46        1.41        max 1.5
+Drain to source, peak                      1.67        1.77        1.54        max 1.8
+Junction forward bias, settled             0.081       0.053       0.093       max 0.3
+Junction forward bias, peak                0.580       0.586       0.551       0.6, gates nothing
+Junction reverse bias                      2.50        2.50        2.50        max 12
+=========================================  ==========  ==========  ==========  ==============
+
+The device pairs nearest their limits at ss, by their share of the
+limit, are listed below (``tpad.oxide --table``, same run).
+
+=================  ===========  ==================  ==========  ==========  ==================
+Device             Pair         Figure              Value (V)   Limit (V)   Run
+=================  ===========  ==================  ==========  ==========  ==================
+Ni1                drain to     peak                1.775       1.8         100 MHz receive,
+                   source                                                   rising edge
+Po1                drain to     forward peak        0.586       0.6         1 MHz receive,
+                   well                                                     rising edge
+Po8, Po4, Po2,     PAD side to  forward peak        0.586       0.6         the same edge
+Po7                well
+No5                drain to     settled             1.464       1.5         1 MHz receive,
+                   source                                                   PAD high
+No2                drain to     settled             1.464       1.5         the same
+                   source
+=================  ===========  ==================  ==========  ==========  ==================
+
+On each rising edge in receive mode PAD leads NW by a PMOS threshold
+until Po7 conducts, so the forward peak of every PMOS with a terminal on
+PAD reaches 0.58 V to 0.59 V. No5 and No2 carry PAD less MID while the
+pad is high, because Ps1 joins G3S to MID. At ff the settled drain to
+source voltage is largest on the pre-driver stacks, where EN's edge
+couples the inner node of a stack that is off (NU1, PP1) about 0.09 V
+past a rail.
+
+Outside the operating conditions of section 3 the ``abuse`` bench gives
+the largest gate voltage of any device in two cases, in rows that gate
+nothing. When EN falls with PAD held at 2.5 V through 50 ohm and I high,
+the pre-driver pulls PG down while NW is still near the pad, and Po1 and
+Po5 see 1.79 V from gate to well (tt). When VDD ramps from 0 V in
+200 ns with PAD held at 2.5 V, every device whose gate is on VDD and
+whose drain or source is on PAD (No2, Ni1, Po8, No8) sees the full
+2.5 V at the start of the ramp.
+
+=========================================  ==========  ==========  ==========  ==============
+Largest gate voltage (V)                   tt          ss          ff          Limit
+=========================================  ==========  ==========  ==========  ==============
+EN falling, PAD at 2.5 V                   1.79        1.71        1.83        1.65, gates nothing
+VDD ramping up, PAD at 2.5 V               2.50        2.50        2.50        1.65, gates nothing
+=========================================  ==========  ==========  ==========  ==============
+
+9 Simulation Settings
 =====================
 
 Every simulation carries the ngspice option ``rshunt=1e14``, a 1e14 ohm
@@ -229,8 +299,8 @@ Current ratio to tp_pad_conv               1.9698e8 /     1.8213e7 /     4.4351e
 
 The largest change is 0.24 % (PG's lag at ff, 0.33 nV).
 
-9 Conventional Reference
-========================
+10 Conventional Reference
+=========================
 
 ``tp_pad_conv`` is the buffer that the tolerant pad is measured
 against. It has the same frame, pins and pre-driver. Its Po1 (800 um,
@@ -240,19 +310,23 @@ directly into the same ZN buffer as drawn at first (110 um and 60 um).
 With PAD at 2.5 V in receive mode the drain of Po1 forward-biases into
 its well on VDD. An ideal source then forces about 1.8 A into the pad at
 tt (the ratio in section 5 times the tolerant pad's 9.2 nA), which a real
-driver would limit by its own impedance. The cell is drawn and passes
-DRC, LVS, extraction, LEF and originality. It has no Liberty yet.
+driver would limit by its own impedance. The same state is the negative
+case of the oxide check (``tests/test_oxide.py``): No1 and the NMOS of
+INV1 hold 2.5 V from gate to drain or source, and Po1's drain is 1.3 V
+forward into its well. Po1's own gate is on PU at VDD, so it sees only
+1.3 V. The cell is drawn and passes DRC, LVS, extraction, LEF and
+originality. It has no Liberty yet.
 
-10 Verification
+11 Verification
 ===============
 
 ``signoff run signoff/tp.toml`` is the library's sign-off, and only a run
 that ends in SIGNOFF PASS is signed off. The run of 2026-12-20 ended in
 SIGNOFF OPEN. Both pad cells pass DRC, LVS, extraction, LEF, originality
-and rebuilt views. Every rx, rx_dc and tx row passes at its corners.
-The oxide, abuse and kit benches, the oxide check and the Liberty of the
-pads are not built yet, and every row they cover stands in the pending
-list ``signoff/pending`` with its reason.
+and rebuilt views. Every rx, rx_dc, tx and oxide row passes at its
+corners. The kit comparison and the Liberty of the pads are not built
+yet, and every row they cover stands in the pending list
+``signoff/pending`` with its reason.
 
 Five faults are planted in copies of the cell by the same run, each a
 patch that changes the schematic and the layout alike, so that LVS
@@ -273,8 +347,7 @@ but Po2 alone holds PG with the pad, so only the leakage row sees it.
 With Po5's gate on VDD, No3 alone still pulls PG to within 1 mV of VSS.
 The three faults that are not caught stand on the pending list.
 
-The whole of ``.ci/run`` was timed once on a clean clone under
-``taskset -c 0,1`` on 2026-12-20. The build and the tests took 229 s,
-of which most is the sign-off run. That timing predates the rx_dc, rx
-and tx benches and the planted faults; ``make test`` now takes 309 s on
-eight cores.
+The whole of ``.ci/run`` was timed on a clean clone under
+``taskset -c 0,1`` on 2026-12-20. Before the oxide and abuse benches
+(commit 8bee7e4) the build and the tests took 527 s, of which the
+sign-off run took most.

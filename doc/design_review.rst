@@ -15,9 +15,9 @@ made on the plan alone, before any design work, and each finding was worked
 by hand through a concrete case without simulation. Every finding has been
 fixed in the plan or is kept with its reason. The last column names the
 bench, row or test that must show the fix. The rx_dc, rx and tx benches
-run on the extracted tp_pad_tol25 in every sign-off run. The oxide, abuse
-and loopback benches are not written yet, so those rows name the release
-that brings them. Every coverage item that is still missing stands on the
+run on the extracted tp_pad_tol25 in every sign-off run, and so do the
+oxide and abuse benches. The loopback benches are not written yet, so
+those rows name the release that brings them. Every coverage item that is still missing stands on the
 pending list.
 
 The findings are listed below in order of severity.
@@ -57,8 +57,9 @@ The findings are listed below in order of severity.
        The drain-source limit is split into 1.5 V settled and 1.8 V peak.
        The schematic contains Pm1, now at 0.3 / 4 um after the second review (section 2, case 1).
      - oxide bench at tt, ss and ff, rows channel_settled and channel_peak,
-       judged by the project's oxide check. Neither the bench nor the check
-       exists yet. Both come with release 1.
+       judged by the project's oxide check ``tpad.oxide``. At ss No2 and
+       No5 settle at 1.464 V against 1.5 V, and Ni1 peaks at 1.775 V
+       against 1.8 V on a 100 MHz rising edge (datasheet, section 8).
    * - R3
      - Loopback at any rate. ZN is the complement of PAD, and a complemented
        PRBS-7 stream is not a shift of the true one, so an XOR checker flags
@@ -83,7 +84,9 @@ The findings are listed below in order of severity.
        PAD at 0 V and 1.2 V only. The datasheet states both conditions
        (section 3).
      - abuse bench, rows abuse_turnaround and abuse_powerup, which gate
-       nothing. The bench does not exist yet and comes with release 1.
+       nothing. EN falling with PAD at 2.5 V gives 1.71 V to 1.83 V from
+       gate to well on Po1 and Po5, and VDD ramping up gives 2.5 V on
+       every device whose gate is on VDD and whose channel touches PAD.
    * - R5
      - Receive mode with a fast rising PAD. Po7 conducts only once PAD
        exceeds VDD by a PMOS threshold, so the drain of Po1 leads NW by at
@@ -93,10 +96,10 @@ The findings are listed below in order of severity.
      - The 0.3 V bound applies to settled values only. The transient forward
        peak is printed against 0.6 V in a row that gates nothing.
      - oxide bench, rows junction_forward (binding) and
-       junction_forward_peak (gates nothing). The rx bench now drives the
-       fast rising edges, but the oxide bench and the check that judges
-       the junctions are not written yet, and both rows stand on the
-       pending list.
+       junction_forward_peak (gates nothing). The settled forward bias is
+       at most 0.093 V (ff), and the peak on a rising receive edge is
+       0.55 V to 0.59 V on every PMOS with a terminal on PAD, Po1's drain
+       among them, against the 0.6 V of the row that gates nothing.
    * - R6
      - A locked rate-sweep row would make CI run the sweep at every corner,
        which is 25 to 33 loopback runs and 101 to 117 minutes on two cores.
