@@ -226,6 +226,13 @@ def test_truncated_raw_fails(tmp_path):
         oxide.check(PAIR, "pair", [path])
 
 
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "bench.raw"
+    path.write_text("Title: bench\nNo. Variables: seven\nBinary:\n")
+    with pytest.raises(MeasureError):
+        oxide.check(PAIR, "pair", [path])
+
+
 def test_net_absent_from_raw_fails(tmp_path):
     path = tmp_path / "bench.raw"
     traces = levels()

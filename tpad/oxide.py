@@ -221,12 +221,13 @@ class Worst:
     pair:   str = ""
     time:   float = 0.0
     bench:  str = ""
+    dc:     bool = False
     seen:   bool = field(default=False, repr=False)
 
-    def offer(self, value, device, pair, time, bench):
+    def offer(self, value, device, pair, time, bench, dc=False):
         if not self.seen or value > self.value:
-            self.value, self.device, self.pair, self.time, self.bench, self.seen = \
-                value, device, pair, time, bench, True
+            self.value, self.device, self.pair, self.time, self.bench, self.dc, self.seen = \
+                value, device, pair, time, bench, dc, True
 
 
 def scan(runs, devices):
@@ -252,9 +253,9 @@ def scan(runs, devices):
                     index = int(np.argmax(values))
                     value = float(values[index])
                     at = float(scale[index])
-                    worst[name].offer(value, device.label, pair, at, bench)
+                    worst[name].offer(value, device.label, pair, at, bench, is_dc)
                     pairs.setdefault((name, device.label, pair), Worst()).offer(value, device.label, pair, at,
-                                                                                 bench)
+                                                                                 bench, is_dc)
     for name, found in worst.items():
         if not found.seen:
             raise MeasureError(f"no settled point in any run, so {name} has no value")
@@ -286,9 +287,9 @@ def read_limits(path):
 def table(pairs, limits, count):
     """The device pairs nearest their limits, as text lines."""
     ranked = sorted(pairs.items(), key=lambda item: item[1].value / limits[item[0][0]], reverse=True)
-    lines = [f"{'device':<28} {'pair':<12} {'figure':<24} {'value':>8} {'limit':>7} {'time':>10}  bench"]
+    lines = [f"{'device':<28} {'pair':<12} {'figure':<24} {'value':>8} {'limit':>7} {'when':>10}  bench"]
     for (name, _, _), found in ranked[:count]:
-        at = "dc" if found.bench.endswith("dc") else f"{found.time * 1e9:.2f} ns"
+        at = f"at {found.time:.2f} V" if found.dc else f"{found.time * 1e9:.2f} ns"
         lines.append(f"{found.device:<28} {found.pair:<12} {name:<24} {found.value:8.4f} {limits[name]:7.3g} "
                      f"{at:>10}  {found.bench}")
     return lines
