@@ -28,7 +28,7 @@ $(UV):
 
 $(VENV)/.done: $(UV)
 	$(UV) venv --allow-existing --python $(PYTHON_312) $(VENV)
-	$(UV) pip install --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
+	$(UV) pip install --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf 'liberty-parser~=0.0.29' pytest
 	$(UV) pip install --python $(PY) --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
