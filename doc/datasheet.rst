@@ -265,8 +265,46 @@ EN falling, PAD at 2.5 V                   1.79        1.71        1.83        1
 VDD ramping up, PAD at 2.5 V               2.50        2.50        2.50        1.65, gates nothing
 =========================================  ==========  ==========  ==========  ==============
 
-9 Simulation Settings
-=====================
+9 Comparison with the Kit's I/O Cell
+====================================
+
+The nearest cell of the kit is ``sg13g2_IOPadInOut30mA``, a bidirectional
+pad with thick-oxide drivers on a 3.3 V I/O supply. The ``kit`` bench
+drives both pads from a 0.1 ns input edge and holds each pad low by its
+own driver for the leakage. The kit's delay is read from its own Liberty
+(``sg13g2_io_typ_1p2V_3p3V_25C`` and ``sg13g2_io_slow_1p08V_3p0V_125C``),
+because the kit's netlist does not simulate a transmit edge at ss with
+any ngspice setting. The gate diode of its NMOS clamp steps its stored
+charge at a few millivolts of reverse bias, and ngspice 45 crosses that
+step only with time steps of 0.5 ns or more at tt and not at all at ss.
+At tt the netlist, so run, gives 2.45 ns (rise) and 2.12 ns (fall) at
+10 pF against 2.58 ns and 2.27 ns in the Liberty (``tests/test_kit.py``).
+The Liberty's tables end at 10 pF, so both pads are compared there and
+not at the 30 pF of the kit_delay row. Leakage is the sum of the
+magnitudes of all four supply currents, so a path from a supply to its
+ground counts twice, in both pads alike. The figures were made by
+``signoff sim signoff/tp.toml kit`` on 2026-12-20.
+
+=========================================  ==============  ==============  ==============  ==============
+Figure                                     tp_pad_tol25    Kit cell        tp_pad_tol25    Kit cell
+                                           tt              tt              ss              ss
+=========================================  ==============  ==============  ==============  ==============
+Area (um2, from the LEF)                   14400           14400           14400           14400
+Supplies (V)                               1.2             1.2 and 3.3     1.08            1.08 and 3.0
+Delay to PAD at 10 pF, worse edge (ns)     0.55            2.58            0.87            4.19
+Supply leakage, PAD low (nA)               51.1            4.1             206             30.6
+=========================================  ==============  ==============  ==============  ==============
+
+The tolerant pad is 4.7 times faster into 10 pF at tt but leaks 12 times
+as much (6.7 times at ss). Its leakage flows almost all from VDD to VSS,
+25.6 nA at tt, through thin-oxide devices only. The kit_leak row (at most 1.0)
+is not met, and the kit_delay row, which names 30 pF, has no figure;
+both stand on the pending list. Note that the kit's Liberty gives its pad
+a ``max_capacitance`` of 4.83 pF, so its 10 pF column already lies past
+the kit's own stated limit.
+
+10 Simulation Settings
+======================
 
 Every simulation carries the ngspice option ``rshunt=1e14``, a 1e14 ohm
 resistor from every node to ground. It gives a gate that a planted fault
@@ -299,7 +337,7 @@ Current ratio to tp_pad_conv               1.9698e8 /     1.8213e7 /     4.4351e
 
 The largest change is 0.24 % (PG's lag at ff, 0.33 nV).
 
-10 Conventional Reference
+11 Conventional Reference
 =========================
 
 ``tp_pad_conv`` is the buffer that the tolerant pad is measured
@@ -317,15 +355,15 @@ forward into its well. Po1's own gate is on PU at VDD, so it sees only
 1.3 V. The cell is drawn and passes DRC, LVS, extraction, LEF and
 originality. It has no Liberty yet.
 
-11 Verification
+12 Verification
 ===============
 
 ``signoff run signoff/tp.toml`` is the library's sign-off, and only a run
 that ends in SIGNOFF PASS is signed off. The run of 2026-12-20 ended in
 SIGNOFF OPEN. Both pad cells pass DRC, LVS, extraction, LEF, originality
 and rebuilt views. Every rx, rx_dc, tx and oxide row passes at its
-corners. The kit comparison and the Liberty of the pads are not built
-yet, and every row they cover stands in the pending list
+corners. The Liberty of the pads is not built yet, the kit rows are not
+met (section 9), and every such item stands in the pending list
 ``signoff/pending`` with its reason.
 
 Five faults are planted in copies of the cell by the same run, each a
