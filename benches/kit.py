@@ -166,28 +166,16 @@ def pulse(name, node):
 
 def kit_deck_text(title, setting, iovdd, stimulus, control):
     """A deck around the kit cell, from the kit's own netlist."""
-    return "\n".join([
-        title,
-        f".include {setting.header}",
-        f".include {spice.kit_path('libs.ref', 'sg13g2_io', 'spice', 'sg13g2_io.spi')}",
-        "",
-        f"X1      VSS VDD IOVSS IOVDD P2C C2P C2P_EN PAD  {KIT_CELL}",
-        "VVDD    VDD    0    {vdd}",
-        "VVSS    VSS    0    0",
-        f"VIOVDD  IOVDD  0    {iovdd:g}",
-        "VIOVSS  IOVSS  0    0",
-        "VEN     C2P_EN 0    {vdd}",
-        stimulus.strip("\n"),
-        "",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        control.strip("\n"),
-        ".endc",
-        "",
-        ".end",
-        "",
-    ])
+    circuit = f"""\
+X1      VSS VDD IOVSS IOVDD P2C C2P C2P_EN PAD  {KIT_CELL}
+VVDD    VDD    0    {{vdd}}
+VVSS    VSS    0    0
+VIOVDD  IOVDD  0    {iovdd:g}
+VIOVSS  IOVSS  0    0
+VEN     C2P_EN 0    {{vdd}}
+"""
+    cells = spice.kit_path("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
+    return pad.deck_text(title, setting, stimulus, control, circuit=circuit, cells=cells)
 
 
 def own_transmit_deck(setting, load):

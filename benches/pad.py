@@ -58,20 +58,20 @@ def setting_from_environment():
 # Decks
 # ==================================================================
 
-def deck_text(title, setting, stimulus, control, vdd_source=None):
+def deck_text(title, setting, stimulus, control, vdd_source=None, circuit=PAD_AND_SUPPLIES, cells=None):
     """A deck around the pad: the signoff header and cells, the stimulus, then the control block.
 
-    vdd_source, if given, replaces the constant value of VDD.
+    vdd_source, if given, replaces the constant value of VDD. circuit and
+    cells put another cell and netlist in place of the pad's.
     """
-    supplies = PAD_AND_SUPPLIES
     if vdd_source:
-        supplies = supplies.replace("VVDD    VDD    0    {vdd}", f"VVDD    VDD    0    {vdd_source}")
+        circuit = circuit.replace("VVDD    VDD    0    {vdd}", f"VVDD    VDD    0    {vdd_source}")
     return "\n".join([
         title,
         f".include {setting.header}",
-        f".include {setting.netlist}",
+        f".include {cells or setting.netlist}",
         "",
-        supplies,
+        circuit,
         stimulus.strip("\n"),
         "",
         ".control",

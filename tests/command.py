@@ -30,8 +30,8 @@ def run_bench(tmp_path, bench, cells):
                           capture_output=True, text=True, timeout=300)
 
 
-def kit_header(path, vdd=1.2):
-    """The typical corner's model libraries, as signoff's header gives them."""
+def kit_header(path, vdd=1.2, options=()):
+    """The typical corner's model libraries, as signoff's header gives them, with more .option lines."""
     models = spice.kit_path("libs.tech", "ngspice", "models")
     lines = [
         "* tt",
@@ -43,6 +43,7 @@ def kit_header(path, vdd=1.2):
         f".lib {models}/cornerDIO.lib dio_tt",
         f".include {models}/sg13g2_bondpad.lib",
         ".option seed=1",
+        *(f".option {option}" for option in options),
         ".temp 25",
         f".param vdd={vdd}",
     ]

@@ -10,10 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import command
 import kit
 import pad
 from rawfile import write_raw
-from tpad import spice
 from tpad.wave import MeasureError
 
 VDD   = 1.2
@@ -28,30 +28,11 @@ BAND  = (0.9, 1.1)
 # Kit netlist against the kit Liberty
 # ==================================================================
 
-def tt_header(path, models):
-    lines = [
-        "* tt",
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerMOShv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        f".lib {models}/cornerHBT.lib hbt_typ",
-        f".lib {models}/cornerDIO.lib dio_tt",
-        f".include {models}/sg13g2_bondpad.lib",
-        ".option seed=1",
-        ".option rshunt=1e14",
-        ".temp 25",
-        f".param vdd={VDD}",
-    ]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def test_kit_delay_at_10pf_against_its_liberty(tmp_path):
     corner = kit.read_kit_corner(kit.kit_liberty("tt", VDD, 25))
     assert corner.iovdd == pytest.approx(IOVDD)
 
-    header = tt_header(tmp_path / "header.spice", spice.kit_path("libs.tech", "ngspice", "models"))
+    header = command.kit_header(tmp_path / "header.spice", VDD, options=["rshunt=1e14"])
     setting = pad.Setting(header, None, tmp_path, VDD)
     deck = kit.kit_transmit_deck(setting, corner.iovdd, LOAD)
     raw = pad.simulate(setting, "kit_tx", deck, ["kit_tx.raw"])[0]
