@@ -386,6 +386,8 @@ With Po5's gate on VDD, No3 alone still pulls PG to within 1 mV of VSS.
 The three faults that are not caught stand on the pending list.
 
 The whole of ``.ci/run`` was timed on a clean clone under
-``taskset -c 0,1`` on 2026-12-20. Before the oxide and abuse benches
-(commit 8bee7e4) the build and the tests took 527 s, of which the
-sign-off run took most.
+``taskset -c 0,1`` on 2026-12-20. The build and the tests took 1027 s
+(commit fce63b3). In that run the sign-off's spec check ran for 732 s,
+the logic check for 270 s and the planted faults for 244 s, partly at
+the same time. Before the oxide, abuse and kit benches (commit 8bee7e4)
+the build and the tests took 527 s.
