@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------
 
 import functools
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -135,15 +134,9 @@ def read_kit_corner(path):
 
 
 def kit_corner(setting):
-    environment = os.environ
-    missing = [name for name in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP") if not environment.get(name)]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set")
-    try:
-        temp = float(environment["SIGNOFF_TEMP"])
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_TEMP is {environment['SIGNOFF_TEMP']!r}, not a number") from None
-    return read_kit_corner(kit_liberty(environment["SIGNOFF_PROCESS"], setting.vdd, temp))
+    process = pad.environment("SIGNOFF_PROCESS")["SIGNOFF_PROCESS"]
+    temp = pad.environment_number("SIGNOFF_TEMP")
+    return read_kit_corner(kit_liberty(process, setting.vdd, temp))
 
 
 def table_value(table, slew, load):

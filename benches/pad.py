@@ -33,23 +33,32 @@ class Setting:
     vdd:     float
 
 
-def setting_from_environment():
-    environment = os.environ
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not environment.get(name)]
+def environment(*names):
+    """The named variables of the run, every one of which must be set."""
+    missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"{', '.join(missing)} not set")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}, not a number") from None
+    return {name: os.environ[name] for name in names}
 
-    header = Path(environment["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+
+def environment_number(name):
+    text = environment(name)[name]
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is {text!r}, not a number") from None
+
+
+def setting_from_environment():
+    environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    vdd = environment_number("SIGNOFF_VDD")
+
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise MeasureError(f"no {path}")
-    folder = Path(environment["SIGNOFF_DIR"]).resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Setting(header, netlist, folder, vdd)
 
@@ -118,16 +127,24 @@ def simulate(setting, name, text, raws):
 # Command
 # ==================================================================
 
-def run_bench(name, parts):
-    """Runs every part and prints all figures, or none if any part fails."""
-    figures = {}
+def report(name, measure):
+    """Prints every figure that measure() returns, or none and an error if it fails."""
     try:
-        setting = setting_from_environment()
-        for part in parts:
-            figures.update(part(setting))
+        figures = measure()
     except MeasureError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.5g}")
     return 0
+
+
+def run_bench(name, parts):
+    """Runs every part and prints all figures, or none if any part fails."""
+    def measure():
+        setting = setting_from_environment()
+        figures = {}
+        for part in parts:
+            figures.update(part(setting))
+        return figures
+    return report(name, measure)

@@ -3,7 +3,6 @@
 # rx_dc.py    figures of the receive-mode DC sweeps
 # ------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ BENCH_DIR = Path(__file__).resolve().parent
 ROOT      = BENCH_DIR.parent
 sys.path.insert(0, str(ROOT))
 
+import pad
 from tpad import wave
 from tpad.wave import MeasureError, signal
 
@@ -62,22 +62,10 @@ def figures(raws, vdd):
 
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        vdd = os.environ.get("SIGNOFF_VDD")
-        if not folder or not vdd:
-            raise MeasureError("SIGNOFF_DIR or SIGNOFF_VDD not set")
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD is {vdd!r}, not a number") from None
-        found = figures([Path(folder) / raw for raw in RAWS], vdd)
-    except MeasureError as error:
-        print(f"rx_dc: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    def measure():
+        folder = Path(pad.environment("SIGNOFF_DIR")["SIGNOFF_DIR"])
+        return figures([folder / raw for raw in RAWS], pad.environment_number("SIGNOFF_VDD"))
+    return pad.report("rx_dc", measure)
 
 
 if __name__ == "__main__":

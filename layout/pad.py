@@ -302,6 +302,14 @@ def rails(canvas):
     via23_box(canvas, "VSS", VSS_TRUNK[0], 140.6, VSS_TRUNK[1], 157.4)
 
 
+def core_pins(canvas, pins, height):
+    """Metal2 from each (net, x, bus y) up to the top edge, with a pin there."""
+    for net, x, y in pins:
+        vwire(canvas, "Metal2", net, x, y, height, LANE)
+        canvas.net = net
+        canvas.pin("Metal2", net, snap(x - LANE / 2), height - 2.0, snap(x + LANE / 2), height)
+
+
 # ==================================================================
 # Labels and output
 # ==================================================================

@@ -143,12 +143,8 @@ def logic(canvas, risers):
     draw_buses(canvas, lanes_b, buses_b, {"PAD": [PAD_RISER], "ZN": [ZN_RISER]})
     vwire(canvas, "Metal2", "PAD", PAD_RISER, risers["PAD"], buses_b["PAD"], LANE)
 
-    # core pins on Metal2 at the top edge
-    for net, x, y in (("I", I_RISER, buses_a["I"]), ("EN", EN_RISER, buses_a["EN"]),
-                      ("ZN", ZN_RISER, buses_b["ZN"])):
-        vwire(canvas, "Metal2", net, x, y, HEIGHT, LANE)
-        canvas.net = net
-        canvas.pin("Metal2", net, snap(x - LANE / 2), HEIGHT - 2.0, snap(x + LANE / 2), HEIGHT)
+    pad.core_pins(canvas, [("I", I_RISER, buses_a["I"]), ("EN", EN_RISER, buses_a["EN"]),
+                           ("ZN", ZN_RISER, buses_b["ZN"])], HEIGHT)
     return top_b
 
 

@@ -248,12 +248,8 @@ def logic(canvas, risers):
     vwire(canvas, "Metal2", "CLR", CLR_RISER, buses_a["CLR"], buses_b["CLR"], LANE)
     vwire(canvas, "Metal2", "G3S", G3S_RISER, risers["G3S"][1], buses_b["G3S"], LANE)
 
-    # core pins on Metal2 at the top edge
-    for net, x, y in (("I", I_RISER, buses_a["I"]), ("EN", EN_RISER, buses_a["EN"]),
-                      ("ZN", ZN_RISER, buses_b["ZN"])):
-        vwire(canvas, "Metal2", net, x, y, HEIGHT, LANE)
-        canvas.net = net
-        canvas.pin("Metal2", net, snap(x - LANE / 2), HEIGHT - 2.0, snap(x + LANE / 2), HEIGHT)
+    pad.core_pins(canvas, [("I", I_RISER, buses_a["I"]), ("EN", EN_RISER, buses_a["EN"]),
+                           ("ZN", ZN_RISER, buses_b["ZN"])], HEIGHT)
     return top_b
 
 
