@@ -9,13 +9,16 @@ UV         := build/uv/bin/uv
 export UV_CACHE_DIR := $(CURDIR)/build/cache/uv
 
 PAD_CELLS  := tp_pad_tol25 tp_pad_conv
+ROW_CELLS  := tp_dfrq_1 tp_xor2_1 tp_mux2_1
+CELLS      := $(PAD_CELLS) $(ROW_CELLS)
 SAMPLES    := build/prbs/txd.txt
 CORNERS    := tt ss ff
-GDS        := $(PAD_CELLS:%=build/gds/%.gds)
-LEF        := $(PAD_CELLS:%=build/lef/%.lef)
-EXTRACTED  := $(PAD_CELLS:%=build/extracted/%.spice)
+GDS        := $(CELLS:%=build/gds/%.gds)
+LEF        := $(CELLS:%=build/lef/%.lef)
+EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 LIBS       := $(CORNERS:%=build/lib/tp_%.lib)
-MODELS     := $(PAD_CELLS:%=build/verilog/%.v)
+MODELS     := $(CELLS:%=build/verilog/%.v)
+LAYOUT_LIB := $(filter-out layout/tp_%.py,$(wildcard layout/*.py))
 RING       := build/gds/tp_ring_seg.gds
 
 .PHONY: all setup views lef models lib prbs test signoff clean
@@ -44,11 +47,11 @@ $(VENV)/.done: $(UV)
 
 views: $(GDS) $(LEF) $(RING)
 
-build/gds/%.gds: layout/%.py layout/kit.py layout/kitlef.py layout/mos.py layout/route.py layout/frame.py layout/pad.py | setup
+build/gds/%.gds: layout/%.py $(LAYOUT_LIB) | setup
 	$(PY) -m layout.$* -o $@
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl tpad/lef.py | setup
-	$(PY) -m tpad.lef $< --cell $* --schematic cells/$*.cdl -o $@
+	$(PY) -m tpad.lef $< --cell $* --schematic cells/$*.cdl $(if $(filter $*,$(ROW_CELLS)),--site CoreSite) -o $@
 
 # the ring segment reads the kit's I/O cells from its GDS as it builds
 $(RING): layout/tp_ring_seg.py build/gds/tp_pad_tol25.gds build/lef/tp_pad_tol25.lef layout/kit.py layout/kitlef.py layout/frame.py | setup
