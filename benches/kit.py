@@ -19,6 +19,7 @@ from liberty.types import select_cell, select_pin, select_timing_table
 
 import pad
 from tpad import spice, wave
+from tpad.compare import table_value
 from tpad.wave import MeasureError, signal
 
 KIT_CELL   = "sg13g2_IOPadInOut30mA"
@@ -137,15 +138,6 @@ def kit_corner(setting):
     process = pad.environment("SIGNOFF_PROCESS")["SIGNOFF_PROCESS"]
     temp = pad.environment_number("SIGNOFF_TEMP")
     return read_kit_corner(kit_liberty(process, setting.vdd, temp))
-
-
-def table_value(table, slew, load):
-    """Bilinear interpolation inside a Liberty table. A point outside it fails."""
-    slews, loads, delays = table
-    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
-        raise MeasureError(f"slew {slew * 1e9:.3g} ns and load {load * 1e12:.3g} pF lie outside the Liberty table")
-    across = np.array([np.interp(load, loads, row) for row in delays])
-    return float(np.interp(slew, slews, across))
 
 
 # ==================================================================
