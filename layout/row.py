@@ -286,7 +286,7 @@ def place(x0, gaps, length=None):
     return edges
 
 
-def strip(canvas, kind, fingers, nodes, bare=(), length=None):
+def strip(canvas, kind, fingers, nodes, bare=(), length=None, ends=None, at=None):
     """Activ of one row with shared diffusion, its contacts and gate poly.
 
     kind is "n" (bottom row) or "p" (top row). fingers lists Finger left
@@ -295,8 +295,14 @@ def strip(canvas, kind, fingers, nodes, bare=(), length=None):
     contacted where the gap holds a contact and not listed in bare, and
     plain (a series node) otherwise. Ends are always contacted. The poly
     of each finger runs an endcap past the activ; the caller extends it.
+    ends gives the activ beyond the outer gates (left, right), at maps a
+    node index to the x of its contact column where the middle won't do.
     """
     length = length or GATE_LENGTH
+    ends = ends or (END, END)
+    at = at or {}
+    if min(ends) < END:
+        raise ValueError(f"strip ends {ends} are shorter than {END}")
     if kind not in ("n", "p"):
         raise ValueError(f"strip kind {kind!r} is neither n nor p")
     if len(nodes) != len(fingers) + 1:
@@ -308,8 +314,8 @@ def strip(canvas, kind, fingers, nodes, bare=(), length=None):
                 or (kind == "p" and bottom < plan.p_bottom):
             raise ValueError(f"a {kind} finger of {finger.width} um does not fit its row")
 
-    left = snap(fingers[0].x - END)
-    right = snap(fingers[-1].x + length + END)
+    left = snap(fingers[0].x - ends[0])
+    right = snap(fingers[-1].x + length + ends[1])
     result = Strip(kind, fingers, list(nodes), left, right)
 
     # activ, each finger's width out to the middle of its neighbour gaps
@@ -319,9 +325,18 @@ def strip(canvas, kind, fingers, nodes, bare=(), length=None):
         if gap < POLY_SPACE:
             raise ValueError(f"gates {index - 1} and {index} are {gap} um apart")
         contacted = gap >= CONTACTED_GAP and index not in bare
-        if not contacted and fingers[index].width != fingers[index - 1].width:
+        before, after = fingers[index - 1].width, fingers[index].width
+        if not contacted and before != after:
             raise ValueError(f"plain node {index} joins fingers of unequal width")
-        bounds.append(snap(fingers[index - 1].x + length + gap / 2))
+
+        # a step in the activ leaves the wider device its full extension
+        reach = max(gap / 2, ACTIV_EXTENSION)
+        if before > after:
+            bounds.append(snap(fingers[index - 1].x + length + reach))
+        elif after > before:
+            bounds.append(snap(fingers[index].x - reach))
+        else:
+            bounds.append(snap(fingers[index - 1].x + length + gap / 2))
     bounds.append(right)
     canvas.net = None
     for index, finger in enumerate(fingers):
@@ -340,8 +355,20 @@ def strip(canvas, kind, fingers, nodes, bare=(), length=None):
             gap = snap(fingers[index].x - fingers[index - 1].x - length)
             if gap < CONTACTED_GAP or index in bare:
                 continue
-            xc = bounds[index]
+            xc = snap(fingers[index - 1].x + length + gap / 2)
             neighbours = fingers[index - 1:index + 1]
+        if index in at:
+            xc = snap(at[index])
+            low, high = xc - CONT / 2 - CONT_GATE, xc + CONT / 2 + CONT_GATE
+            if (index > 0 and low < fingers[index - 1].x + length - 1e-9) or \
+                    (index < len(fingers) and high > fingers[index].x + 1e-9) or \
+                    xc - CONT / 2 - CONT_ACTIV < left - 1e-9 or xc + CONT / 2 + CONT_ACTIV > right + 1e-9:
+                raise ValueError(f"contact of node {index} at {xc} is too near a gate or an end")
+            if index not in (0, len(fingers)) and fingers[index - 1].width != fingers[index].width:
+                side = 0 if xc < bounds[index] else 1
+                if abs(xc - bounds[index]) < CONT / 2:
+                    side = 0 if fingers[index - 1].width < fingers[index].width else 1
+                neighbours = [fingers[index - 1 + side]]
         width = min(finger.width for finger in neighbours)
         bottom, top = span(kind, width)
         canvas.net = net
