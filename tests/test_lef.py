@@ -166,3 +166,101 @@ def test_reader_rejects_unterminated_macro(tmp_path):
     path.write_text("MACRO m\n  SIZE 1 BY 1 ;\n  PIN a\n")
     with pytest.raises(lef.LefError, match="ends inside a macro"):
         kitlef.read_macro(path, "m")
+
+
+# ==================================================================
+# Row cells (--site)
+# ==================================================================
+
+ROW_SCHEMATIC = ROOT / "tests" / "cases" / "lef_row.cdl"
+
+ROW_PINS = [
+    ("Metal1", "A",   (0.5, 1.0, 0.8, 2.0)),
+    ("Metal1", "Y",   (2.5, 0.6, 2.8, 2.4)),
+    ("Metal1", "VDD", (0, 2.8, 4, 3.2)),
+    ("Metal1", "VSS", (0, -0.2, 4, 0.2)),
+]
+
+
+def row_layout(path, pins=ROW_PINS):
+    canvas = kit.Canvas("small")
+    canvas.rect("prBoundary", 0, 0, 4, 3, purpose="boundary")
+    canvas.rect("NWell", -0.3, 1.6, 4.3, 3.4)
+    canvas.rect("Metal1", 1.2, 0.2, 1.4, 1.5)
+    canvas.rect("Metal2", 1.0, 1.2, 3.0, 1.4)
+    for metal, net, rect in pins:
+        canvas.rect(metal, *rect)
+        canvas.rect(metal, *rect, purpose="pin")
+        canvas.label(metal, net, (rect[0] + rect[2]) / 2, min(max((rect[1] + rect[3]) / 2, 0), 3))
+    canvas.write(path)
+    return path
+
+
+def run_row(gds, output, site="CoreSite"):
+    return lef.main([str(gds), "--cell", "small", "--schematic", str(ROW_SCHEMATIC),
+                     "--site", site, "-o", str(output)])
+
+
+def row_fails(capsys, gds, message, site="CoreSite"):
+    output = Path(gds).with_suffix(".lef")
+    assert run_row(gds, output, site) == 1
+    error = capsys.readouterr().err
+    assert re.search(message, error), error
+    assert not output.exists()
+
+
+def test_row_cell(tmp_path):
+    gds = row_layout(tmp_path / "row.gds")
+    output = tmp_path / "row.lef"
+    assert run_row(gds, output) == 0
+    text = output.read_text()
+
+    assert "CLASS CORE ;" in text and "CLASS BLOCK" not in text
+    assert "  SYMMETRY X Y ;\n  SITE CoreSite ;\n" in text
+    assert re.findall(r"PIN (\w+)", text) == ["Y", "A", "VSS", "VDD"]
+    shaped = re.findall(r"PIN (\w+)\n(?:    [^\n]*\n)*?    SHAPE ABUTMENT ;", text)
+    assert shaped == ["VSS", "VDD"]
+
+    macro = kitlef.read_macro(output, "small")
+    assert macro.pin("VSS").shapes == [("Metal1", (0, -200, 4000, 200))]
+    assert macro.pin("VSS").use == "GROUND" and macro.pin("VDD").use == "POWER"
+    assert ("Metal2", (1000, 1200, 3000, 1400)) in macro.obstructions
+
+
+def test_rails_past_the_edges_fail_without_site(tmp_path, capsys):
+    gds = row_layout(tmp_path / "row.gds")
+    fails(capsys, gds, "pin (VDD|VSS) on Metal1 .* is outside the cell", ROW_SCHEMATIC)
+
+
+def test_rail_just_past_the_straddle_fails(tmp_path, capsys):
+    pins = ROW_PINS[:3] + [("Metal1", "VSS", (0, -0.205, 4, 0.2))]
+    row_fails(capsys, row_layout(tmp_path / "low.gds", pins), "rail VSS on Metal1 .* does not straddle")
+
+
+def test_rail_past_the_side_fails(tmp_path, capsys):
+    pins = ROW_PINS[:2] + [("Metal1", "VDD", (0, 2.8, 4.005, 3.2))] + ROW_PINS[3:]
+    row_fails(capsys, row_layout(tmp_path / "side.gds", pins), "rail VDD on Metal1 .* does not straddle")
+
+
+def test_rail_inside_the_cell_is_taken(tmp_path):
+    pins = ROW_PINS[:2] + [("Metal1", "VDD", (0, 2.6, 4, 3.0))] + ROW_PINS[3:]
+    output = tmp_path / "inside.lef"
+    assert run_row(row_layout(tmp_path / "inside.gds", pins), output) == 0
+    assert kitlef.read_macro(output, "small").pin("VDD").shapes == [("Metal1", (0, 2600, 4000, 3000))]
+
+
+def test_signal_pin_past_the_edge_fails_in_a_row_cell(tmp_path, capsys):
+    pins = [("Metal1", "A", (0.5, -0.005, 0.8, 2.0))] + ROW_PINS[1:]
+    row_fails(capsys, row_layout(tmp_path / "edge.gds", pins), "pin A on Metal1 .* outside the cell")
+
+
+def test_garbled_site_name_fails(tmp_path, capsys):
+    row_fails(capsys, row_layout(tmp_path / "row.gds"), "'Core Site' is not a site name", site="Core Site")
+
+
+def test_empty_site_name_fails(tmp_path, capsys):
+    row_fails(capsys, row_layout(tmp_path / "row.gds"), "'' is not a site name", site="")
+
+
+def test_missing_layout_of_a_row_cell(tmp_path, capsys):
+    row_fails(capsys, tmp_path / "absent.gds", "no layout at")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import re
 import shlex
 import sys
 from pathlib import Path
@@ -89,8 +90,26 @@ def inside(rect, frame):
             and rect[2] <= frame[2] and rect[3] <= frame[3])
 
 
-def layout_pins(layout, cell):
-    """Net name to a set of (layer, rect), from pin shapes and their labels."""
+def straddles(rect, frame):
+    """A rail of a row cell: inside the frame but for the part past its
+    top or bottom edge, which is at most the part inside."""
+    if rect[0] < frame[0] or rect[2] > frame[2]:
+        return False
+    below = frame[1] - rect[1]
+    above = rect[3] - frame[3]
+    if below > 0 and below > rect[3] - frame[1]:
+        return False
+    if above > 0 and above > frame[3] - rect[1]:
+        return False
+    return True
+
+
+def layout_pins(layout, cell, rows=False):
+    """Net name to a set of (layer, rect), from pin shapes and their labels.
+
+    In a row cell (rows) the supply pins are rails and may straddle the
+    cell's top and bottom edges.
+    """
     frame = outline(layout, cell)
     pins = {}
     for metal in kit.METALS:
@@ -110,7 +129,11 @@ def layout_pins(layout, cell):
                 raise LefError(f"pin shape on {metal} at {place} carries labels "
                                f"{', '.join(sorted(names))}")
             net = names.pop()
-            if not inside(as_rect(polygon.bbox()), frame):
+            rail = rows and net in USES
+            if rail and not straddles(as_rect(polygon.bbox()), frame):
+                raise LefError(f"rail {net} on {metal} at {place} does not straddle an edge "
+                               f"of the cell ({format_rect(frame)})")
+            if not rail and not inside(as_rect(polygon.bbox()), frame):
                 raise LefError(f"pin {net} on {metal} at {place} is outside the cell "
                                f"({format_rect(frame)})")
             for rect in rectangles([polygon], f"pin {net} on {metal}"):
@@ -178,7 +201,7 @@ def pin_directions(path, cell_name):
     if set(directions) != set(ports):
         raise LefError(f"{path}: the PININFO of {cell_name} names "
                        f"{' '.join(sorted(directions))}, the ports are {' '.join(sorted(ports))}")
-    return directions
+    return {name: directions[name] for name in ports}
 
 
 # ==================================================================
@@ -189,13 +212,15 @@ def layer_order(shape):
     return (kit.METALS.index(shape[0]), shape[1])
 
 
-def abstract(gds, cell_name, schematic, command):
+def abstract(gds, cell_name, schematic, command, site=None):
+    if site is not None and not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", site):
+        raise LefError(f"{site!r} is not a site name")
     layout, cell = read_layout(gds, cell_name)
     frame = outline(layout, cell)
     if frame[:2] != (0, 0):
         raise LefError(f"the prBoundary of {cell_name} starts at "
                        f"{microns(frame[0])} {microns(frame[1])}, not at 0 0")
-    pins = layout_pins(layout, cell)
+    pins = layout_pins(layout, cell, rows=site is not None)
     directions = pin_directions(schematic, cell_name)
 
     missing = sorted(set(directions) - set(pins))
@@ -215,19 +240,25 @@ def abstract(gds, cell_name, schematic, command):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {cell_name}",
-        "  CLASS BLOCK ;",
+        "  CLASS BLOCK ;" if site is None else "  CLASS CORE ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  FOREIGN {cell_name} 0.000 0.000 ;",
         f"  SIZE {microns(frame[2])} BY {microns(frame[3])} ;",
     ]
+    if site is not None:
+        lines += ["  SYMMETRY X Y ;", f"  SITE {site} ;"]
 
-    for name in sorted(pins):
+    # a row cell lists its pins in the order of the .subckt line
+    order = sorted(pins) if site is None else list(directions)
+    for name in order:
         lines += [
             f"  PIN {name}",
             f"    DIRECTION {directions[name]} ;",
             f"    USE {USES.get(name, 'SIGNAL')} ;",
-            "    PORT",
         ]
+        if site is not None and name in USES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT"]
         lines += geometry_lines(sorted(pins[name], key=layer_order), "      ")
         lines += ["    END", f"  END {name}"]
 
@@ -263,12 +294,13 @@ def main(argv=None):
     parser.add_argument("gds", help="layout (GDS)")
     parser.add_argument("--cell", required=True, help="cell name")
     parser.add_argument("--schematic", required=True, help="CDL with a *.PININFO line")
+    parser.add_argument("--site", help="row site of a core cell (CLASS CORE), such as CoreSite")
     parser.add_argument("-o", "--output", required=True, help="LEF to write")
     args = parser.parse_args(argv)
 
     command = shlex.join(["python", "-m", "tpad.lef", *argv])
     try:
-        text = abstract(args.gds, args.cell, args.schematic, command)
+        text = abstract(args.gds, args.cell, args.schematic, command, site=args.site)
     except LefError as error:
         print(f"tpad.lef: {error}", file=sys.stderr)
         return 1
