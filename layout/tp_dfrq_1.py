@@ -6,13 +6,16 @@ import math
 import sys
 
 from layout import row
-from layout.kit import snap
+from layout.kit import rule, snap
 from layout.row import CONT, CONT_POLY, END, GATE_CONT_ACTIV, GATE_LENGTH, Finger
 
 CELL = "tp_dfrq_1"
 L = GATE_LENGTH
 
-# device widths, p then n (um), as in cells/tp_dfrq_1.cdl
+# Gate columns left to right, with device widths p then n (um) as in
+# cells/tp_dfrq_1.cdl. Columns a to d hold a p and an n gate of
+# opposite clocks: a and c the transmission gates, b and d the
+# clocked keeper devices.
 WIDTH = {
     "clk":  (0.64, 0.42),     # MPC1 MNC1
     "cn":   (0.64, 0.42),     # MPC2 MNC2
@@ -38,33 +41,58 @@ MB_Y    = 2.34
 S_Y     = 2.34
 CN_Y    = 2.75
 
-# Metal1 straps and gate contacts (y, um)
+# Metal1 straps, pins and gate contacts (y, um)
 CLK_Y   = 1.45
+CLK_PIN = (1.00, 1.95)
 JUMP_Y  = 2.30
 PL1_Y   = 2.70
+S_BAR_Y = 1.55
 PIN_LOW = 0.70
 
-# gaps between gate edges and ends beyond the outer gates (um)
-CLK_END   = 0.45
-CN_END    = 0.425
-GAP_CLOCK = 0.38
-D_END     = 0.475
-GAP_AB    = 0.60
-GAP_B7    = 0.35
-GAP_76    = 0.38
-GAP_65    = 0.38
-GAP_5C    = 1.03
-GAP_CD    = 0.65
-GAP_DE    = 0.60
-GAP_EF    = 0.38
-RB_END    = 0.45
-C_END     = 0.48
-S_END     = 0.48
-GAP_GH    = 0.40
-MARGIN    = 0.11
+# Via1 pads and their clearances, from the kit's rules
+PIN_HALF      = snap(row.VIA / 2 + row.VIA_ENCLOSURE)
+VIA_REACH     = snap(row.VIA / 2 + row.VIA_ENDCAP)
+CONTACT_REACH = snap(CONT / 2 + row.M1_ENDCAP)
+VIA_PAD       = snap(math.ceil(row.M1_AREA / (2 * PIN_HALF) / rule("grid")) * rule("grid"))
+PAD_TO_STRIPE = snap(PIN_HALF + row.M1_SPACE + row.M1_WIDTH / 2)
+PAD_TO_PAD    = snap(2 * PIN_HALF + row.M1_SPACE)
+STRIPE_PITCH  = snap(row.M1_WIDTH + row.M1_SPACE)
+POLY_PAD      = snap(CONT / 2 + CONT_POLY - L / 2)
+JOIN          = 0.01
 
-PIN_HALF = 0.105
-VIA_PAD  = 0.43
+
+def end_for(clearance):
+    """Activ past a gate that puts its end contact this far from the gate's centre."""
+    return snap(clearance - L / 2 + row.CONT_ACTIV + CONT / 2)
+
+
+def gap_for(clearance):
+    """Gap between two gates whose middle contact is this far from both centres."""
+    return snap(2 * clearance - L)
+
+
+# gaps between gate edges and activ past the outer gates (um)
+CLK_END   = end_for(PAD_TO_STRIPE)
+CN_END    = end_for(STRIPE_PITCH)
+GAP_CLOCK = row.CONTACTED_GAP
+D_END     = end_for(PAD_TO_PAD)
+GAP_AB    = gap_for(PAD_TO_STRIPE)
+GAP_B7    = snap(2 * POLY_PAD + row.POLY_SPACE)
+GAP_76    = row.CONTACTED_GAP
+GAP_65    = row.CONTACTED_GAP
+C_END     = end_for(PAD_TO_PAD)
+GAP_5C    = snap(END + row.ACTIV_SPACE + C_END)
+GAP_CD    = gap_for(PAD_TO_PAD)
+GAP_DE    = gap_for(PAD_TO_STRIPE)
+GAP_EF    = row.CONTACTED_GAP
+RB_END    = end_for(PAD_TO_STRIPE)
+S_END     = end_for(PAD_TO_PAD)
+
+# the output stage's wider activ steps up next to the S contact
+GAP_GH    = snap(row.ACTIV_EXTENSION + GATE_CONT_ACTIV + CONT / 2 - L / 2)
+
+# activ clear of the cell's sides by more than half of Act_b
+MARGIN    = snap(row.ACTIV_SPACE / 2 + rule("grid"))
 
 
 # ==================================================================
@@ -152,7 +180,7 @@ def gate_line(canvas, x, name, n, p, index_n, index_p):
     """Poly of a shared gate from the n finger up to the p finger."""
     low = n.gate_span(index_n)[1] + row.POLY_ENDCAP
     high = p.gate_span(index_p)[0] - row.POLY_ENDCAP
-    row.poly(canvas, GATE[name][0], x[name], low - 0.01, x[name] + L, high + 0.01)
+    row.poly(canvas, GATE[name][0], x[name], low - JOIN, x[name] + L, high + JOIN)
 
 
 def landing(canvas, net, x, y, grow=0.0, contact=True):
@@ -162,14 +190,12 @@ def landing(canvas, net, x, y, grow=0.0, contact=True):
     if not contact:
         return
     row.poly_contact(canvas, net, x, y)
-    half = row.VIA / 2 + row.VIA_ENCLOSURE
-    reach = row.VIA / 2 + row.VIA_ENDCAP
-    extra = VIA_PAD - 2 * reach
-    bottom = y - reach - (extra if grow < 0 else 0)
-    top = y + reach + (extra if grow > 0 else 0)
+    extra = VIA_PAD - 2 * VIA_REACH
+    bottom = y - VIA_REACH - (extra if grow < 0 else 0)
+    top = y + VIA_REACH + (extra if grow > 0 else 0)
     if grow == 0:
         bottom, top = y - VIA_PAD / 2, y + VIA_PAD / 2
-    row.wire(canvas, net, "Metal1", x - half, bottom, x + half, top)
+    row.wire(canvas, net, "Metal1", x - PIN_HALF, bottom, x + PIN_HALF, top)
 
 
 def through(canvas, net, n_stripe, p_stripe, half=None):
@@ -181,7 +207,7 @@ def through(canvas, net, n_stripe, p_stripe, half=None):
 
 
 def track(canvas, net, x0, x1, y):
-    row.hwire(canvas, net, "Metal2", x0 - 0.145, x1 + 0.145, y)
+    row.hwire(canvas, net, "Metal2", x0 - VIA_REACH, x1 + VIA_REACH, y)
 
 
 # ==================================================================
@@ -192,8 +218,9 @@ def build():
     x = placement()
     canvas = row.RowCell(CELL, sites_for(x))
     plan = canvas.plan
-    stub_low = snap(plan.n_bottom + 0.42 + GATE_CONT_ACTIV + CONT / 2)
-    stub_high = snap(plan.p_top - 0.42 - GATE_CONT_ACTIV - CONT / 2)
+    stubs = ["a", "b", "c", "d"]
+    stub_low = snap(plan.n_bottom + max(WIDTH[name][1] for name in stubs) + GATE_CONT_ACTIV + CONT / 2)
+    stub_high = snap(plan.p_top - max(WIDTH[name][0] for name in stubs) - GATE_CONT_ACTIV - CONT / 2)
     jog = snap(stub_low + CONT / 2 + CONT_POLY + row.POLY_SPACE)
 
     # strips
@@ -237,7 +264,7 @@ def build():
     # clock: CN to the second inverter and the CN track, CP to its track
     cn_x = through(canvas, "CN", nc.contact(0), pc.contact(0))
     row.poly_contact(canvas, "CLK", centre(x, "clk"), CLK_Y)
-    row.pin(canvas, "CLK", centre(x, "clk") - PIN_HALF, 1.0, centre(x, "clk") + PIN_HALF, 1.95)
+    row.pin(canvas, "CLK", centre(x, "clk") - PIN_HALF, CLK_PIN[0], centre(x, "clk") + PIN_HALF, CLK_PIN[1])
     row.poly_contact(canvas, "CN", centre(x, "cn"), JUMP_Y)
     row.hwire(canvas, "CN", "Metal1", cn_x - row.M1_WIDTH / 2, centre(x, "cn") + row.M1_WIDTH / 2, JUMP_Y)
     landing(canvas, "CN", cn_x, CN_Y, contact=False)
@@ -251,14 +278,14 @@ def build():
     # crossed columns of the master: CP on a Z of poly, CN on stubs
     zig(canvas, x, "a", "b", pm, nm, 0, 1, jog)
     row.poly_contact(canvas, "CN", centre(x, "a"), stub_low)
-    row.vwire(canvas, "CN", "Metal1", centre(x, "a"), stub_low - 0.13, CN_Y)
+    row.vwire(canvas, "CN", "Metal1", centre(x, "a"), stub_low - CONTACT_REACH, CN_Y)
     landing(canvas, "CN", centre(x, "a"), CN_Y, contact=False)
     row.poly_contact(canvas, "CN", centre(x, "b"), stub_high)
-    row.wire(canvas, "CN", "Metal1", centre(x, "b") - PIN_HALF, CN_Y + 0.145 - VIA_PAD,
-             centre(x, "b") + PIN_HALF, CN_Y + 0.145)
+    row.wire(canvas, "CN", "Metal1", centre(x, "b") - PIN_HALF, CN_Y + VIA_REACH - VIA_PAD,
+             centre(x, "b") + PIN_HALF, CN_Y + VIA_REACH)
     landing(canvas, "CN", centre(x, "b"), CN_Y, contact=False)
     row.poly_contact(canvas, "CP", centre(x, "b"), stub_low)
-    row.vwire(canvas, "CP", "Metal1", centre(x, "b"), CP_Y, stub_low + 0.13)
+    row.vwire(canvas, "CP", "Metal1", centre(x, "b"), CP_Y, stub_low + CONTACT_REACH)
     landing(canvas, "CP", centre(x, "b"), CP_Y, contact=False)
 
     # M to the NAND
@@ -286,14 +313,14 @@ def build():
     # crossed columns of the slave
     zig(canvas, x, "d", "c", ps, nm, 1, 5, jog, flip=True)
     row.poly_contact(canvas, "CN", centre(x, "c"), stub_high)
-    row.wire(canvas, "CN", "Metal1", centre(x, "c") - PIN_HALF, CN_Y + 0.145 - VIA_PAD,
-             centre(x, "c") + PIN_HALF, CN_Y + 0.145)
+    row.wire(canvas, "CN", "Metal1", centre(x, "c") - PIN_HALF, CN_Y + VIA_REACH - VIA_PAD,
+             centre(x, "c") + PIN_HALF, CN_Y + VIA_REACH)
     landing(canvas, "CN", centre(x, "c"), CN_Y, contact=False)
     row.poly_contact(canvas, "CP", centre(x, "c"), stub_low)
-    row.vwire(canvas, "CP", "Metal1", centre(x, "c"), CP_Y, stub_low + 0.13)
+    row.vwire(canvas, "CP", "Metal1", centre(x, "c"), CP_Y, stub_low + CONTACT_REACH)
     landing(canvas, "CP", centre(x, "c"), CP_Y, contact=False)
     row.poly_contact(canvas, "CN", centre(x, "d"), stub_low)
-    row.vwire(canvas, "CN", "Metal1", centre(x, "d"), stub_low - 0.13, CN_Y)
+    row.vwire(canvas, "CN", "Metal1", centre(x, "d"), stub_low - CONTACT_REACH, CN_Y)
     landing(canvas, "CN", centre(x, "d"), CN_Y, contact=False)
 
     # clock tracks
@@ -305,12 +332,12 @@ def build():
     landing(canvas, "S", s_x, S_Y, contact=False)
     landing(canvas, "S", centre(x, "s"), S_Y, grow=-1)
     track(canvas, "S", s_x, centre(x, "s"), S_Y)
-    row.poly(canvas, "S", x["s"], 1.55, x["q"] + L, 1.68)
+    row.poly(canvas, "S", x["s"], S_BAR_Y, x["q"] + L, S_BAR_Y + L)
 
     # PL1 strap under the slave keeper
     left, right = ps.contact(2), ps.contact(4)
-    row.wire(canvas, "PL1", "Metal1", left[0], PL1_Y - 0.08, left[2], left[3])
-    row.wire(canvas, "PL1", "Metal1", right[0], PL1_Y - 0.08, right[2], right[3])
+    row.wire(canvas, "PL1", "Metal1", left[0], PL1_Y - row.M1_WIDTH / 2, left[2], left[3])
+    row.wire(canvas, "PL1", "Metal1", right[0], PL1_Y - row.M1_WIDTH / 2, right[2], right[3])
     row.hwire(canvas, "PL1", "Metal1", left[0], right[2], PL1_Y)
 
     # SB back to the keeper
@@ -331,8 +358,8 @@ def zig(canvas, x, top, bottom, p, n, index_p, index_n, jog, flip=False):
     net = GATE[top][0]
     high = p.gate_span(index_p)[0] - row.POLY_ENDCAP
     low = n.gate_span(index_n)[1] + row.POLY_ENDCAP
-    row.poly(canvas, net, x[top], jog, x[top] + L, high + 0.01)
-    row.poly(canvas, net, x[bottom], low - 0.01, x[bottom] + L, jog + L)
+    row.poly(canvas, net, x[top], jog, x[top] + L, high + JOIN)
+    row.poly(canvas, net, x[bottom], low - JOIN, x[bottom] + L, jog + L)
     row.poly(canvas, net, min(x[top], x[bottom]), jog, max(x[top], x[bottom]) + L, jog + L)
 
 

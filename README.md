@@ -11,7 +11,7 @@ The cells and their present state are listed below.
 | `tp_pad_tol25` | 2.5 V-tolerant bidirectional pad, 80 um x 180 um | 1 | drawn; DRC, LVS, extraction, LEF and originality pass; the rx_dc, rx, tx and oxide rows pass at their corners; compared with the kit's I/O cell; Liberty at tt, ss and ff, liberty and arcs checks pass |
 | `tp_pad_conv` | conventional buffer, the reference that the pad is measured against | 1 | drawn; DRC, LVS, extraction, LEF and originality pass; Liberty at tt, ss and ff |
 | `tp_ring_seg` | two `tp_pad_tol25` between the kit's `sg13g2_Filler200` and `sg13g2_IOPadIn`, a placement test | 1 | DRC passes; LVS stands in the pending list (the kit's cells tap the substrate from VSS and IOVSS), `tpad.junction` checks the rails across the junctions |
-| `tp_dfrq_1` | D flip-flop, rising edge, active-low asynchronous reset | 2 | not drawn |
+| `tp_dfrq_1` | D flip-flop, rising edge, active-low asynchronous reset | 2 | drawn in 24 sites (43.5 um2); DRC, LVS, extraction, LEF, originality and abutment pass; not characterised |
 | `tp_xor2_1` | 2-input XOR | 2 | not drawn |
 | `tp_mux2_1` | 2-input multiplexer | 2 | not drawn |
 | `tp_clkbuf_4` | clock buffer | 2 | not drawn |
@@ -54,7 +54,7 @@ The library is built and checked with the tools below.
 | Magic | 8.3 | extraction, inside `signoff` |
 | netgen | 1.5 | LVS, inside `signoff` |
 
-Note that the transistor cells of ihp-gdsfactory are limited to 10 um of total width and do not strap their fingers, and its via rules differ from the kit's tables (a 0.26 um Via1 against the kit's 0.19 um). The pad's transistors, taps and vias are therefore drawn by the project's own `klayout.db` generator (`layout/mos.py`), which reads every rule value by name from the kit's DRC tables and every layer by name from the kit's layer properties. The pad frame (`layout/frame.py`) reads its rail bands from the kit's I/O LEF.
+Note that the transistor cells of ihp-gdsfactory are limited to 10 um of total width and do not strap their fingers, and its via rules differ from the kit's tables (a 0.26 um Via1 against the kit's 0.19 um). The pad's transistors, taps and vias are therefore drawn by the project's own `klayout.db` generator (`layout/mos.py`), which reads every rule value by name from the kit's DRC tables and every layer by name from the kit's layer properties. The pad frame (`layout/frame.py`) reads its rail bands from the kit's I/O LEF. Row cells are drawn on the library's own template (`layout/row.py`) on the kit's `CoreSite`. It takes the site from the kit's cell LEF, the rail width from its filler's LEF and the NWell and pSD bands from its filler's GDS, so the cells abut the kit's own, and it draws substrate and well taps under the rails of every cell, because the kit's flow places no tap cell.
 
 ## 5 Characterisation
 
