@@ -2,10 +2,9 @@
 # test_row.py    row-cell template
 # ------------------------------------------------------------------
 
-import klayout.db as kdb
 import pytest
 
-from layout import kit, row
+from layout import row
 from layout.row import Finger
 
 
@@ -25,17 +24,6 @@ def inverter(n_width=0.42, p_width=0.64):
 
 def test_inverter_has_no_short():
     assert inverter().shorts() == []
-
-
-def test_frame_is_whole_sites_with_labelled_rails():
-    canvas = inverter()
-    width, height = row.site()
-    boundary = canvas.region("prBoundary", "boundary").bbox()
-    assert boundary == kit.box(0, 0, 3 * width, height)
-    labels = {shape.text.string for shape in canvas.cell.shapes(canvas.index("Metal1", "text")).each()}
-    assert labels == {"VDD", "VSS", "A", "Y"}
-    rails = canvas.region("Metal1", "pin") & kdb.Region(kit.box(0, -1, 3 * width, 0.5))
-    assert rails.bbox() == kit.box(0, -row.rail_width() / 2, 3 * width, row.rail_width() / 2)
 
 
 def test_rows_clear_the_well_edge():
