@@ -1,0 +1,217 @@
+# ------------------------------------------------------------------
+# tp_mux2_1.py    layout of the two-input multiplexer
+# ------------------------------------------------------------------
+
+import sys
+
+from layout import kit, row
+from layout.kit import snap
+from layout.row import CONT, CONT_ACTIV, CONT_GATE, CONT_SPACE, GATE_LENGTH, M1_ENDCAP, M1_WIDTH, Finger
+
+CELL = "tp_mux2_1"
+SITES = 10
+L = GATE_LENGTH
+
+# device widths, p then n (um), as in cells/tp_mux2_1.cdl
+WIDTH = {
+    "out": (1.08, 0.72),    # MPX MNX
+    "sn":  (0.84, 0.64),    # MPSN MNSN
+    "a0":  (0.84, 0.64),    # MPA0 MNA0
+    "a1":  (0.84, 0.64),    # MPA1 MNA1
+    "s":   (0.84, 0.64),    # MPSS MNSS
+    "sel": (0.64, 0.42),    # MPS MNS
+}
+GATE = {"out": "Y", "sn": "SN", "a0": "A0", "a1": "A1", "s": "S", "sel": "S"}
+
+# gate left edges and gaps (um)
+OUT_X     = 0.45
+GAP_BREAK = 0.89
+GAP_SN_A0 = 0.40
+GAP_A0_A1 = 0.38
+GAP_A1_S  = 0.40
+
+# Metal1 lanes, bottom edge (um)
+Y_LOW     = 1.60
+SN_LANE   = 1.94
+Y_HIGH    = 2.28
+P1_LOW    = 2.62
+P1_HIGH   = 2.96
+
+# poly contacts, bottom edge of the cut (um)
+PIN_CONT  = 1.26
+OUT_CONT  = 1.90
+S_CONT    = 1.04
+
+# pins (um)
+PIN_LOW   = 0.55
+PIN_HALF  = 0.105
+
+# The p contacts of VDD, P1 and Y keep to one end of the activ, so the
+# P1 straps and Y_HIGH can pass them.
+P1_TOP    = 2.90
+VDD_TOP   = 3.00
+Y_BOTTOM  = 2.69
+
+
+# ==================================================================
+# Helpers
+# ==================================================================
+
+def node_x(strip, index):
+    stripe = strip.contact(index)
+    return snap((stripe[0] + stripe[2]) / 2)
+
+
+def gap_x(left, right):
+    return snap((left.x + L + right.x) / 2)
+
+
+def gate_line(canvas, n, index_n, p, index_p):
+    """Poly of a shared gate from the n finger up to the p finger."""
+    finger = n.finger(index_n)
+    low = n.gate_span(index_n)[1] + row.POLY_ENDCAP
+    high = p.gate_span(index_p)[0] - row.POLY_ENDCAP
+    row.poly(canvas, finger.net, finger.x, low - 0.01, finger.x + L, high + 0.01)
+
+
+def column(canvas, net, x, low, high):
+    """Contacts of a diffusion node at x, spread between low and high,
+    with their Metal1 stripe."""
+    canvas.net = net
+    starts = row.spread(low, high, CONT, CONT_SPACE)
+    for start in starts:
+        canvas.rect("Cont", snap(x - CONT / 2), start, snap(x + CONT / 2), snap(start + CONT))
+    stripe = (snap(x - M1_WIDTH / 2), snap(starts[0] - M1_ENDCAP),
+              snap(x + M1_WIDTH / 2), snap(starts[-1] + CONT + M1_ENDCAP))
+    canvas.rect("Metal1", *stripe)
+    return stripe
+
+
+def uncontact(canvas, strip, index):
+    """Takes away the contacts and stripe that strip drew at an end node."""
+    net = strip.nodes[index]
+    area = kit.box(*strip.contact(index))
+    for name in ("Cont", "Metal1"):
+        shapes = canvas.cell.shapes(canvas.index(name))
+        doomed = [shape for shape in shapes.each_overlapping(area) if shape.box.inside(area)]
+        for shape in doomed:
+            canvas.shapes[(name, net)].remove(shape.box)
+            shapes.erase(shape)
+
+
+def lane(canvas, net, x0, x1, bottom):
+    row.wire(canvas, net, "Metal1", x0, bottom, x1, bottom + M1_WIDTH)
+
+
+def rise(canvas, net, x, y0, y1):
+    row.vwire(canvas, net, "Metal1", x, y0, y1)
+
+
+# ==================================================================
+# Cell
+# ==================================================================
+
+def build():
+    canvas = row.RowCell(CELL, SITES)
+    plan = canvas.plan
+
+    # gate columns: output inverter, AOI22, select inverter
+    x = {"out": OUT_X}
+    x["sn"] = snap(x["out"] + L + GAP_BREAK)
+    x["a0"] = snap(x["sn"] + L + GAP_SN_A0)
+    x["a1"] = snap(x["a0"] + L + GAP_A0_A1)
+    x["s"] = snap(x["a1"] + L + GAP_A1_S)
+    x["sel"] = snap(x["s"] + L + GAP_BREAK)
+    fingers = {
+        side: [Finger(x[name], WIDTH[name][index], GATE[name]) for name in x]
+        for index, side in enumerate("pn")
+    }
+
+    # n row: one strip, the VSS contact of the last break beside S
+    vss_x = snap(x["s"] + L + CONT_GATE + CONT / 2)
+    n = row.strip(canvas, "n", fingers["n"], ["X", "VSS", "N1", "Y", "N2", "VSS", "SN"],
+                  bare=(2, 4), at={5: vss_x})
+
+    # p row: output inverter, AOI, select inverter
+    out = row.strip(canvas, "p", fingers["p"][:1], ["X", "VDD"])
+    aoi = row.strip(canvas, "p", fingers["p"][1:5], ["P1", "VDD", "P1", "Y", "P1"], bare=(1, 2, 3))
+    sel = row.strip(canvas, "p", fingers["p"][5:], ["VDD", "SN"])
+    gate_line(canvas, n, 0, out, 0)
+    for index in range(1, 5):
+        gate_line(canvas, n, index, aoi, index - 1)
+    gate_line(canvas, n, 5, sel, 0)
+
+    # rails
+    for index in (1, 5):
+        row.to_rail(canvas, "VSS", n.contact(index))
+    row.to_rail(canvas, "VDD", out.contact(1))
+    row.to_rail(canvas, "VDD", sel.contact(0))
+    top = plan.p_top - CONT_ACTIV
+    vdd_x = gap_x(fingers["p"][1], fingers["p"][2])
+    row.to_rail(canvas, "VDD", column(canvas, "VDD", vdd_x, VDD_TOP, top))
+
+    # P1: a low strap under VDD, a high one over Y
+    uncontact(canvas, aoi, 0)
+    p1_left = snap(aoi.left + CONT_ACTIV + CONT / 2)
+    p1_mid = gap_x(fingers["p"][2], fingers["p"][3])
+    p1_right = node_x(aoi, 4)
+    for xc in (p1_left, p1_mid):
+        stripe = column(canvas, "P1", xc, P1_TOP, top)
+        rise(canvas, "P1", xc, P1_LOW, stripe[1])
+    lane(canvas, "P1", p1_left - M1_WIDTH / 2, p1_mid + M1_WIDTH / 2, P1_LOW)
+    lane(canvas, "P1", p1_mid - M1_WIDTH / 2, p1_right + M1_WIDTH / 2, P1_HIGH)
+
+    # Y: the n and p nodes each run a lane to a riser before the AOI,
+    # which feeds the output gate
+    y_n = node_x(n, 3)
+    y_p = gap_x(fingers["p"][3], fingers["p"][4])
+    riser = snap(x["out"] + L + 0.545)
+    stripe = column(canvas, "Y", y_p, plan.p_top - WIDTH["a1"][0] + CONT_ACTIV, Y_BOTTOM)
+    rise(canvas, "Y", y_p, Y_HIGH, stripe[1])
+    lane(canvas, "Y", riser - M1_WIDTH / 2, y_p + M1_WIDTH / 2, Y_HIGH)
+    rise(canvas, "Y", y_n, n.contact(3)[1], Y_LOW + M1_WIDTH)
+    lane(canvas, "Y", riser - M1_WIDTH / 2, y_n + M1_WIDTH / 2, Y_LOW)
+    rise(canvas, "Y", riser, Y_LOW, Y_HIGH + M1_WIDTH)
+    out_x = snap(x["out"] + 0.15)
+    row.poly_contact(canvas, "Y", out_x, snap(OUT_CONT + CONT / 2))
+    lane(canvas, "Y", out_x, riser, OUT_CONT)
+
+    # X pin at the left end
+    low, high = n.contact(0), out.contact(0)
+    row.pin(canvas, "X", low[0], low[1], low[2], high[3])
+    row.pin(canvas, "X", low[0], low[1], row.track(1) + PIN_HALF,
+            snap(OUT_CONT - M1_ENDCAP - row.M1_SPACE))
+
+    # SN: the select inverter's output to the AOI's SN gate
+    sn_x = node_x(n, 6)
+    rise(canvas, "SN", sn_x, n.contact(6)[1], sel.contact(1)[3])
+    sn_gate = snap(x["sn"] + L / 2)
+    row.poly_contact(canvas, "SN", sn_gate, snap(SN_LANE + CONT / 2), along="x")
+    lane(canvas, "SN", sn_gate, sn_x, SN_LANE)
+
+    # A0 and A1 pins under the Y lanes
+    a0_x = snap(y_n - M1_WIDTH / 2 - row.M1_SPACE - 0.13)
+    row.poly_contact(canvas, "A0", a0_x, snap(PIN_CONT + CONT / 2), along="x")
+    row.pin(canvas, "A0", a0_x - 0.13, PIN_LOW, a0_x + 0.13, PIN_CONT + CONT)
+    a1_x = snap(y_n + M1_WIDTH / 2 + row.M1_SPACE + 0.13)
+    a1_track = row.track(6)
+    row.poly_contact(canvas, "A1", a1_x, snap(PIN_CONT + CONT / 2), along="x")
+    row.pin(canvas, "A1", a1_track - PIN_HALF, PIN_LOW, a1_track + PIN_HALF, SN_LANE - row.M1_SPACE)
+
+    # S: one poly contact between the two S gates, pin beside the select inverter
+    s_track = row.track(8)
+    row.poly_contact(canvas, "S", s_track, snap(S_CONT + CONT / 2))
+    pad = CONT / 2 + row.CONT_POLY
+    row.poly(canvas, "S", s_track - pad, S_CONT + CONT / 2 - pad, x["sel"] + L, S_CONT + CONT / 2 + pad)
+    wide = plan.n_bottom + WIDTH["s"][1] + row.POLY_ACTIV
+    row.poly(canvas, "S", x["s"], wide, s_track, wide + L)
+    row.pin(canvas, "S", s_track - PIN_HALF, PIN_LOW, s_track + PIN_HALF, SN_LANE - row.M1_SPACE)
+    return canvas
+
+
+def main(argv=None):
+    return row.main(CELL, build, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
