@@ -6,7 +6,8 @@ import sys
 
 from layout import kit, row
 from layout.kit import snap
-from layout.row import CONT, CONT_ACTIV, CONT_GATE, CONT_SPACE, GATE_LENGTH, M1_ENDCAP, M1_WIDTH, Finger
+from layout.row import (CONT, CONT_ACTIV, CONT_GATE, CONT_POLY, CONT_SPACE, GATE_LENGTH,
+                        M1_ENDCAP, M1_SPACE, M1_WIDTH, Finger)
 
 CELL = "tp_mux2_1"
 SITES = 10
@@ -23,12 +24,10 @@ WIDTH = {
 }
 GATE = {"out": "Y", "sn": "SN", "a0": "A0", "a1": "A1", "s": "S", "sel": "S"}
 
-# gate left edges and gaps (um)
+# first gate edge and the gaps after each gate (um); A0 and A1 take
+# their poly contacts off-centre, which needs 0.40
 OUT_X     = 0.45
-GAP_BREAK = 0.89
-GAP_SN_A0 = 0.40
-GAP_A0_A1 = 0.38
-GAP_A1_S  = 0.40
+GAP       = {"out": 0.89, "sn": 0.40, "a0": 0.38, "a1": 0.40, "s": 0.89}
 
 # Metal1 lanes, bottom edge (um)
 Y_LOW     = 1.60
@@ -37,20 +36,25 @@ Y_HIGH    = 2.28
 P1_LOW    = 2.62
 P1_HIGH   = 2.96
 
-# poly contacts, bottom edge of the cut (um)
-PIN_CONT  = 1.26
-OUT_CONT  = 1.90
-S_CONT    = 1.04
+# poly cuts, bottom edge (um)
+PIN_CUT   = 1.26
+OUT_CUT   = 1.90
+S_CUT     = 1.04
 
 # pins (um)
 PIN_LOW   = 0.55
 PIN_HALF  = 0.105
+A1_TRACK  = 6
+S_TRACK   = 8
 
-# The p contacts of VDD, P1 and Y keep to one end of the activ, so the
-# P1 straps and Y_HIGH can pass them.
+# VDD and P1 of the AOI are contacted only above the first two, Y only
+# below the third, so the P1 straps and Y_HIGH can pass them (um)
 P1_TOP    = 2.90
 VDD_TOP   = 3.00
 Y_BOTTOM  = 2.69
+
+POLY_PAD  = CONT / 2 + CONT_POLY
+CUT_REACH = CONT / 2 + M1_ENDCAP
 
 
 # ==================================================================
@@ -88,7 +92,11 @@ def column(canvas, net, x, low, high):
 
 
 def uncontact(canvas, strip, index):
-    """Takes away the contacts and stripe that strip drew at an end node."""
+    """Takes away the contacts and stripe that strip drew at a node.
+
+    strip contacts an end over the whole device width; an end that a
+    lane must pass under is cleared here and drawn again with column.
+    """
     net = strip.nodes[index]
     area = kit.box(*strip.contact(index))
     for name in ("Cont", "Metal1"):
@@ -114,25 +122,25 @@ def rise(canvas, net, x, y0, y1):
 def build():
     canvas = row.RowCell(CELL, SITES)
     plan = canvas.plan
+    top = plan.p_top - CONT_ACTIV
 
     # gate columns: output inverter, AOI22, select inverter
-    x = {"out": OUT_X}
-    x["sn"] = snap(x["out"] + L + GAP_BREAK)
-    x["a0"] = snap(x["sn"] + L + GAP_SN_A0)
-    x["a1"] = snap(x["a0"] + L + GAP_A0_A1)
-    x["s"] = snap(x["a1"] + L + GAP_A1_S)
-    x["sel"] = snap(x["s"] + L + GAP_BREAK)
+    x = {}
+    edge = OUT_X
+    for name in WIDTH:
+        x[name] = snap(edge)
+        edge += L + GAP.get(name, 0)
     fingers = {
         side: [Finger(x[name], WIDTH[name][index], GATE[name]) for name in x]
         for index, side in enumerate("pn")
     }
 
-    # n row: one strip, the VSS contact of the last break beside S
+    # n row in one strip, with the VSS of the second break beside S
     vss_x = snap(x["s"] + L + CONT_GATE + CONT / 2)
     n = row.strip(canvas, "n", fingers["n"], ["X", "VSS", "N1", "Y", "N2", "VSS", "SN"],
                   bare=(2, 4), at={5: vss_x})
 
-    # p row: output inverter, AOI, select inverter
+    # p row in three strips
     out = row.strip(canvas, "p", fingers["p"][:1], ["X", "VDD"])
     aoi = row.strip(canvas, "p", fingers["p"][1:5], ["P1", "VDD", "P1", "Y", "P1"], bare=(1, 2, 3))
     sel = row.strip(canvas, "p", fingers["p"][5:], ["VDD", "SN"])
@@ -146,11 +154,10 @@ def build():
         row.to_rail(canvas, "VSS", n.contact(index))
     row.to_rail(canvas, "VDD", out.contact(1))
     row.to_rail(canvas, "VDD", sel.contact(0))
-    top = plan.p_top - CONT_ACTIV
     vdd_x = gap_x(fingers["p"][1], fingers["p"][2])
     row.to_rail(canvas, "VDD", column(canvas, "VDD", vdd_x, VDD_TOP, top))
 
-    # P1: a low strap under VDD, a high one over Y
+    # P1 straps, the low one under VDD, the high one over Y
     uncontact(canvas, aoi, 0)
     p1_left = snap(aoi.left + CONT_ACTIV + CONT / 2)
     p1_mid = gap_x(fingers["p"][2], fingers["p"][3])
@@ -161,51 +168,51 @@ def build():
     lane(canvas, "P1", p1_left - M1_WIDTH / 2, p1_mid + M1_WIDTH / 2, P1_LOW)
     lane(canvas, "P1", p1_mid - M1_WIDTH / 2, p1_right + M1_WIDTH / 2, P1_HIGH)
 
-    # Y: the n and p nodes each run a lane to a riser before the AOI,
-    # which feeds the output gate
+    # Y: separate lanes from the n and p nodes, so SN can pass between them
     y_n = node_x(n, 3)
     y_p = gap_x(fingers["p"][3], fingers["p"][4])
-    riser = snap(x["out"] + L + 0.545)
+    riser = snap(node_x(out, 1) + M1_WIDTH + M1_SPACE)
     stripe = column(canvas, "Y", y_p, plan.p_top - WIDTH["a1"][0] + CONT_ACTIV, Y_BOTTOM)
     rise(canvas, "Y", y_p, Y_HIGH, stripe[1])
     lane(canvas, "Y", riser - M1_WIDTH / 2, y_p + M1_WIDTH / 2, Y_HIGH)
     rise(canvas, "Y", y_n, n.contact(3)[1], Y_LOW + M1_WIDTH)
     lane(canvas, "Y", riser - M1_WIDTH / 2, y_n + M1_WIDTH / 2, Y_LOW)
     rise(canvas, "Y", riser, Y_LOW, Y_HIGH + M1_WIDTH)
-    out_x = snap(x["out"] + 0.15)
-    row.poly_contact(canvas, "Y", out_x, snap(OUT_CONT + CONT / 2))
-    lane(canvas, "Y", out_x, riser, OUT_CONT)
+    out_x = snap(node_x(n, 0) + M1_WIDTH + M1_SPACE)
+    row.poly_contact(canvas, "Y", out_x, snap(OUT_CUT + CONT / 2))
+    lane(canvas, "Y", out_x, riser, OUT_CUT)
 
     # X pin at the left end
     low, high = n.contact(0), out.contact(0)
     row.pin(canvas, "X", low[0], low[1], low[2], high[3])
     row.pin(canvas, "X", low[0], low[1], row.track(1) + PIN_HALF,
-            snap(OUT_CONT - M1_ENDCAP - row.M1_SPACE))
+            snap(OUT_CUT - M1_ENDCAP - M1_SPACE))
 
-    # SN: the select inverter's output to the AOI's SN gate
+    # SN from the select inverter to the AOI
     sn_x = node_x(n, 6)
     rise(canvas, "SN", sn_x, n.contact(6)[1], sel.contact(1)[3])
     sn_gate = snap(x["sn"] + L / 2)
     row.poly_contact(canvas, "SN", sn_gate, snap(SN_LANE + CONT / 2), along="x")
     lane(canvas, "SN", sn_gate, sn_x, SN_LANE)
 
-    # A0 and A1 pins under the Y lanes
-    a0_x = snap(y_n - M1_WIDTH / 2 - row.M1_SPACE - 0.13)
-    row.poly_contact(canvas, "A0", a0_x, snap(PIN_CONT + CONT / 2), along="x")
-    row.pin(canvas, "A0", a0_x - 0.13, PIN_LOW, a0_x + 0.13, PIN_CONT + CONT)
-    a1_x = snap(y_n + M1_WIDTH / 2 + row.M1_SPACE + 0.13)
-    a1_track = row.track(6)
-    row.poly_contact(canvas, "A1", a1_x, snap(PIN_CONT + CONT / 2), along="x")
-    row.pin(canvas, "A1", a1_track - PIN_HALF, PIN_LOW, a1_track + PIN_HALF, SN_LANE - row.M1_SPACE)
+    # A0 and A1 pins on either side of Y's n node, under the lanes
+    reach = M1_WIDTH / 2 + M1_SPACE + CUT_REACH
+    a0_x = snap(y_n - reach)
+    row.poly_contact(canvas, "A0", a0_x, snap(PIN_CUT + CONT / 2), along="x")
+    row.pin(canvas, "A0", a0_x - CUT_REACH, PIN_LOW, a0_x + CUT_REACH, PIN_CUT + CONT)
+    a1_x = snap(y_n + reach)
+    a1_track = row.track(A1_TRACK)
+    row.poly_contact(canvas, "A1", a1_x, snap(PIN_CUT + CONT / 2), along="x")
+    row.pin(canvas, "A1", a1_track - PIN_HALF, PIN_LOW, a1_track + PIN_HALF, SN_LANE - M1_SPACE)
 
-    # S: one poly contact between the two S gates, pin beside the select inverter
-    s_track = row.track(8)
-    row.poly_contact(canvas, "S", s_track, snap(S_CONT + CONT / 2))
-    pad = CONT / 2 + row.CONT_POLY
-    row.poly(canvas, "S", s_track - pad, S_CONT + CONT / 2 - pad, x["sel"] + L, S_CONT + CONT / 2 + pad)
+    # S pin on one cut between the two S gates
+    s_x = row.track(S_TRACK)
+    s_y = snap(S_CUT + CONT / 2)
+    row.poly_contact(canvas, "S", s_x, s_y)
+    row.poly(canvas, "S", s_x - POLY_PAD, s_y - POLY_PAD, x["sel"] + L, s_y + POLY_PAD)
     wide = plan.n_bottom + WIDTH["s"][1] + row.POLY_ACTIV
-    row.poly(canvas, "S", x["s"], wide, s_track, wide + L)
-    row.pin(canvas, "S", s_track - PIN_HALF, PIN_LOW, s_track + PIN_HALF, SN_LANE - row.M1_SPACE)
+    row.poly(canvas, "S", x["s"], wide, s_x, wide + L)
+    row.pin(canvas, "S", s_x - PIN_HALF, PIN_LOW, s_x + PIN_HALF, SN_LANE - M1_SPACE)
     return canvas
 
 

@@ -12,8 +12,8 @@ The cells and their present state are listed below.
 | `tp_pad_conv` | conventional buffer, the reference that the pad is measured against | 1 | drawn; DRC, LVS, extraction, LEF and originality pass; Liberty at tt, ss and ff |
 | `tp_ring_seg` | two `tp_pad_tol25` between the kit's `sg13g2_Filler200` and `sg13g2_IOPadIn`, a placement test | 1 | DRC passes; LVS stands in the pending list (the kit's cells tap the substrate from VSS and IOVSS), `tpad.junction` checks the rails across the junctions |
 | `tp_dfrq_1` | D flip-flop, rising edge, active-low asynchronous reset | 2 | drawn in 24 sites (43.5 um2); DRC, LVS, extraction, LEF, originality and abutment pass; not characterised |
-| `tp_xor2_1` | 2-input XOR | 2 | not drawn |
-| `tp_mux2_1` | 2-input multiplexer | 2 | not drawn |
+| `tp_xor2_1` | 2-input XOR | 2 | drawn in 8 sites (14.5 um2); DRC, LVS, extraction, LEF, originality and abutment pass; not characterised |
+| `tp_mux2_1` | 2-input multiplexer | 2 | drawn in 10 sites (18.1 um2); DRC, LVS, extraction, LEF, originality and abutment pass; not characterised |
 | `tp_clkbuf_4` | clock buffer | 2 | not drawn |
 | `tp_inv_1` | inverter | 2 | not drawn |
 | `tp_fill_1`, `tp_fill_2` | fillers | 2 | not drawn |
