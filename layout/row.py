@@ -483,6 +483,68 @@ def pin(canvas, net, x0, y0, x1, y1):
 
 
 # ==================================================================
+# Placement and wiring inside a cell
+# ==================================================================
+
+def node_x(strip, index):
+    """Centre of the contact stripe of node index."""
+    stripe = strip.contact(index)
+    return snap((stripe[0] + stripe[2]) / 2)
+
+
+def gap_x(left, right):
+    """Centre of the gap between two fingers."""
+    return snap((left.x + GATE_LENGTH + right.x) / 2)
+
+
+def gate_line(canvas, n, index_n, p, index_p, overlap=0.01):
+    """Poly of a shared gate from the n finger up to the p finger."""
+    finger = n.finger(index_n)
+    low = n.gate_span(index_n)[1] + POLY_ENDCAP
+    high = p.gate_span(index_p)[0] - POLY_ENDCAP
+    poly(canvas, finger.net, finger.x, low - overlap, finger.x + GATE_LENGTH, high + overlap)
+
+
+def column(canvas, net, x, low, high):
+    """Contacts of a diffusion node at x, spread between low and high,
+    with their Metal1 stripe."""
+    canvas.net = net
+    starts = spread(low, high, CONT, CONT_SPACE)
+    for start in starts:
+        canvas.rect("Cont", snap(x - CONT / 2), start, snap(x + CONT / 2), snap(start + CONT))
+    stripe = (snap(x - M1_WIDTH / 2), snap(starts[0] - M1_ENDCAP),
+              snap(x + M1_WIDTH / 2), snap(starts[-1] + CONT + M1_ENDCAP))
+    canvas.rect("Metal1", *stripe)
+    return stripe
+
+
+def uncontact(canvas, strip, index):
+    """Takes away the contacts and stripe that strip drew at a node.
+
+    strip contacts an end over the whole device width; an end that a
+    lane must pass under is cleared here and drawn again with column.
+    """
+    net = strip.nodes[index]
+    area = kit.box(*strip.contact(index))
+    for name in ("Cont", "Metal1"):
+        shapes = canvas.cell.shapes(canvas.index(name))
+        doomed = [shape for shape in shapes.each_overlapping(area) if shape.box.inside(area)]
+        for shape in doomed:
+            canvas.shapes[(name, net)].remove(shape.box)
+            shapes.erase(shape)
+
+
+def lane(canvas, net, x0, x1, bottom):
+    """A minimum-width horizontal Metal1 lane with its bottom edge at bottom."""
+    wire(canvas, net, "Metal1", x0, bottom, x1, bottom + M1_WIDTH)
+
+
+def rise(canvas, net, x, y0, y1):
+    """A minimum-width vertical Metal1 wire centred on x."""
+    vwire(canvas, net, "Metal1", x, y0, y1)
+
+
+# ==================================================================
 # Generator command line
 # ==================================================================
 

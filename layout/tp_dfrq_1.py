@@ -176,13 +176,6 @@ GATE = {
 }
 
 
-def gate_line(canvas, x, name, n, p, index_n, index_p):
-    """Poly of a shared gate from the n finger up to the p finger."""
-    low = n.gate_span(index_n)[1] + row.POLY_ENDCAP
-    high = p.gate_span(index_p)[0] - row.POLY_ENDCAP
-    row.poly(canvas, GATE[name][0], x[name], low - JOIN, x[name] + L, high + JOIN)
-
-
 def landing(canvas, net, x, y, grow=0.0, contact=True):
     """Poly contact (optional) with Via1 on it, and a Metal1 pad large
     enough for the area rule, grown down (grow < 0) or up (grow > 0)."""
@@ -252,14 +245,14 @@ def build():
         row.to_rail(canvas, "VDD", strip.contact(index))
 
     # shared gates
-    gate_line(canvas, x, "clk", nc, pc, 0, 0)
-    gate_line(canvas, x, "cn", nc, pc, 1, 1)
-    for offset, name in enumerate(["mb", "rm", "m"]):
-        gate_line(canvas, x, name, nm, pm, 2 + offset, 2 + offset)
-    for offset, name in enumerate(["sb", "rs"]):
-        gate_line(canvas, x, name, nm, ps, 7 + offset, 2 + offset)
-    gate_line(canvas, x, "s", nt, pt, 0, 0)
-    gate_line(canvas, x, "q", nt, pt, 1, 1)
+    row.gate_line(canvas, nc, 0, pc, 0, JOIN)
+    row.gate_line(canvas, nc, 1, pc, 1, JOIN)
+    for offset in range(3):
+        row.gate_line(canvas, nm, 2 + offset, pm, 2 + offset, JOIN)
+    for offset in range(2):
+        row.gate_line(canvas, nm, 7 + offset, ps, 2 + offset, JOIN)
+    row.gate_line(canvas, nt, 0, pt, 0, JOIN)
+    row.gate_line(canvas, nt, 1, pt, 1, JOIN)
 
     # clock: CN to the second inverter and the CN track, CP to its track
     cn_x = through(canvas, "CN", nc.contact(0), pc.contact(0))

@@ -6,8 +6,8 @@ import sys
 
 from layout import kit, row
 from layout.kit import snap
-from layout.row import (CONT, CONT_ACTIV, CONT_GATE, CONT_POLY, CONT_SPACE, GATE_LENGTH,
-                        M1_ENDCAP, M1_SPACE, M1_WIDTH, Finger)
+from layout.row import (CONT, CONT_ACTIV, CONT_GATE, CONT_POLY, GATE_LENGTH, M1_ENDCAP, M1_SPACE,
+                        M1_WIDTH, Finger)
 
 CELL = "tp_mux2_1"
 SITES = 10
@@ -58,64 +58,6 @@ CUT_REACH = CONT / 2 + M1_ENDCAP
 
 
 # ==================================================================
-# Helpers
-# ==================================================================
-
-def node_x(strip, index):
-    stripe = strip.contact(index)
-    return snap((stripe[0] + stripe[2]) / 2)
-
-
-def gap_x(left, right):
-    return snap((left.x + L + right.x) / 2)
-
-
-def gate_line(canvas, n, index_n, p, index_p):
-    """Poly of a shared gate from the n finger up to the p finger."""
-    finger = n.finger(index_n)
-    low = n.gate_span(index_n)[1] + row.POLY_ENDCAP
-    high = p.gate_span(index_p)[0] - row.POLY_ENDCAP
-    row.poly(canvas, finger.net, finger.x, low - 0.01, finger.x + L, high + 0.01)
-
-
-def column(canvas, net, x, low, high):
-    """Contacts of a diffusion node at x, spread between low and high,
-    with their Metal1 stripe."""
-    canvas.net = net
-    starts = row.spread(low, high, CONT, CONT_SPACE)
-    for start in starts:
-        canvas.rect("Cont", snap(x - CONT / 2), start, snap(x + CONT / 2), snap(start + CONT))
-    stripe = (snap(x - M1_WIDTH / 2), snap(starts[0] - M1_ENDCAP),
-              snap(x + M1_WIDTH / 2), snap(starts[-1] + CONT + M1_ENDCAP))
-    canvas.rect("Metal1", *stripe)
-    return stripe
-
-
-def uncontact(canvas, strip, index):
-    """Takes away the contacts and stripe that strip drew at a node.
-
-    strip contacts an end over the whole device width; an end that a
-    lane must pass under is cleared here and drawn again with column.
-    """
-    net = strip.nodes[index]
-    area = kit.box(*strip.contact(index))
-    for name in ("Cont", "Metal1"):
-        shapes = canvas.cell.shapes(canvas.index(name))
-        doomed = [shape for shape in shapes.each_overlapping(area) if shape.box.inside(area)]
-        for shape in doomed:
-            canvas.shapes[(name, net)].remove(shape.box)
-            shapes.erase(shape)
-
-
-def lane(canvas, net, x0, x1, bottom):
-    row.wire(canvas, net, "Metal1", x0, bottom, x1, bottom + M1_WIDTH)
-
-
-def rise(canvas, net, x, y0, y1):
-    row.vwire(canvas, net, "Metal1", x, y0, y1)
-
-
-# ==================================================================
 # Cell
 # ==================================================================
 
@@ -144,43 +86,43 @@ def build():
     out = row.strip(canvas, "p", fingers["p"][:1], ["X", "VDD"])
     aoi = row.strip(canvas, "p", fingers["p"][1:5], ["P1", "VDD", "P1", "Y", "P1"], bare=(1, 2, 3))
     sel = row.strip(canvas, "p", fingers["p"][5:], ["VDD", "SN"])
-    gate_line(canvas, n, 0, out, 0)
+    row.gate_line(canvas, n, 0, out, 0)
     for index in range(1, 5):
-        gate_line(canvas, n, index, aoi, index - 1)
-    gate_line(canvas, n, 5, sel, 0)
+        row.gate_line(canvas, n, index, aoi, index - 1)
+    row.gate_line(canvas, n, 5, sel, 0)
 
     # rails
     for index in (1, 5):
         row.to_rail(canvas, "VSS", n.contact(index))
     row.to_rail(canvas, "VDD", out.contact(1))
     row.to_rail(canvas, "VDD", sel.contact(0))
-    vdd_x = gap_x(fingers["p"][1], fingers["p"][2])
-    row.to_rail(canvas, "VDD", column(canvas, "VDD", vdd_x, VDD_TOP, top))
+    vdd_x = row.gap_x(fingers["p"][1], fingers["p"][2])
+    row.to_rail(canvas, "VDD", row.column(canvas, "VDD", vdd_x, VDD_TOP, top))
 
     # P1 straps, the low one under VDD, the high one over Y
-    uncontact(canvas, aoi, 0)
+    row.uncontact(canvas, aoi, 0)
     p1_left = snap(aoi.left + CONT_ACTIV + CONT / 2)
-    p1_mid = gap_x(fingers["p"][2], fingers["p"][3])
-    p1_right = node_x(aoi, 4)
+    p1_mid = row.gap_x(fingers["p"][2], fingers["p"][3])
+    p1_right = row.node_x(aoi, 4)
     for xc in (p1_left, p1_mid):
-        stripe = column(canvas, "P1", xc, P1_TOP, top)
-        rise(canvas, "P1", xc, P1_LOW, stripe[1])
-    lane(canvas, "P1", p1_left - M1_WIDTH / 2, p1_mid + M1_WIDTH / 2, P1_LOW)
-    lane(canvas, "P1", p1_mid - M1_WIDTH / 2, p1_right + M1_WIDTH / 2, P1_HIGH)
+        stripe = row.column(canvas, "P1", xc, P1_TOP, top)
+        row.rise(canvas, "P1", xc, P1_LOW, stripe[1])
+    row.lane(canvas, "P1", p1_left - M1_WIDTH / 2, p1_mid + M1_WIDTH / 2, P1_LOW)
+    row.lane(canvas, "P1", p1_mid - M1_WIDTH / 2, p1_right + M1_WIDTH / 2, P1_HIGH)
 
     # Y: separate lanes from the n and p nodes, so SN can pass between them
-    y_n = node_x(n, 3)
-    y_p = gap_x(fingers["p"][3], fingers["p"][4])
-    riser = snap(node_x(out, 1) + M1_WIDTH + M1_SPACE)
-    stripe = column(canvas, "Y", y_p, plan.p_top - WIDTH["a1"][0] + CONT_ACTIV, Y_BOTTOM)
-    rise(canvas, "Y", y_p, Y_HIGH, stripe[1])
-    lane(canvas, "Y", riser - M1_WIDTH / 2, y_p + M1_WIDTH / 2, Y_HIGH)
-    rise(canvas, "Y", y_n, n.contact(3)[1], Y_LOW + M1_WIDTH)
-    lane(canvas, "Y", riser - M1_WIDTH / 2, y_n + M1_WIDTH / 2, Y_LOW)
-    rise(canvas, "Y", riser, Y_LOW, Y_HIGH + M1_WIDTH)
-    out_x = snap(node_x(n, 0) + M1_WIDTH + M1_SPACE)
+    y_n = row.node_x(n, 3)
+    y_p = row.gap_x(fingers["p"][3], fingers["p"][4])
+    riser = snap(row.node_x(out, 1) + M1_WIDTH + M1_SPACE)
+    stripe = row.column(canvas, "Y", y_p, plan.p_top - WIDTH["a1"][0] + CONT_ACTIV, Y_BOTTOM)
+    row.rise(canvas, "Y", y_p, Y_HIGH, stripe[1])
+    row.lane(canvas, "Y", riser - M1_WIDTH / 2, y_p + M1_WIDTH / 2, Y_HIGH)
+    row.rise(canvas, "Y", y_n, n.contact(3)[1], Y_LOW + M1_WIDTH)
+    row.lane(canvas, "Y", riser - M1_WIDTH / 2, y_n + M1_WIDTH / 2, Y_LOW)
+    row.rise(canvas, "Y", riser, Y_LOW, Y_HIGH + M1_WIDTH)
+    out_x = snap(row.node_x(n, 0) + M1_WIDTH + M1_SPACE)
     row.poly_contact(canvas, "Y", out_x, snap(OUT_CUT + CONT / 2))
-    lane(canvas, "Y", out_x, riser, OUT_CUT)
+    row.lane(canvas, "Y", out_x, riser, OUT_CUT)
 
     # X pin at the left end
     low, high = n.contact(0), out.contact(0)
@@ -189,11 +131,11 @@ def build():
             snap(OUT_CUT - M1_ENDCAP - M1_SPACE))
 
     # SN from the select inverter to the AOI
-    sn_x = node_x(n, 6)
-    rise(canvas, "SN", sn_x, n.contact(6)[1], sel.contact(1)[3])
+    sn_x = row.node_x(n, 6)
+    row.rise(canvas, "SN", sn_x, n.contact(6)[1], sel.contact(1)[3])
     sn_gate = snap(x["sn"] + L / 2)
     row.poly_contact(canvas, "SN", sn_gate, snap(SN_LANE + CONT / 2), along="x")
-    lane(canvas, "SN", sn_gate, sn_x, SN_LANE)
+    row.lane(canvas, "SN", sn_gate, sn_x, SN_LANE)
 
     # A0 and A1 pins on either side of Y's n node, under the lanes
     reach = M1_WIDTH / 2 + M1_SPACE + CUT_REACH

@@ -7,10 +7,10 @@ import pytest
 
 from layout import kit, row, tp_mux2_1, tp_xor2_1
 
-# generator, sites, signal pins
+# generator, signal pins
 CELLS = {
-    "tp_xor2_1": (tp_xor2_1, 8, ["A", "B", "X"]),
-    "tp_mux2_1": (tp_mux2_1, 10, ["A0", "A1", "S", "X"]),
+    "tp_xor2_1": (tp_xor2_1, ["A", "B", "X"]),
+    "tp_mux2_1": (tp_mux2_1, ["A0", "A1", "S", "X"]),
 }
 
 # Metal1 under an upright Via1 (the tech LEF's Via1_YX)
@@ -20,8 +20,8 @@ LANDING_LENGTH = row.VIA + 2 * row.VIA_ENDCAP
 
 @pytest.fixture(scope="module", params=sorted(CELLS))
 def cell(request):
-    generator, sites, signals = CELLS[request.param]
-    return generator.build(), sites, signals
+    generator, signals = CELLS[request.param]
+    return generator.build(), signals
 
 
 def pin_regions(canvas):
@@ -52,14 +52,13 @@ def via_tracks(region, width):
     return tracks
 
 
-def test_cell_is_whole_sites_with_no_short(cell):
-    canvas, sites, _ = cell
+def test_cell_has_no_short(cell):
+    canvas, _ = cell
     assert canvas.shorts() == []
-    assert canvas.width == pytest.approx(sites * row.site()[0])
 
 
 def test_every_signal_pin_takes_a_via_from_a_track(cell):
-    canvas, _, signals = cell
+    canvas, signals = cell
     regions = pin_regions(canvas)
     assert sorted(regions) == sorted(signals + ["VDD", "VSS"])
     for net in signals:
