@@ -128,6 +128,10 @@ class Library:
     slew_low_pct: float
     slew_high_pct: float
     max_step:     float
+    search_step:  float = None
+    search_finest: float = None
+    pushout:      float = None
+    glitch:       float = None
 
 
 @dataclass
@@ -139,6 +143,21 @@ class Pin:
     slews:       list = field(default_factory=list)
     loads:       list = field(default_factory=list)
     is_pad:      bool = False
+    constraint_slews: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Flop:
+    state:       str
+    inverted:    str
+    clock:       str
+    data:        str
+    clear:       str
+    clear_level: int
+
+    @property
+    def clear_text(self):
+        return self.clear if self.clear_level else f"!{self.clear}"
 
 
 @dataclass
@@ -153,6 +172,26 @@ class Cell:
     settle:        float
     settle_per_pf: float
     pins:          dict
+    flop:          Flop = None
+
+
+def optional(entry, key, scale):
+    return float(entry[key]) * scale if key in entry else None
+
+
+def read_flop(entry):
+    """The ff block: one clock that captures on its rising edge, one data pin, a clear."""
+    state, inverted = entry["state"]
+    clock, data, clear = entry["clocked_on"], entry["next_state"], entry["clear"]
+    for name, text in (("clocked_on", clock), ("next_state", data)):
+        if not re.fullmatch(r"\w+", text):
+            raise MeasureError(f"ff {name} {text!r} is not a single pin")
+    match = re.fullmatch(r"(!?)(\w+)", clear)
+    if not match:
+        raise MeasureError(f"ff clear {clear!r} is not a pin or its negation")
+    if set(entry) - {"state", "clocked_on", "next_state", "clear"}:
+        raise MeasureError(f"ff keys {sorted(set(entry) - {'state', 'clocked_on', 'next_state', 'clear'})} are not handled")
+    return Flop(state, inverted, clock, data, match.group(2), 0 if match.group(1) else 1)
 
 
 def read_cells(path):
@@ -161,7 +200,9 @@ def read_cells(path):
         entry = data["library"]
         library = Library(entry["name"], float(entry["input_threshold_pct"]), float(entry["output_threshold_pct"]),
                           float(entry["slew_lower_pct"]), float(entry["slew_upper_pct"]),
-                          float(entry["max_step_ps"]) * 1e-12)
+                          float(entry["max_step_ps"]) * 1e-12, optional(entry, "search_step_ps", 1e-12),
+                          optional(entry, "search_finest_ps", 1e-12), optional(entry, "pushout_pct", 0.01),
+                          optional(entry, "glitch_pct", 0.01))
         cells = {}
         for entry in data["cell"]:
             pins = {}
@@ -171,11 +212,15 @@ def read_cells(path):
                 pins[name] = Pin(name, pin["direction"], pin.get("function"), pin.get("three_state"),
                                  [float(value) * 1e-9 for value in pin.get("slews_ns", [])],
                                  [float(value) * 1e-12 for value in pin.get("loads_pf", [])],
-                                 bool(pin.get("is_pad", False)))
+                                 bool(pin.get("is_pad", False)),
+                                 [float(value) * 1e-9 for value in pin.get("constraint_slews_ns", [])])
+            flop = read_flop(entry["ff"]) if "ff" in entry else None
             cell = Cell(entry["name"], entry["ports"].split(), entry["power"], entry["ground"],
                         list(entry.get("open", [])), float(entry["area"]), bool(entry.get("pad", False)),
-                        float(entry["settle_ns"]) * 1e-9, float(entry["settle_ns_per_pf"]) * 1e-9, pins)
+                        float(entry["settle_ns"]) * 1e-9, float(entry["settle_ns_per_pf"]) * 1e-9, pins, flop)
             check_cell(cell)
+            if flop:
+                check_flop(library, cell)
             cells[cell.name] = cell
     except (KeyError, TypeError, ValueError) as error:
         raise MeasureError(f"{path}: {error!r} in a cell or the library") from None
@@ -193,8 +238,32 @@ def check_cell(cell):
             raise MeasureError(f"{cell.name}/{pin.name} has no slews")
         if pin.direction != "input" and not pin.loads:
             raise MeasureError(f"{cell.name}/{pin.name} has no loads")
-        if sorted(pin.slews) != pin.slews or sorted(pin.loads) != pin.loads:
-            raise MeasureError(f"{cell.name}/{pin.name}: grids must rise")
+        for grid in (pin.slews, pin.loads, pin.constraint_slews):
+            if sorted(grid) != grid or any(value <= 0 for value in grid):
+                raise MeasureError(f"{cell.name}/{pin.name}: grids must rise from above zero")
+
+
+def check_flop(library, cell):
+    flop = cell.flop
+    if None in (library.search_step, library.search_finest, library.pushout, library.glitch):
+        raise MeasureError(f"{cell.name}: a flip-flop needs search_step_ps, search_finest_ps, pushout_pct and "
+                           "glitch_pct in [library]")
+    if not 0 < library.search_finest <= library.search_step:
+        raise MeasureError(f"{cell.name}: search_finest_ps must lie above zero and within search_step_ps")
+    inputs = [pin.name for pin in cell.pins.values() if pin.direction == "input"]
+    if sorted(inputs) != sorted({flop.clock, flop.data, flop.clear}) or len(inputs) != 3:
+        raise MeasureError(f"{cell.name}: inputs {inputs} are not the ff's clock, data and clear")
+    outputs = [pin for pin in cell.pins.values() if pin.direction != "input"]
+    if len(outputs) != 1 or outputs[0].direction != "output" or outputs[0].three_state:
+        raise MeasureError(f"{cell.name}: a flip-flop has one output that is never three-stated")
+    for level in (0, 1):
+        evaluate(outputs[0].function, {flop.state: level, flop.inverted: 1 - level})
+    if evaluate(outputs[0].function, {flop.state: 0, flop.inverted: 1}) == evaluate(
+            outputs[0].function, {flop.state: 1, flop.inverted: 0}):
+        raise MeasureError(f"{cell.name}/{outputs[0].name}: {outputs[0].function!r} does not follow the state")
+    for name in inputs:
+        if not cell.pins[name].constraint_slews:
+            raise MeasureError(f"{cell.name}/{name} has no constraint slews")
 
 
 # ==================================================================
@@ -405,8 +474,9 @@ def deck_text(run, header, netlist):
     # KLU takes a quarter off every run of the extracted pads. A reltol
     # of 1e-4 resolves 50 ps edges under a 20 ps step limit at about
     # the same cost, where the default left 3 ps in the slew.
+    method = f" method={run.meta['method']}" if "method" in run.meta else ""
     lines += [
-        ".option klu reltol=1e-4",
+        f".option klu reltol=1e-4{method}",
         "",
         ".control",
         "set num_threads=1",
@@ -421,7 +491,11 @@ def deck_text(run, header, netlist):
     return "\n".join(lines)
 
 
+RUN_COUNT = itertools.count()
+
+
 def execute(run, folder, netlist):
+    next(RUN_COUNT)
     folder = Path(folder) / run.name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -698,6 +772,8 @@ def worst_table(runs, figures, kind, key):
 
 def characterise(library, cell, corner, folder, netlist, workers):
     """All figures of one cell at one corner."""
+    if cell.flop:
+        return characterise_flop(library, cell, corner, folder, netlist, workers)
     cell_arcs = arcs(cell)
     timing_runs = [run for arc in cell_arcs for run in arc_runs(library, cell, corner, arc)]
     cap_runs = capacitance_runs(library, cell, corner)
@@ -731,6 +807,688 @@ def characterise(library, cell, corner, folder, netlist, workers):
 
     leakage = [(run.meta["state"], measure_leakage(run, by_name[run.name])) for run in leak_runs]
     return timing, capacitance, leakage
+
+
+# ==================================================================
+# Flip-flop stimuli
+# ==================================================================
+
+# A stored state leaves the nodes between series devices to settle by
+# leakage alone, over microseconds, and trapezoidal integration rings
+# on the supply current. Leakage runs hold each state this long under
+# Gear integration.
+LEAKAGE_HOLD = 10e-6
+
+
+class Timeline:
+    """Levels of the driven pins, each edge placed by its input threshold crossing."""
+
+    def __init__(self, library, vdd, levels):
+        self.library = library
+        self.vdd = vdd
+        self.levels = dict(levels)
+        self.points = {pin: [(0.0, vdd * level)] for pin, level in levels.items()}
+
+    def lead(self, rising):
+        """Share of a ramp that passes before the threshold."""
+        share = self.library.input_pct / 100
+        return share if rising else 1 - share
+
+    def append(self, pin, points):
+        if points[0][0] <= self.points[pin][-1][0]:
+            raise MeasureError(f"edges of {pin} overlap at {points[0][0] * 1e9:.4g} ns")
+        self.points[pin] += points
+
+    def move(self, pin, at, slew):
+        rising = not self.levels[pin]
+        ramp = ramp_time(self.library, slew)
+        self.append(pin, edge(at - self.lead(rising) * ramp, ramp, rising, self.vdd))
+        self.levels[pin] = int(rising)
+
+    def pulse(self, pin, at, width, slew):
+        """Two edges width apart at the threshold. A pulse shorter than its ramp turns back before the rail."""
+        if width <= 0:
+            raise MeasureError(f"a pulse of {pin} needs a width above zero, not {width:.4g}")
+        rising = not self.levels[pin]
+        ramp = ramp_time(self.library, slew)
+        first = at - self.lead(rising) * ramp
+        second = at + width - self.lead(not rising) * ramp
+        if second >= first + ramp:
+            self.move(pin, at, slew)
+            self.move(pin, at + width, slew)
+            return
+        low, high = (0.0, self.vdd) if rising else (self.vdd, 0.0)
+        peak = (first + second + ramp) / 2
+        self.append(pin, [(first, low), (peak, low + (high - low) * (peak - first) / ramp), (second + ramp, low)])
+
+    def stimuli(self):
+        return {pin: points if len(points) > 1 else points[0][1] for pin, points in self.points.items()}
+
+
+def flop_inputs(cell):
+    return [pin.name for pin in cell.pins.values() if pin.direction == "input"]
+
+
+def flop_output(cell):
+    return next(pin for pin in cell.pins.values() if pin.direction == "output")
+
+
+def stored_after(flop, stored, before, after):
+    """Stored level once the inputs move from before to after, as the ff group has it."""
+    if after[flop.clear] == flop.clear_level:
+        return 0
+    if before[flop.clock] == 0 and after[flop.clock] == 1:
+        return before[flop.data]
+    return stored
+
+
+def output_level(cell, stored):
+    flop = cell.flop
+    return int(evaluate(flop_output(cell).function, {flop.state: stored, flop.inverted: 1 - stored}))
+
+
+def prepare(library, cell, corner, stored, levels, load):
+    """A timeline that clears the flip-flop, stores a level and then sets the inputs to levels.
+
+    The inputs move one at a time, the clock first, so that no move
+    captures another level. Each move is followed by half the settling
+    time and the time for the load. Returns the timeline and the time
+    by which the cell has settled.
+    """
+    flop = cell.flop
+    line = Timeline(library, corner.vdd, {flop.clock: 0, flop.data: stored, flop.clear: flop.clear_level})
+    gap = cell.settle / 2 + cell.settle_per_pf * load * 1e12
+    state, at = 0, gap
+
+    def move(pin):
+        nonlocal state, at
+        before = dict(line.levels)
+        line.move(pin, at, cell.pins[pin].slews[0])
+        state = stored_after(flop, state, before, line.levels)
+        at += gap
+
+    if stored or levels[flop.clear] != flop.clear_level:
+        move(flop.clear)
+    if stored:
+        move(flop.clock)
+        move(flop.clock)
+    for pin in (flop.clock, flop.data, flop.clear):
+        if line.levels[pin] != levels[pin]:
+            move(pin)
+    if state != stored:
+        raise MeasureError(f"{cell.name}: no start stores {stored} under {levels}")
+    return line, at
+
+
+def flop_run(name, library, cell, corner, line, load, stop, ramps, meta):
+    step = min([library.max_step] + [ramp / 10 for ramp in ramps])
+    return Run(name, cell, corner, line.stimuli(), {flop_output(cell).name: load}, stop,
+               meta=dict(meta, max_step=step, output=flop_output(cell).name))
+
+
+def released(flop):
+    return 1 - flop.clear_level
+
+
+# ==================================================================
+# Flip-flop runs on the grids
+# ==================================================================
+
+def clock_runs(library, cell, corner):
+    """CLK to Q: a rising edge that stores 1, and after the data falls, one that stores 0."""
+    flop, output = cell.flop, flop_output(cell)
+    clock, data = cell.pins[flop.clock], cell.pins[flop.data]
+    runs = []
+    for slew_index, slew in enumerate(clock.slews):
+        for load_index, load in enumerate(output.loads):
+            ramp = ramp_time(library, slew)
+            half = settle(cell, ramp, load)
+            line, at = prepare(library, cell, corner, 0, {flop.clock: 0, flop.data: 1, flop.clear: released(flop)},
+                               load)
+            line.move(flop.clock, at, slew)
+            line.move(flop.clock, at + half, slew)
+            line.move(flop.data, at + 2 * half, data.slews[0])
+            line.move(flop.clock, at + 3 * half, slew)
+            edges = [(at, flop.clock, True, output_level(cell, 1) > output_level(cell, 0)),
+                     (at + 3 * half, flop.clock, True, output_level(cell, 0) > output_level(cell, 1))]
+            runs.append(flop_run(f"clock_{slew_index}_{load_index}", library, cell, corner, line, load,
+                                 at + 4 * half - ramp + 1e-10, [ramp],
+                                 dict(slew=slew_index, load=load_index, arc="clock", side=0, edges=edges,
+                                      ramp=ramp, half=half)))
+    return runs
+
+
+def clear_sides(cell):
+    flop = cell.flop
+    return [dict(zip((flop.clock, flop.data), values)) for values in itertools.product((0, 1), repeat=2)]
+
+
+def clear_runs(library, cell, corner):
+    """Clear to Q from a stored 1, under each level of the clock and data."""
+    flop, output = cell.flop, flop_output(cell)
+    clear = cell.pins[flop.clear]
+    runs = []
+    for side_index, side in enumerate(clear_sides(cell)):
+        for slew_index, slew in enumerate(clear.slews):
+            for load_index, load in enumerate(output.loads):
+                ramp = ramp_time(library, slew)
+                half = settle(cell, ramp, load)
+                line, at = prepare(library, cell, corner, 1, {**side, flop.clear: released(flop)}, load)
+                line.move(flop.clear, at, slew)
+                edges = [(at, flop.clear, bool(flop.clear_level), output_level(cell, 0) > output_level(cell, 1))]
+                runs.append(flop_run(f"clear_s{side_index}_{slew_index}_{load_index}", library, cell, corner, line,
+                                     load, at + half - ramp + 1e-10, [ramp],
+                                     dict(slew=slew_index, load=load_index, arc="clear", side=side_index,
+                                          edges=edges, ramp=ramp, half=half)))
+    return runs
+
+
+def input_sides(cell, name):
+    """(stored, levels) under which the pin rises from 0 and falls back with the state held."""
+    flop = cell.flop
+    others = [pin for pin in flop_inputs(cell) if pin != name]
+    sides = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        for stored in (0, 1):
+            low = {**dict(zip(others, values)), name: 0}
+            if stored and low[flop.clear] == flop.clear_level:
+                continue
+            high = {**low, name: 1}
+            after = stored_after(flop, stored, low, high)
+            if after == stored and stored_after(flop, after, high, low) == stored:
+                sides.append((stored, low))
+    return sides
+
+
+def input_runs(library, cell, corner):
+    """Each input rises and falls with the state held: its capacitance and its own energy."""
+    output = flop_output(cell)
+    runs = []
+    for name in flop_inputs(cell):
+        pin = cell.pins[name]
+        for side_index, (stored, levels) in enumerate(input_sides(cell, name)):
+            for slew_index, slew in enumerate(pin.slews):
+                ramp = ramp_time(library, slew)
+                half = settle(cell, ramp, output.loads[0])
+                line, at = prepare(library, cell, corner, stored, levels, output.loads[0])
+                line.move(name, at, slew)
+                line.move(name, at + half, slew)
+                runs.append(flop_run(f"input_{name}_s{side_index}_{slew_index}", library, cell, corner, line,
+                                     output.loads[0], at + 2 * half - ramp + 1e-10, [ramp],
+                                     dict(pin=name, arc=f"input {name}", slew=slew_index, load=0, side=side_index,
+                                          start=at - ramp,
+                                          half=half, level=output_level(cell, stored))))
+    return runs
+
+
+def flop_states(cell):
+    """Every level of the inputs with every stored level that the clear allows."""
+    flop = cell.flop
+    names = flop_inputs(cell)
+    states = []
+    for values in itertools.product((0, 1), repeat=len(names)):
+        levels = dict(zip(names, values))
+        for stored in (0, 1):
+            if not (stored and levels[flop.clear] == flop.clear_level):
+                states.append((levels, stored))
+    return states
+
+
+def flop_leakage_runs(library, cell, corner):
+    """Each state held for LEAKAGE_HOLD under Gear integration, with steps of a hundredth of it."""
+    output = flop_output(cell)
+    runs = []
+    for index, (levels, stored) in enumerate(flop_states(cell)):
+        line, at = prepare(library, cell, corner, stored, levels, output.loads[0])
+        run = flop_run(f"leakage_{index}", library, cell, corner, line, output.loads[0], at + LEAKAGE_HOLD + 1e-10,
+                       [], dict(levels=levels, stored=stored, level=output_level(cell, stored),
+                                end=at + LEAKAGE_HOLD, method="gear"))
+        run.meta["max_step"] = LEAKAGE_HOLD / 100
+        runs.append(run)
+    return runs
+
+
+def flop_when(cell, levels, stored):
+    output = flop_output(cell)
+    names = flop_inputs(cell) + [output.name]
+    full = {**levels, output.name: output_level(cell, stored)}
+    return "&".join(name if full[name] else f"!{name}" for name in names)
+
+
+# ==================================================================
+# Flip-flop figures
+# ==================================================================
+
+def related_crossing(library, run, waves, pin, rising, at, ramp):
+    """Threshold crossing of a driven pin near where its edge was placed."""
+    time = wave.signal(waves, "time")
+    level = run.corner.vdd * library.input_pct / 100
+    cross = wave.crossing(time, wave.signal(waves, f"v({pin.lower()})"), level, rising, at - ramp)
+    if cross > at + ramp:
+        raise MeasureError(f"{run.name}: {pin} does not cross {level:.3g} V within its edge at {at * 1e9:.4g} ns")
+    return cross
+
+
+def measure_edges(library, run, waves):
+    """Delay from the related pin's crossing, slew and energy of each output edge of a flip-flop run."""
+    meta = run.meta
+    vdd = run.corner.vdd
+    time = wave.signal(waves, "time")
+    output = wave.signal(waves, f"v({meta['output'].lower()})")
+    power = supply_power(waves, vdd)
+    figures = {}
+    for at, pin, pin_rising, rising in meta["edges"]:
+        start, end = at - meta["ramp"], at - meta["ramp"] + meta["half"]
+        related = related_crossing(library, run, waves, pin, pin_rising, at, meta["ramp"])
+        settled_end(time, output, 0.0 if rising else vdd, start, vdd, meta["output"])
+        settled_end(time, output, vdd if rising else 0.0, end, vdd, meta["output"])
+        cross, slew = transition(time, output, rising, related, library, vdd)
+        delay = cross - related
+        if delay <= 0:
+            raise MeasureError(f"{run.name}: {meta['output']} crosses before {pin}")
+        leak = settled_mean(time, power, end)
+        energy = wave.charge(time, power, start, end) - leak * (end - start) - charged(run, waves, start, end)
+        figures["rise" if rising else "fall"] = dict(delay=delay, slew=slew, energy=energy)
+    return figures
+
+
+def measure_input(library, run, waves):
+    """Charge into the pin over swing, and the energy from the supply, on its rise and its fall."""
+    meta = run.meta
+    vdd = run.corner.vdd
+    time = wave.signal(waves, "time")
+    output = wave.signal(waves, f"v({meta['output'].lower()})")
+    current = -wave.signal(waves, f"i(vpin_{meta['pin'].lower()})")
+    power = supply_power(waves, vdd)
+    figures = {}
+    for index, kind in enumerate(("rise", "fall")):
+        start = meta["start"] + index * meta["half"]
+        end = start + meta["half"]
+        settled_end(time, output, vdd * meta["level"], start, vdd, meta["output"])
+        settled_end(time, output, vdd * meta["level"], end, vdd, meta["output"])
+        charge = wave.charge(time, current, start, end) - settled_mean(time, current, end) * (end - start)
+        energy = (wave.charge(time, power, start, end) - settled_mean(time, power, end) * (end - start)
+                  - charged(run, waves, start, end))
+        figures[kind] = dict(capacitance=abs(charge) / vdd, energy=energy)
+    return figures
+
+
+def measure_flop_leakage(library, run, waves):
+    time = wave.signal(waves, "time")
+    output = wave.signal(waves, f"v({run.meta['output'].lower()})")
+    end = run.meta["end"]
+    settled_end(time, output, run.corner.vdd * run.meta["level"], end, run.corner.vdd, run.meta["output"])
+    return settled_mean(time, supply_power(waves, run.corner.vdd), end, LEAKAGE_HOLD / 10)
+
+
+def measured(library, runs, measure, folder, netlist):
+    """Tasks that run and measure one run each, so that no waveform outlives its figures."""
+    def task(run):
+        waves = execute(run, folder, netlist)
+        try:
+            return measure(library, run, waves)
+        except MeasureError as error:
+            raise MeasureError(f"{run.name}: {error}") from None
+    return [lambda run=run: task(run) for run in runs]
+
+
+def run_tasks(tasks, workers):
+    """Every task, up to workers at a time; the first failure cancels those not started."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+# ==================================================================
+# Constraint searches
+# ==================================================================
+
+# A search that reaches this far from zero has met a cell that cannot
+# work, or one that cannot fail, so it stops with an error.
+SEARCH_SPAN = 2e-9
+
+# A probe judges a push-out of a few ps in the output's delay. Steps of
+# 20 ps moved that delay by 1 ps on the stand-in flip-flop, and steps
+# of 8 ps or less by under 0.1 ps.
+PROBE_STEP = 5e-12
+
+# Near zero the bracket narrows to this share of the limit, so that a
+# time 30 % short of a limit still lies on its failing side.
+SEARCH_SHARE = 0.15
+
+# Each constraint: related pin, constrained pin, the sides and the
+# Liberty group that holds it.
+CONSTRAINTS = {
+    "setup":      ("clock", "data",  (1, 0)),
+    "hold":       ("clock", "data",  (1, 0)),
+    "recovery":   ("clock", "clear", (0,)),
+    "removal":    ("clock", "clear", (0,)),
+    "clock_high": ("clock", None,    (1, 0)),
+    "clock_low":  ("clock", None,    (1, 0)),
+    "clear_pulse":  ("clear", None,    (0, 1)),
+}
+
+
+@dataclass(frozen=True)
+class Probe:
+    kind:        str
+    related:     int        # slew index of the related pin
+    constrained: int        # slew index of the constrained pin (pulse widths: the related one)
+    side:        int        # edge of the constrained pin (setup, hold), the stored level (clock pulses)
+                            # or the clock's level (clear pulse)
+
+
+def pin_of(cell, role):
+    flop = cell.flop
+    return cell.pins[{"clock": flop.clock, "data": flop.data, "clear": flop.clear}[role]]
+
+
+def probe_run(library, cell, corner, probe, value, name):
+    """One run at a constraint value, with what the output must do.
+
+    Setup, recovery and the pulses must store a level (capture); hold
+    and removal must keep the old level through the clock edge (capture
+    of the old level for hold, no move at all for removal).
+    """
+    flop = cell.flop
+    related_role, constrained_role, _ = CONSTRAINTS[probe.kind]
+    related = pin_of(cell, related_role)
+    related_slew = related.constraint_slews[probe.related]
+    constrained = pin_of(cell, constrained_role) if constrained_role else related
+    constrained_slew = constrained.constraint_slews[probe.constrained]
+    ramps = [ramp_time(library, related_slew), ramp_time(library, constrained_slew)]
+    lead = sum(ramps)
+    side = probe.side
+    on = released(flop)
+    load = flop_output(cell).loads[0]
+
+    def begin(stored, clock, data, clear):
+        return prepare(library, cell, corner, stored, {flop.clock: clock, flop.data: data, flop.clear: clear}, load)
+
+    if probe.kind == "setup":
+        line, ready = begin(1 - side, 0, 1 - side, on)
+        at = ready + max(value, 0) + lead
+        line.move(flop.data, at - value, constrained_slew)
+        line.move(flop.clock, at, related_slew)
+        check, stored, edge_at, rising, last = "capture", side, at, True, at + max(-value, 0)
+    elif probe.kind == "hold":
+        line, ready = begin(side, 0, 1 - side, on)
+        at = ready + max(-value, 0) + lead
+        line.move(flop.clock, at, related_slew)
+        line.move(flop.data, at + value, constrained_slew)
+        check, stored, edge_at, rising, last = "capture", 1 - side, at, True, at + max(value, 0)
+    elif probe.kind == "recovery":
+        line, ready = begin(0, 0, 1, flop.clear_level)
+        at = ready + max(value, 0) + lead
+        line.move(flop.clear, at - value, constrained_slew)
+        line.move(flop.clock, at, related_slew)
+        check, stored, edge_at, rising, last = "capture", 1, at, True, at + max(-value, 0)
+    elif probe.kind == "removal":
+        line, ready = begin(0, 0, 1, flop.clear_level)
+        at = ready + max(-value, 0) + lead
+        line.move(flop.clock, at, related_slew)
+        line.move(flop.clear, at + value, constrained_slew)
+        check, stored, edge_at, rising, last = "keep", 0, at, True, at + max(value, 0)
+    elif probe.kind == "clock_high":
+        line, ready = begin(1 - side, 0, side, on)
+        at = ready + lead
+        line.pulse(flop.clock, at, value, related_slew)
+        check, stored, edge_at, rising, last = "capture", side, at, True, at + value
+    elif probe.kind == "clock_low":
+        line, ready = begin(1 - side, 1, side, on)
+        at = ready + lead
+        line.pulse(flop.clock, at, value, related_slew)
+        check, stored, edge_at, rising, last = "capture", side, at + value, True, at + value
+    elif probe.kind == "clear_pulse":
+        line, ready = begin(1, side, 1, on)
+        at = ready + lead
+        line.pulse(flop.clear, at, value, related_slew)
+        check, stored, edge_at, rising, last = "capture", 0, at, bool(flop.clear_level), at + value
+    else:
+        raise MeasureError(f"no constraint {probe.kind}")
+
+    stop = last + max(ramps) + settle(cell, max(ramps), load)
+    return flop_run(name, library, cell, corner, line, load, stop, ramps + [10 * PROBE_STEP],
+                    dict(probe=probe, check=check, related_pin=related.name, edge_at=edge_at, rising=rising,
+                         ramp=ramps[0], level=output_level(cell, stored)))
+
+
+def probe_result(library, run, waves, reference=None):
+    """(works, figure): the output's delay for a capture, its largest move for a keep.
+
+    A capture works when the output's last crossing of its threshold
+    goes to the stored level no later than pushout after the reference
+    delay; a keep works when the output never moves more than glitch of
+    VDD from its rail.
+    """
+    meta = run.meta
+    vdd = run.corner.vdd
+    time = wave.signal(waves, "time")
+    output = wave.signal(waves, f"v({meta['output'].lower()})")
+    related = related_crossing(library, run, waves, meta["related_pin"], meta["rising"], meta["edge_at"], meta["ramp"])
+    if meta["check"] == "keep":
+        move = wave.window_peak(time, output - vdd * meta["level"], related, time[-1])
+        return move <= library.glitch * vdd, move
+    try:
+        cross = wave.final_crossing(time, output, vdd * library.output_pct / 100, bool(meta["level"]), related)
+    except MeasureError:
+        return False, None
+    delay = cross - related
+    if reference is None:
+        return True, delay
+    return delay <= (1 + library.pushout) * reference, delay
+
+
+def reference_delay(library, run, waves):
+    works, delay = probe_result(library, run, waves)
+    if not works:
+        level = "high" if run.meta["level"] else "low"
+        raise MeasureError(f"{run.meta['output']} never goes {level} with every input long settled")
+    return delay
+
+
+def search(probe, start, step, resolution, low, high, finest=None):
+    """Least value at which probe passes, to within resolution, from a start on either side.
+
+    The step doubles until a failing and a passing value bracket the
+    limit, then the bracket is halved. Near zero it is halved on to
+    SEARCH_SHARE of the passing value, down to finest. Returns the
+    passing end and every trial as (value, passed).
+    """
+    trials = []
+
+    def trial(value):
+        passed = bool(probe(value))
+        trials.append((value, passed))
+        return passed
+
+    value = min(max(start, low), high)
+    if trial(value):
+        passing = value
+        while True:
+            if passing <= low:
+                raise MeasureError(f"works even at {low * 1e12:.4g} ps, the end of the search")
+            value = max(passing - step, low)
+            if not trial(value):
+                failing = value
+                break
+            passing, step = value, 2 * step
+    else:
+        failing = value
+        while True:
+            if failing >= high:
+                raise MeasureError(f"does not work even at {high * 1e12:.4g} ps, the end of the search")
+            value = min(failing + step, high)
+            if trial(value):
+                passing = value
+                break
+            failing, step = value, 2 * step
+    finest = resolution if finest is None else finest
+    while passing - failing > max(finest, min(resolution, SEARCH_SHARE * abs(passing))):
+        middle = (passing + failing) / 2
+        if trial(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, trials
+
+
+def reference_probes(cell):
+    """Probes far from any limit, whose delays the searches measure against."""
+    clock, clear = pin_of(cell, "clock"), pin_of(cell, "clear")
+    found = [Probe("setup", index, 0, stored) for index in range(len(clock.constraint_slews)) for stored in (0, 1)]
+    found += [Probe("clear_pulse", index, index, side) for index in range(len(clear.constraint_slews))
+              for side in (0, 1)]
+    return found
+
+
+def reference_of(probe):
+    """The reference probe of a search: same related slew, same stored level."""
+    if probe.kind == "clear_pulse":
+        return Probe("clear_pulse", probe.related, probe.related, probe.side)
+    stored = {"setup": probe.side, "hold": 1 - probe.side, "recovery": 1, "removal": 1}.get(probe.kind, probe.side)
+    return Probe("setup", probe.related, 0, stored)
+
+
+def constraint_probes(cell):
+    found = []
+    for kind, (related_role, constrained_role, sides) in CONSTRAINTS.items():
+        related = pin_of(cell, related_role)
+        for related_index in range(len(related.constraint_slews)):
+            if constrained_role:
+                counts = range(len(pin_of(cell, constrained_role).constraint_slews))
+                found += [Probe(kind, related_index, index, side) for index in counts for side in sides]
+            else:
+                found += [Probe(kind, related_index, related_index, side) for side in sides]
+    return found
+
+
+def probe_name(probe):
+    return f"{probe.kind}_{probe.related}_{probe.constrained}_s{probe.side}"
+
+
+def search_task(library, cell, corner, probe, reference, folder, netlist):
+    """A search of one constraint at one grid point and side, one run at a time."""
+    count = itertools.count()
+    figures = {}
+
+    def works(value):
+        name = f"{probe_name(probe)}_{next(count)}"
+        run = probe_run(library, cell, corner, probe, value, name)
+        passed, figure = probe_result(library, run, execute(run, folder, netlist), reference)
+        figures[value] = figure
+        return passed
+
+    # a pulse starts from the output's own delay, the rest from zero
+    if probe.kind in ("clock_high", "clock_low", "clear_pulse"):
+        start, low = reference, library.search_step
+    else:
+        start, low = 0.0, -SEARCH_SPAN
+    try:
+        value, trials = search(works, start, 8 * library.search_step, library.search_step, low, SEARCH_SPAN,
+                               library.search_finest)
+    except MeasureError as error:
+        raise MeasureError(f"{cell.name} {probe_name(probe)}: {error}") from None
+    return value, [(value, passed, figures[value]) for value, passed in trials]
+
+
+# ==================================================================
+# Flip-flop characterisation
+# ==================================================================
+
+def characterise_flop(library, cell, corner, folder, netlist, workers):
+    """All figures of a flip-flop at one corner."""
+    folder = Path(folder)
+    references = {}
+    probes = reference_probes(cell)
+    runs = [probe_run(library, cell, corner, probe, cell.settle, f"reference_{probe_name(probe)}") for probe in probes]
+    for probe, delay in zip(probes, run_tasks(measured(library, runs, reference_delay, folder, netlist), workers)):
+        references[probe] = delay
+
+    grid = {"clock": clock_runs(library, cell, corner), "clear": clear_runs(library, cell, corner),
+            "input": input_runs(library, cell, corner), "leakage": flop_leakage_runs(library, cell, corner)}
+    measures = {"clock": measure_edges, "clear": measure_edges, "input": measure_input,
+                "leakage": measure_flop_leakage}
+    searches = constraint_probes(cell)
+    tasks = [lambda probe=probe: search_task(library, cell, corner, probe, references[reference_of(probe)],
+                                             folder, netlist) for probe in searches]
+    for part in grid:
+        tasks += measured(library, grid[part], measures[part], folder, netlist)
+    results = run_tasks(tasks, workers)
+
+    found = dict(zip(searches, results[:len(searches)]))
+    results = results[len(searches):]
+    figures = {}
+    for part, runs in grid.items():
+        figures[part], results = results[:len(runs)], results[len(runs):]
+
+    timing = {}
+    for arc in ("clock", "clear"):
+        runs = grid[arc]
+        tables = {}
+        for kind in ("rise", "fall"):
+            if any(kind in result for result in figures[arc]):
+                tables[kind] = {key: worst_table(runs, figures[arc], kind, key) for key in ("delay", "slew", "energy")}
+        timing[arc] = tables
+
+    capacitance, energy = {}, {}
+    for run, result in zip(grid["input"], figures["input"]):
+        pin = run.meta["pin"]
+        if run.meta["slew"] == 0:
+            old = capacitance.get(pin, {"rise": 0.0, "fall": 0.0})
+            capacitance[pin] = {kind: max(old[kind], result[kind]["capacitance"]) for kind in ("rise", "fall")}
+    for name in flop_inputs(cell):
+        runs = [(run, result) for run, result in zip(grid["input"], figures["input"]) if run.meta["pin"] == name]
+        energy[name] = {kind: worst_table([run for run, _ in runs], [{kind: result[kind]} for _, result in runs],
+                                          kind, "energy")
+                        for kind in ("rise", "fall")}
+
+    leakage = [(run.meta["levels"], run.meta["stored"], value) for run, value in zip(grid["leakage"], figures["leakage"])]
+    constraints = constraint_tables(cell, found)
+    return dict(timing=timing, capacitance=capacitance, energy=energy, leakage=leakage, constraints=constraints,
+                searches=found)
+
+
+def worst_side(values):
+    """The largest constraint over the sides of one grid point."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("a constraint has no finite value on some side")
+    return max(values)
+
+
+def constraint_edge(cell, kind, side):
+    """Edge of the constrained pin that a table holds: rise_constraint or fall_constraint."""
+    clear_release = "rise" if cell.flop.clear_level == 0 else "fall"
+    return {"setup": "rise" if side else "fall", "hold": "rise" if side else "fall",
+            "recovery": clear_release, "removal": clear_release, "clock_high": "rise", "clock_low": "fall",
+            "clear_pulse": "fall" if cell.flop.clear_level == 0 else "rise"}[kind]
+
+
+def constraint_tables(cell, found):
+    """Tables over (related slew, constrained slew), the worst side at each point.
+
+    Setup and hold give one table for each edge of the data; a pulse
+    gives a column over the pin's own slews.
+    """
+    tables = {}
+    for kind, (related_role, constrained_role, sides) in CONSTRAINTS.items():
+        related = pin_of(cell, related_role)
+        columns = len(pin_of(cell, constrained_role).constraint_slews) if constrained_role else 1
+        groups = [(side,) for side in sides] if kind in ("setup", "hold") else [sides]
+        for group in groups:
+            table = np.full((len(related.constraint_slews), columns), np.nan)
+            for row in range(table.shape[0]):
+                for column in range(columns):
+                    constrained = column if constrained_role else row
+                    table[row, column] = worst_side(found[Probe(kind, row, constrained, side)][0] for side in group)
+            tables[(kind, constraint_edge(cell, kind, group[0]))] = table
+    return tables
 
 
 # ==================================================================
@@ -799,6 +1557,11 @@ def library_group(library, corner, cells, results):
 
     templates = {}
     for cell in cells:
+        if cell.flop:
+            for role in ("clock", "clear"):
+                shape = (len(pin_of(cell, role).slews), len(flop_output(cell).loads))
+                templates[shape] = f"tp_{shape[0]}x{shape[1]}"
+            continue
         for arc, _ in results[cell.name][0]:
             slews = len(cell.pins[arc.source].slews)
             if arc.kind == "three_state_disable":
@@ -818,8 +1581,18 @@ def library_group(library, corner, cells, results):
                 entry.attributes.append(Attribute(f"index_{axis + 1}", [f'"{", ".join(str(i + 1) for i in range(size))}"']))
             group.groups.append(entry)
 
+    added = {}
     for cell in cells:
-        group.groups.append(cell_group(cell, *results[cell.name], templates))
+        if cell.flop:
+            added.update(flop_templates(cell))
+    for name, (kind, variables, sizes) in sorted(added.items()):
+        group.groups.append(template_group(name, kind, variables, sizes))
+
+    for cell in cells:
+        if cell.flop:
+            group.groups.append(flop_cell_group(cell, results[cell.name], templates))
+        else:
+            group.groups.append(cell_group(cell, *results[cell.name], templates))
     return group
 
 
@@ -903,6 +1676,167 @@ def liberty_text(library, corner, cells, results, command):
 
 
 # ==================================================================
+# Flip-flop Liberty
+# ==================================================================
+
+LIBERTY_TYPES = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising",
+                 "removal": "removal_rising", "clock_high": "min_pulse_width", "clock_low": "min_pulse_width",
+                 "clear_pulse": "min_pulse_width"}
+
+
+def flop_templates(cell):
+    """Name: (template group, variables, sizes) of each table that a flip-flop adds."""
+    found = {}
+    for related, constrained in (("clock", "data"), ("clock", "clear")):
+        sizes = (len(pin_of(cell, related).constraint_slews), len(pin_of(cell, constrained).constraint_slews))
+        found[f"tp_constraint_{sizes[0]}x{sizes[1]}"] = (
+            "lu_table_template", ("related_pin_transition", "constrained_pin_transition"), sizes)
+    for role in ("clock", "clear"):
+        size = len(pin_of(cell, role).constraint_slews)
+        found[f"tp_pulse_{size}"] = ("lu_table_template", ("constrained_pin_transition",), (size,))
+    for name in flop_inputs(cell):
+        size = len(cell.pins[name].slews)
+        found[f"tp_power_{size}"] = ("power_lut_template", ("input_transition_time",), (size,))
+    return found
+
+
+def template_group(name, kind, variables, sizes):
+    group = Group(kind, [name], [Attribute(f"variable_{axis + 1}", variable) for axis, variable in enumerate(variables)])
+    for axis, size in enumerate(sizes):
+        group.attributes.append(Attribute(f"index_{axis + 1}", [f'"{", ".join(str(i + 1) for i in range(size))}"']))
+    return group
+
+
+def constraint_group(kind, template, first, second, values):
+    """A constraint table over two slews, or over the first alone when second is None."""
+    group = Group(kind, [template])
+    group.attributes.append(Attribute("index_1", [f'"{", ".join(number(s * 1e9) for s in first)}"']))
+    if second is None:
+        group.attributes.append(Attribute("values", [row_text(values[:, 0] * 1e9)]))
+        return group
+    group.attributes.append(Attribute("index_2", [f'"{", ".join(number(s * 1e9) for s in second)}"']))
+    group.attributes.append(Attribute("values", [row_text(row * 1e9) for row in values]))
+    return group
+
+
+def state_when(cell, stored):
+    output = flop_output(cell)
+    return output.name if output_level(cell, stored) else f"!{output.name}"
+
+
+def flop_cell_group(cell, figures, templates):
+    flop, output = cell.flop, flop_output(cell)
+    group = Group("cell", [cell.name], [Attribute("area", number(cell.area))])
+    group.groups.append(Group("pg_pin", [cell.power], [Attribute("voltage_name", cell.power),
+                                                       Attribute("pg_type", "primary_power")]))
+    group.groups.append(Group("pg_pin", [cell.ground], [Attribute("voltage_name", cell.ground),
+                                                        Attribute("pg_type", "primary_ground")]))
+
+    values = [value for _, _, value in figures["leakage"]]
+    group.attributes.append(Attribute("cell_leakage_power", number(sum(values) / len(values) * 1e12)))
+    for levels, stored, value in figures["leakage"]:
+        group.groups.append(Group("leakage_power", [], [
+            Attribute("when", f'"{flop_when(cell, levels, stored)}"'),
+            Attribute("value", number(value * 1e12)),
+            Attribute("related_pg_pin", cell.power),
+        ]))
+    group.groups.append(Group("ff", [flop.state, flop.inverted], [
+        Attribute("clocked_on", f'"{flop.clock}"'),
+        Attribute("next_state", f'"{flop.data}"'),
+        Attribute("clear", f'"{flop.clear_text}"'),
+    ]))
+    for pin in cell.pins.values():
+        if pin.direction == "input":
+            group.groups.append(flop_input_group(cell, pin, figures))
+        else:
+            group.groups.append(flop_output_group(cell, pin, figures, templates))
+    return group
+
+
+def flop_input_group(cell, pin, figures):
+    flop = cell.flop
+    group = Group("pin", [pin.name], [Attribute("direction", "input")])
+    if pin.name == flop.clock:
+        group.attributes.append(Attribute("clock", "true"))
+    group.attributes += [Attribute("related_power_pin", cell.power), Attribute("related_ground_pin", cell.ground)]
+    rise, fall = (figures["capacitance"][pin.name][kind] * 1e12 for kind in ("rise", "fall"))
+    group.attributes += [Attribute("capacitance", number(max(rise, fall))),
+                         Attribute("rise_capacitance", number(rise)),
+                         Attribute("fall_capacitance", number(fall))]
+
+    # constraints held by this pin, pulses under its own name
+    role = {flop.clock: "clock", flop.data: "data", flop.clear: "clear"}[pin.name]
+    tables = figures["constraints"]
+    timings = {}
+    for kind, (related_role, constrained_role, _) in CONSTRAINTS.items():
+        pulse = constrained_role is None
+        if (related_role if pulse else constrained_role) != role:
+            continue
+        related = pin_of(cell, related_role)
+        if LIBERTY_TYPES[kind] not in timings:
+            timings[LIBERTY_TYPES[kind]] = Group("timing", [], [Attribute("related_pin", f'"{related.name}"'),
+                                                               Attribute("timing_type", LIBERTY_TYPES[kind])])
+            group.groups.append(timings[LIBERTY_TYPES[kind]])
+        timing = timings[LIBERTY_TYPES[kind]]
+        for edge in ("rise", "fall"):
+            if (kind, edge) not in tables:
+                continue
+            if pulse:
+                template = f"tp_pulse_{len(pin.constraint_slews)}"
+                timing.groups.append(constraint_group(f"{edge}_constraint", template, pin.constraint_slews, None,
+                                                      tables[(kind, edge)]))
+            else:
+                template = f"tp_constraint_{len(related.constraint_slews)}x{len(pin.constraint_slews)}"
+                timing.groups.append(constraint_group(f"{edge}_constraint", template, related.constraint_slews,
+                                                      pin.constraint_slews, tables[(kind, edge)]))
+
+    # energy of the pin's own edges, while the state holds
+    when = {flop.clock: f"!{flop.clear}" if flop.clear_level == 0 else flop.clear,
+            flop.clear: state_when(cell, 0)}.get(pin.name)
+    if pin.name == flop.clock:
+        when = (f"({when}) | ({flop.data}&{state_when(cell, 1)}) | (!{flop.data}&{state_when(cell, 0)})")
+    power = Group("internal_power", [], [Attribute("when", f'"{when}"')] if when else [])
+    for kind, name in (("rise", "rise_power"), ("fall", "fall_power")):
+        power.groups.append(table_group(name, f"tp_power_{len(pin.slews)}", pin.slews, None,
+                                        figures["energy"][pin.name][kind], 1e12))
+    group.groups.append(power)
+    return group
+
+
+def flop_output_group(cell, pin, figures, templates):
+    flop = cell.flop
+    group = Group("pin", [pin.name], [Attribute("direction", "output"), Attribute("function", f'"{pin.function}"'),
+                                      Attribute("related_power_pin", cell.power),
+                                      Attribute("related_ground_pin", cell.ground),
+                                      Attribute("max_capacitance", number(pin.loads[-1] * 1e12))])
+    cleared_rising = output_level(cell, 0) > output_level(cell, 1)
+    asserted_rising = bool(flop.clear_level)
+    arcs = (("clock", "rising_edge", "non_unate"),
+            ("clear", "clear", "positive_unate" if cleared_rising == asserted_rising else "negative_unate"))
+    for role, kind, sense in arcs:
+        related = pin_of(cell, role)
+        tables = figures["timing"][role]
+        template = templates[(len(related.slews), len(pin.loads))]
+        timing = Group("timing", [], [Attribute("related_pin", f'"{related.name}"'),
+                                      Attribute("timing_sense", sense), Attribute("timing_type", kind)])
+        for edge, key, name in (("rise", "delay", "cell_rise"), ("rise", "slew", "rise_transition"),
+                                ("fall", "delay", "cell_fall"), ("fall", "slew", "fall_transition")):
+            if edge in tables:
+                timing.groups.append(table_group(name, template, related.slews, pin.loads, tables[edge][key], 1e9))
+        group.groups.append(timing)
+    for role, _, _ in arcs:
+        related = pin_of(cell, role)
+        tables = figures["timing"][role]
+        template = templates[(len(related.slews), len(pin.loads))]
+        power = Group("internal_power", [], [Attribute("related_pin", f'"{related.name}"')])
+        for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+            if edge in tables:
+                power.groups.append(table_group(name, template, related.slews, pin.loads, tables[edge]["energy"], 1e12))
+        group.groups.append(power)
+    return group
+
+
+# ==================================================================
 # Command
 # ==================================================================
 
@@ -932,6 +1866,7 @@ def main(argv=None):
         if unknown:
             raise MeasureError(f"no cell {unknown} in {arguments.cells}")
 
+        first = next(RUN_COUNT)
         results = {}
         for name in names:
             netlist = Path(arguments.netlist.replace("{cell}", name))
@@ -951,7 +1886,7 @@ def main(argv=None):
     partial = output.with_suffix(".part")
     partial.write_text(text)
     partial.replace(output)
-    print(f"tpad.char: wrote {output}")
+    print(f"tpad.char: wrote {output} from {next(RUN_COUNT) - first - 1} ngspice runs")
     return 0
 
 
