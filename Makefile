@@ -68,6 +68,11 @@ lef: $(LEF)
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/tp.toml $*
 
+# a row cell's schematic as ngspice reads it, for characterising before its layout exists
+build/schematic/%.spice: cells/%.cdl
+	mkdir -p build/schematic
+	sed -e 's/^[Mm]/X&/' $< > $@
+
 # each corner's runs use every core that the process may run on
 build/lib/tp_%.lib: $(EXTRACTED) tpad/char.py tpad/cells.toml signoff/tp.toml signoff/tp.limits.toml | setup
 	$(PY) -m tpad.char --config signoff/tp.toml --cells tpad/cells.toml --corner $* \

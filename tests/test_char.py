@@ -226,6 +226,32 @@ def test_xor_arcs_are_non_unate_with_two_sides():
         assert sides_of(arc) == [({other: 0}, 1), ({other: 1}, 0)]
 
 
+@pytest.fixture(scope="module")
+def row_cells():
+    _, cells = char.read_cells(ROOT / "tpad" / "cells.toml")
+    return cells
+
+
+def test_row_xor_arcs_are_non_unate_with_both_levels_of_the_other_input(row_cells):
+    found = {(arc.source, arc.kind): arc for arc in char.arcs(row_cells["tp_xor2_1"])}
+    assert set(found) == {("A", "combinational"), ("B", "combinational")}
+    assert sides_of(found[("A", "combinational")]) == [({"B": 0}, 1), ({"B": 1}, 0)]
+    assert sides_of(found[("B", "combinational")]) == [({"A": 0}, 1), ({"A": 1}, 0)]
+    assert all(arc.sense == "non_unate" for arc in found.values())
+
+
+def test_row_mux_arcs(row_cells):
+    found = {arc.source: arc for arc in char.arcs(row_cells["tp_mux2_1"])}
+    assert set(found) == {"A0", "A1", "S"}
+    assert found["A0"].sense == "positive_unate"
+    assert sides_of(found["A0"]) == [({"A1": 0, "S": 0}, 1), ({"A1": 1, "S": 0}, 1)]
+    assert sides_of(found["A1"]) == [({"A0": 0, "S": 1}, 1), ({"A0": 1, "S": 1}, 1)]
+    # the select moves X only where the data inputs differ, one way for each
+    assert found["S"].sense == "non_unate"
+    assert sides_of(found["S"]) == [({"A0": 0, "A1": 1}, 1), ({"A0": 1, "A1": 0}, 0)]
+    assert len(char.leakage_states(row_cells["tp_mux2_1"])) == 8
+
+
 # ==================================================================
 # Corners of the sign-off configuration
 # ==================================================================

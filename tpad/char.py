@@ -189,8 +189,9 @@ def read_flop(entry):
     match = re.fullmatch(r"(!?)(\w+)", clear)
     if not match:
         raise MeasureError(f"ff clear {clear!r} is not a pin or its negation")
-    if set(entry) - {"state", "clocked_on", "next_state", "clear"}:
-        raise MeasureError(f"ff keys {sorted(set(entry) - {'state', 'clocked_on', 'next_state', 'clear'})} are not handled")
+    unknown = set(entry) - {"state", "clocked_on", "next_state", "clear"}
+    if unknown:
+        raise MeasureError(f"ff keys {sorted(unknown)} are not handled")
     return Flop(state, inverted, clock, data, match.group(2), 0 if match.group(1) else 1)
 
 
@@ -892,20 +893,20 @@ def prepare(library, cell, corner, stored, levels, load):
 
     The inputs move one at a time, the clock first, so that no move
     captures another level. Each move is followed by half the settling
-    time and the time for the load. Returns the timeline and the time
-    by which the cell has settled.
+    time, and one that moves the output also by the time for the load.
+    Returns the timeline and the time by which the cell has settled.
     """
     flop = cell.flop
     line = Timeline(library, corner.vdd, {flop.clock: 0, flop.data: stored, flop.clear: flop.clear_level})
-    gap = cell.settle / 2 + cell.settle_per_pf * load * 1e12
-    state, at = 0, gap
+    state, at = 0, cell.settle / 2
 
     def move(pin):
         nonlocal state, at
-        before = dict(line.levels)
+        before, old = dict(line.levels), state
         line.move(pin, at, cell.pins[pin].slews[0])
         state = stored_after(flop, state, before, line.levels)
-        at += gap
+        moved = output_level(cell, state) != output_level(cell, old)
+        at += cell.settle / 2 + (cell.settle_per_pf * load * 1e12 if moved else 0.0)
 
     if stored or levels[flop.clear] != flop.clear_level:
         move(flop.clear)
@@ -1372,8 +1373,12 @@ def probe_name(probe):
     return f"{probe.kind}_{probe.related}_{probe.constrained}_s{probe.side}"
 
 
-def search_task(library, cell, corner, probe, reference, folder, netlist):
-    """A search of one constraint at one grid point and side, one run at a time."""
+def search_task(library, cell, corner, probe, reference, folder, netlist, start=None):
+    """A search of one constraint at one grid point and side, one run at a time.
+
+    Without a start, a pulse starts from the output's own delay and the
+    rest from zero; a given start takes half the first step.
+    """
     count = itertools.count()
     figures = {}
 
@@ -1384,14 +1389,13 @@ def search_task(library, cell, corner, probe, reference, folder, netlist):
         figures[value] = figure
         return passed
 
-    # a pulse starts from the output's own delay, the rest from zero
-    if probe.kind in ("clock_high", "clock_low", "clear_pulse"):
-        start, low = reference, library.search_step
-    else:
-        start, low = 0.0, -SEARCH_SPAN
+    pulse = probe.kind in ("clock_high", "clock_low", "clear_pulse")
+    low = library.search_step if pulse else -SEARCH_SPAN
+    step = 8 * library.search_step if start is None else 4 * library.search_step
+    if start is None:
+        start = reference if pulse else 0.0
     try:
-        value, trials = search(works, start, 8 * library.search_step, library.search_step, low, SEARCH_SPAN,
-                               library.search_finest)
+        value, trials = search(works, start, step, library.search_step, low, SEARCH_SPAN, library.search_finest)
     except MeasureError as error:
         raise MeasureError(f"{cell.name} {probe_name(probe)}: {error}") from None
     return value, [(value, passed, figures[value]) for value, passed in trials]
@@ -1400,6 +1404,30 @@ def search_task(library, cell, corner, probe, reference, folder, netlist):
 # ==================================================================
 # Flip-flop characterisation
 # ==================================================================
+
+def search_chains(cell):
+    """Probes in chains along the clock's slews, one for each constraint, side and constrained slew.
+
+    A pulse is a chain of its own, because it starts best from the
+    output's delay at its own slew.
+    """
+    chains = {}
+    for probe in constraint_probes(cell):
+        pulse = CONSTRAINTS[probe.kind][1] is None
+        key = (probe.kind, probe.side, probe.related if pulse else probe.constrained)
+        chains.setdefault(key, []).append(probe)
+    return [sorted(chain, key=lambda probe: probe.related) for chain in chains.values()]
+
+
+def chain_task(library, cell, corner, chain, references, folder, netlist):
+    """Searches of one chain, each starting from the last one's limit."""
+    found, start = [], None
+    for probe in chain:
+        result = search_task(library, cell, corner, probe, references[reference_of(probe)], folder, netlist, start)
+        found.append((probe, result))
+        start = result[0]
+    return found
+
 
 def characterise_flop(library, cell, corner, folder, netlist, workers):
     """All figures of a flip-flop at one corner."""
@@ -1414,15 +1442,15 @@ def characterise_flop(library, cell, corner, folder, netlist, workers):
             "input": input_runs(library, cell, corner), "leakage": flop_leakage_runs(library, cell, corner)}
     measures = {"clock": measure_edges, "clear": measure_edges, "input": measure_input,
                 "leakage": measure_flop_leakage}
-    searches = constraint_probes(cell)
-    tasks = [lambda probe=probe: search_task(library, cell, corner, probe, references[reference_of(probe)],
-                                             folder, netlist) for probe in searches]
+    chains = search_chains(cell)
+    tasks = [lambda chain=chain: chain_task(library, cell, corner, chain, references, folder, netlist)
+             for chain in chains]
     for part in grid:
         tasks += measured(library, grid[part], measures[part], folder, netlist)
     results = run_tasks(tasks, workers)
 
-    found = dict(zip(searches, results[:len(searches)]))
-    results = results[len(searches):]
+    found = dict(pair for chain in results[:len(chains)] for pair in chain)
+    results = results[len(chains):]
     figures = {}
     for part, runs in grid.items():
         figures[part], results = results[:len(runs)], results[len(runs):]
@@ -1448,7 +1476,8 @@ def characterise_flop(library, cell, corner, folder, netlist, workers):
                                           kind, "energy")
                         for kind in ("rise", "fall")}
 
-    leakage = [(run.meta["levels"], run.meta["stored"], value) for run, value in zip(grid["leakage"], figures["leakage"])]
+    leakage = [(run.meta["levels"], run.meta["stored"], value)
+               for run, value in zip(grid["leakage"], figures["leakage"])]
     constraints = constraint_tables(cell, found)
     return dict(timing=timing, capacitance=capacitance, energy=energy, leakage=leakage, constraints=constraints,
                 searches=found)
@@ -1701,7 +1730,8 @@ def flop_templates(cell):
 
 
 def template_group(name, kind, variables, sizes):
-    group = Group(kind, [name], [Attribute(f"variable_{axis + 1}", variable) for axis, variable in enumerate(variables)])
+    group = Group(kind, [name], [Attribute(f"variable_{axis + 1}", variable)
+                                 for axis, variable in enumerate(variables)])
     for axis, size in enumerate(sizes):
         group.attributes.append(Attribute(f"index_{axis + 1}", [f'"{", ".join(str(i + 1) for i in range(size))}"']))
     return group

@@ -60,4 +60,19 @@ Note that the transistor cells of ihp-gdsfactory are limited to 10 um of total w
 
 `tpad.char` writes one Liberty library per corner (`lib/tp_tt.lib`, `lib/tp_ss.lib`, `lib/tp_ff.lib`) from ngspice runs on the netlists of `signoff extract`. Pins, functions, grids and settling times are given in `tpad/cells.toml`. The arcs and their side states follow from the functions, and each table holds the slowest side state at every grid point. Each run is one single-threaded ngspice process in its own folder under `build/char`, and the runs share every core that the process may use. `tpad.verilog` writes each cell's Verilog model from the typical Liberty, with each specify delay the table entry at the middle slew and the middle load. The generated files say so in their first lines.
 
+A flip-flop is described by an `ff` block in `tpad/cells.toml` (its state names, `clocked_on`, `next_state` and `clear`), and its output's function names the state. Every run starts with the clear asserted, stores the level that the run needs with a clock edge, and then moves the inputs one at a time, so that each run starts from a known state. The clock to Q arc (`rising_edge`) and the clear to Q arc (`clear`) are timed as above, the clear's tables holding the slowest level of the clock and the data. Leakage is taken in each of the twelve states of the inputs and the stored level, after the state has been held for 10 us under Gear integration, because the nodes between series devices settle by leakage alone. Each input's own energy is taken while the state holds, and the clock's carries a `when` that excludes the edges that change Q, whose energy is Q's.
+
+Constraints are found by a search on the inputs' `constraint_slews_ns`, with the first load of the output. The step doubles from a start until a failing and a passing time bracket the limit, and the bracket is then halved to 2 ps, or to 15 % of the limit down to 0.5 ps near zero, and the passing end is written. The criteria are listed below, with the output's reference delay taken from the same edge with every input settled long before.
+
+| Constraint | Liberty | Time searched | Works when |
+|---|---|---|---|
+| setup | `setup_rising` of D | D's edge before CLK's, both at 50 % | Q goes to the new level within 10 % of the reference delay |
+| hold | `hold_rising` of D | D's edge after CLK's | Q goes to the old level within 10 % of the reference delay |
+| recovery | `recovery_rising` of RESET_B | RESET_B's rise before CLK's | Q stores D (high) within 10 % of the reference delay |
+| removal | `removal_rising` of RESET_B | RESET_B's rise after CLK's | Q stays within 10 % of VDD of low |
+| CLK high, CLK low | `min_pulse_width` of CLK | 50 % to 50 % | Q stores the new level within 10 % of the reference delay from the rising edge |
+| RESET_B low | `min_pulse_width` of RESET_B | 50 % to 50 % | Q falls within 10 % of the clear delay and stays low |
+
+Negative times are written as they are found. A pulse shorter than its ramp turns back before the rail, as a short pulse on a net does. On the schematic at tt the three row cells take 566 ngspice runs in 3.5 minutes on three cores (`make build/schematic/CELL.spice` writes each schematic as ngspice reads it).
+
 The field's characterisers were tried first. The package index refused `lctime` (HTTP 403) on 2026-12-20, so it could not be installed. CharLib's package description (read on its PyPI page, not installed) names timing characterisation of combinational and sequential cells and says nothing of three-state outputs or inout pins, and its install asks for a PySpice fork from a Git repository rather than a registry. The pad needs three-state enable arcs and an inout pin, so the project writes its own characteriser, and uses liberty-parser for the Liberty text and the Boolean functions.
