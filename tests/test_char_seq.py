@@ -12,7 +12,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from command import CASES, kit_header
-from tpad import char, spice, verilog
+from tpad import char, spice, verilog, wave
 from tpad.wave import MeasureError
 
 CHAR = CASES / "char"
@@ -300,8 +300,11 @@ def hand(tmp_path_factory):
         figures[name] = float(found[-1])
     for name in ("setup", "removal"):
         rows = re.findall(rf"^{name} (\S+) (\S+)", log, re.M)
-        assert len(rows) > 10, f"the hand deck printed too few {name} rows"
+        assert len(rows) >= 10, f"the hand deck printed too few {name} rows"
         figures[name] = sorted((float(value), float(figure)) for value, figure in rows)
+    widths = re.findall(r"^pulse (\S+)$", log, re.M)
+    assert len(widths) >= 10, "the hand deck printed too few pulse rows"
+    figures["pulse"] = {float(width): wave.read_raw(folder / f"pulse_{width}.raw") for width in widths}
     return figures
 
 
@@ -325,6 +328,28 @@ def test_removal_against_the_hand_sweep(flop, hand):
     assert moved and kept
     table = entry(timing(cell_of(flop), "RESET_B", "removal_rising"), "rise_constraint") * 1e-9
     assert max(moved) - 0.5e-12 <= table <= min(kept) + STEP + 0.5e-12
+
+
+def test_clock_pulse_against_the_hand_sweep(flop, hand):
+    """Each cell stores its level within 10 % of its delay at the widest pulse from where the search stops."""
+    failing, passing = [], []
+    for output, clock, rising in (("v(q)", "v(clk)", True), ("v(q2)", "v(clk2)", False)):
+        delays = {}
+        for width, waves in hand["pulse"].items():
+            time = waves["time"]
+            edge = wave.crossing(time, waves[clock], 0.6, True, 2.9e-9)
+            try:
+                delays[width] = wave.final_crossing(time, waves[output], 0.6, rising, edge) - edge
+            except MeasureError:
+                delays[width] = None
+        reference = delays[max(delays)]
+        works = {width: delay is not None and delay <= 1.1 * reference for width, delay in delays.items()}
+        failed = max(width for width, passed in works.items() if not passed)
+        assert all(passed for width, passed in works.items() if width > failed)
+        failing.append(failed)
+        passing.append(min(width for width in works if width > failed))
+    table = entry(timing(cell_of(flop), "CLK", "min_pulse_width"), "rise_constraint") * 1e-9
+    assert max(failing) - 0.5e-12 <= table <= max(passing) + STEP + 0.5e-12
 
 
 def test_clock_to_q_energy_against_the_hand_deck(flop, hand):

@@ -73,6 +73,6 @@ Constraints are found by a search on the inputs' `constraint_slews_ns`, with the
 | CLK high, CLK low | `min_pulse_width` of CLK | 50 % to 50 % | Q stores the new level within 10 % of the reference delay from the rising edge |
 | RESET_B low | `min_pulse_width` of RESET_B | 50 % to 50 % | Q falls within 10 % of the clear delay and stays low |
 
-Negative times are written as they are found. A pulse shorter than its ramp turns back before the rail, as a short pulse on a net does. On the schematic at tt the three row cells take 566 ngspice runs in 3.5 minutes on three cores (`make build/schematic/CELL.spice` writes each schematic as ngspice reads it).
+Negative times are written as they are found. A pulse shorter than its ramp turns back before the rail, as a short pulse on a net does. On the schematic at tt the three row cells take 564 ngspice runs in 3.6 minutes on three cores, 416 of them for the flip-flop (`make build/schematic/CELL.spice` writes each schematic as ngspice reads it).
 
 The field's characterisers were tried first. The package index refused `lctime` (HTTP 403) on 2026-12-20, so it could not be installed. CharLib's package description (read on its PyPI page, not installed) names timing characterisation of combinational and sequential cells and says nothing of three-state outputs or inout pins, and its install asks for a PySpice fork from a Git repository rather than a registry. The pad needs three-state enable arcs and an inout pin, so the project writes its own characteriser, and uses liberty-parser for the Liberty text and the Boolean functions.
