@@ -1017,8 +1017,7 @@ def input_runs(library, cell, corner):
                 runs.append(flop_run(f"input_{name}_s{side_index}_{slew_index}", library, cell, corner, line,
                                      output.loads[0], at + 2 * half - ramp + 1e-10, [ramp],
                                      dict(pin=name, arc=f"input {name}", slew=slew_index, load=0, side=side_index,
-                                          start=at - ramp,
-                                          half=half, level=output_level(cell, stored))))
+                                          start=at - ramp, half=half, level=output_level(cell, stored))))
     return runs
 
 
@@ -1066,7 +1065,7 @@ def related_crossing(library, run, waves, pin, rising, at, ramp):
     level = run.corner.vdd * library.input_pct / 100
     cross = wave.crossing(time, wave.signal(waves, f"v({pin.lower()})"), level, rising, at - ramp)
     if cross > at + ramp:
-        raise MeasureError(f"{run.name}: {pin} does not cross {level:.3g} V within its edge at {at * 1e9:.4g} ns")
+        raise MeasureError(f"{pin} does not cross {level:.3g} V within its edge at {at * 1e9:.4g} ns")
     return cross
 
 
@@ -1086,7 +1085,7 @@ def measure_edges(library, run, waves):
         cross, slew = transition(time, output, rising, related, library, vdd)
         delay = cross - related
         if delay <= 0:
-            raise MeasureError(f"{run.name}: {meta['output']} crosses before {pin}")
+            raise MeasureError(f"{meta['output']} crosses before {pin}")
         leak = settled_mean(time, power, end)
         energy = wave.charge(time, power, start, end) - leak * (end - start) - charged(run, waves, start, end)
         figures["rise" if rising else "fall"] = dict(delay=delay, slew=slew, energy=energy)
@@ -1451,6 +1450,7 @@ def characterise_flop(library, cell, corner, folder, netlist, workers):
 
     found = dict(pair for chain in results[:len(chains)] for pair in chain)
     results = results[len(chains):]
+    write_searches(folder / "searches.txt", found)
     figures = {}
     for part, runs in grid.items():
         figures[part], results = results[:len(runs)], results[len(runs):]
@@ -1481,6 +1481,16 @@ def characterise_flop(library, cell, corner, folder, netlist, workers):
     constraints = constraint_tables(cell, found)
     return dict(timing=timing, capacitance=capacitance, energy=energy, leakage=leakage, constraints=constraints,
                 searches=found)
+
+
+def write_searches(path, found):
+    """Each search's limit and trials, in ps, for review."""
+    lines = []
+    for probe, (value, trials) in found.items():
+        steps = " ".join(f"{trial * 1e12:.2f}{'+' if passed else '-'}" for trial, passed, _ in trials)
+        lines.append(f"{probe_name(probe):22s} {value * 1e12:9.2f}  {steps}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def worst_side(values):
