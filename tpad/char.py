@@ -474,10 +474,12 @@ def deck_text(run, header, netlist):
         lines.append("VDUMMY DUMMY 0 0")
     # KLU takes a quarter off every run of the extracted pads. A reltol
     # of 1e-4 resolves 50 ps edges under a 20 ps step limit at about
-    # the same cost, where the default left 3 ps in the slew.
+    # the same cost, where the default left 3 ps in the slew. The row
+    # cells' edges of 20 ps also need trtol=1, because the default let
+    # the step grow across them and read a mux's 19 ps slew as 22 ps.
     method = f" method={run.meta['method']}" if "method" in run.meta else ""
     lines += [
-        f".option klu reltol=1e-4{method}",
+        f".option klu reltol=1e-4 trtol=1{method}",
         "",
         ".control",
         "set num_threads=1",
