@@ -21,7 +21,7 @@ MODELS     := $(CELLS:%=build/verilog/%.v)
 LAYOUT_LIB := $(filter-out layout/tp_%.py,$(wildcard layout/*.py))
 RING       := build/gds/tp_ring_seg.gds
 
-.PHONY: all setup views lef models lib prbs test signoff clean
+.PHONY: all setup views lef models lib compare prbs test signoff clean
 
 all: views
 
@@ -87,6 +87,12 @@ models: $(LIBS) $(MODELS)
 lib: models
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
+
+# the datasheet's table of the row cells beside the kit's, from the committed typical Liberty
+KIT_TT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+compare: | setup
+	$(PY) -m tpad.compare --ours lib/tp_tt.lib --kit $(KIT_TT) --slew-ns 0.1 --load-pf 0.01 -o doc/row_compare.rst
 
 # ==================================================================
 # PRBS slice against the LFSR model

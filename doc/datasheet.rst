@@ -401,13 +401,13 @@ of 2026-12-20, as committed in ``lib/``.
 =====================================  ===========  ===========  ===========
 tp_pad_tol25                           tt           ss           ff
 =====================================  ===========  ===========  ===========
-I to PAD, 0.3 ns, 12 pF (ns)           0.67 / 0.58  1.02 / 0.87  0.46 / 0.40
+I to PAD, 0.3 ns, 12 pF (ns)           0.66 / 0.57  1.02 / 0.87  0.46 / 0.40
 I to PAD, 0.3 ns, 40 pF (ns)           1.23 / 1.08  1.93 / 1.68  0.82 / 0.76
-PAD slew at 40 pF (ns)                 1.19 / 0.98  1.86 / 1.56  0.76 / 0.70
-EN to PAD, 0.3 ns, 12 pF (ns)          0.85 / 0.58  1.29 / 0.88  0.59 / 0.39
-EN to PAD off, 0.3 ns (ns)             0.34 / 0.65  0.47 / 0.93  0.26 / 0.47
-PAD to ZN, 1.0 ns, 0.3 pF (ns)         0.92 / 0.75  1.20 / 1.22  0.69 / 0.44
-PAD capacitance, EN high (pF)          0.649        0.645        0.668
+PAD slew at 40 pF (ns)                 1.18 / 0.97  1.86 / 1.56  0.76 / 0.70
+EN to PAD, 0.3 ns, 12 pF (ns)          0.85 / 0.57  1.29 / 0.88  0.59 / 0.39
+EN to PAD off, 0.3 ns (ns)             0.34 / 0.65  0.46 / 0.93  0.26 / 0.47
+PAD to ZN, 1.0 ns, 0.3 pF (ns)         0.91 / 0.75  1.20 / 1.22  0.69 / 0.44
+PAD capacitance, EN high (pF)          0.649        0.644        0.668
 I, EN capacitance (fF)                 42, 40       41, 39       42, 40
 Leakage, mean of six states (nW)       24.2         122.9        53.0
 =====================================  ===========  ===========  ===========
@@ -426,7 +426,7 @@ two and a half times wider, and its PAD carries more of their drains.
 tp_pad_conv                            tt           ss           ff
 =====================================  ===========  ===========  ===========
 I to PAD, 0.3 ns, 40 pF (ns)           0.59 / 0.57  0.90 / 0.86  0.41 / 0.39
-PAD capacitance, EN high (pF)          0.949        0.973        0.932
+PAD capacitance, EN high (pF)          0.949        0.973        0.931
 Leakage, mean of six states (nW)       34.2         242.7        47.8
 =====================================  ===========  ===========  ===========
 

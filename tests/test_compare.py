@@ -60,13 +60,21 @@ def test_units_read(own, kit):
 
 
 # ==================================================================
-# The largest input, in both orders
+# Tables
 # ==================================================================
 
-def test_largest_input_either_order(own, kit):
+def test_pins_listed_each_with_its_own_figure(own, kit):
     text = compare.comparison_text(own, kit, [PAIR], 0.1e-9, 0.01e-12, "test")
-    row = next(line for line in text.splitlines() if line.startswith("``tp_xor2_1``  ``sg13g2"))
-    assert row.split()[-2:] == ["3.00", "3.00"]
+    rows = [line.split() for line in text.splitlines()
+            if line.startswith("``tp_xor2_1``") and len(line.split()) == 4]
+    assert rows == [["``tp_xor2_1``", "A", "2.00", "3.00"], ["``tp_xor2_1``", "B", "3.00", "2.00"]]
+
+
+def test_other_input_pins_fail(own, tmp_path):
+    text = (CASES / "kit.lib").read_text().replace("pin (B)", "pin (C)")
+    other = compare.read_library(written(tmp_path, text))
+    with pytest.raises(MeasureError, match="other input pins"):
+        compare.comparison_text(own, other, [PAIR], 0.1e-9, 0.01e-12, "test")
 
 
 def test_ratio_in_table(own, kit):
@@ -103,7 +111,7 @@ def test_missing_cell(own):
 
 def test_missing_arc(own):
     other = compare.Pair("tp_xor2_1", "sg13g2_xor2_1", "B", "X")
-    with pytest.raises(MeasureError, match="0 timing groups"):
+    with pytest.raises(MeasureError, match="0 default timing groups"):
         compare.figures(own, "tp_xor2_1", other, 0.1e-9, 0.01e-12)
 
 
@@ -127,3 +135,26 @@ def test_unknown_cell_on_the_command(tmp_path):
                            "-o", str(tmp_path / "out.rst")])
     assert status == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_kit_side_state_group_is_passed_over(kit):
+    # kit.lib's A to X has a group for B low beside the default group
+    result = compare.figures(kit, "sg13g2_xor2_1", PAIR, 0.1e-9, 0.01e-12)
+    assert result["cell_rise"] == pytest.approx(0.20e-9)
+
+
+def test_two_default_groups_fail(tmp_path):
+    text = (CASES / "kit.lib").read_text().replace('when : "!B"; ', "")
+    library = compare.read_library(written(tmp_path, text))
+    with pytest.raises(MeasureError, match="2 default timing groups"):
+        compare.figures(library, "sg13g2_xor2_1", PAIR, 0.1e-9, 0.01e-12)
+
+
+def test_committed_table_is_current(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    kit = compare.kit_typical()
+    status = compare.main(["--ours", str(root / "lib" / "tp_tt.lib"), "--kit", str(kit),
+                           "--slew-ns", "0.1", "--load-pf", "0.01", "-o", str(tmp_path / "table.rst")])
+    assert status == 0
+    body = lambda path: path.read_text().splitlines()[1:]
+    assert body(tmp_path / "table.rst") == body(root / "doc" / "row_compare.rst"), "make compare after make lib"

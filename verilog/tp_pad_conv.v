@@ -20,8 +20,8 @@ module tp_pad_conv (PAD, I, EN, ZN, VDD, VSS, IOVDD, IOVSS);
     assign ZN    = !PAD;
 
     specify
-        (I => PAD) = (0.418, 0.438);
-        (EN => PAD) = (0.527, 0.422);
+        (I => PAD) = (0.418, 0.437);
+        (EN => PAD) = (0.526, 0.421);
         (I => ZN) = (0.769, 0.616);
         (PAD => ZN) = (0.676, 0.386);
     endspecify

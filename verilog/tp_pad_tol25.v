@@ -21,7 +21,7 @@ module tp_pad_tol25 (PAD, I, EN, ZN, VDD, VSS, IOVDD, IOVSS);
 
     specify
         (I => PAD) = (0.493, 0.429);
-        (EN => PAD) = (0.681, 0.432);
+        (EN => PAD) = (0.680, 0.431);
         (I => ZN) = (0.888, 1.076);
         (PAD => ZN) = (0.915, 0.750);
     endspecify

@@ -22,6 +22,14 @@ library (kit) {
       function : "A^B";
       timing () {
         related_pin : "A";
+        when : "!B"; timing_sense : positive_unate;
+        cell_rise (t2x2) { index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("0.90, 0.90", "0.90, 0.90"); }
+        cell_fall (t2x2) { index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("0.90, 0.90", "0.90, 0.90"); }
+        rise_transition (t2x2) { index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("0.90, 0.90", "0.90, 0.90"); }
+        fall_transition (t2x2) { index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("0.90, 0.90", "0.90, 0.90"); }
+      }
+      timing () {
+        related_pin : "A";
         timing_sense : non_unate;
         cell_rise (t2x2) { index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("0.20, 0.40", "0.60, 0.80"); }
         cell_fall (t2x2) { index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("0.05, 0.07", "0.09, 0.11"); }
