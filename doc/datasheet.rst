@@ -523,8 +523,77 @@ is one net at a point inside every one of the five cells, and no two of
 the segment's fourteen port labels lie on one net. Each pad passes LVS
 on its own.
 
-15 Verification
-===============
+15 Row Cells
+============
+
+Three row cells are drawn on the library's own template, which stands
+on the kit's ``CoreSite`` (0.48 um by 3.78 um). Every cell is a whole
+number of sites wide, with Metal1 rails 0.44 um wide centred on its
+bottom (VSS) and top (VDD) edges. The NWell and pSD bands are those of
+the kit's filler, so the cells abut each other and the kit's cells in
+every flip. Each cell taps the substrate under its VSS rail and its
+well under its VDD rail, so a row needs no tap cell. Signal pins are on
+Metal1, each under a vertical Metal2 track of the tech LEF's 0.48 um
+pitch. The template is ``layout/row.py``, each cell has its own
+generator under ``layout/``, and every rule value is read by name from
+the kit's DRC table. The cells are listed below.
+
+=============  ===========================  ======================================  =======  =====  ==========
+Cell           Function                     Circuit                                 Devices  Sites  Area (um2)
+=============  ===========================  ======================================  =======  =====  ==========
+tp_dfrq_1      Q = D on CLK rising,         transmission-gate master and slave,     26       24     43.5456
+               Q = 0 while RESET_B is low   each loop closed through a NAND
+tp_xor2_1      X = A xor B                  NOR2 of the inputs into an AOI21        10       8      14.5152
+tp_mux2_1      X = S ? A1 : A0              select inverter, AOI22, output          12       10     18.1440
+                                            inverter
+=============  ===========================  ======================================  =======  =====  ==========
+
+The flip-flop's master is transparent while CLK is low. Its node M
+drives MB = NAND(M, RESET_B), and a keeper clocked by CLK high closes
+the loop. The slave is transparent while CLK is high, and its keeper is
+a NAND of SB and RESET_B, so a low RESET_B holds S high and Q low at
+either level of CLK. CLK is buffered by two inverters inside the cell.
+D reaches the master's transmission gate without an input inverter, so
+while CLK is low D carries the master node (6.7 fF at tt, where the
+kit's flip-flop shows 1.4 fF). Q is driven from S by an inverter of
+1.08 um and 0.72 um.
+
+The cells are characterised by ``tpad.char`` into the same libraries as
+the pads, with input slews of 0.02, 0.1 and 0.4 ns and loads of 0.002,
+0.01, 0.04 and 0.1 pF, which cover the slice's nets and the 0.04 pF of
+a pad's I pin. The flip-flop's constraints are searched at two slews of
+each pin (CLK 0.02 and 0.1 ns, D and RESET_B 0.02 and 0.4 ns), as
+README section 5 describes. The constraints at slews of 0.02 ns on both
+pins are listed below, in ps, from the libraries of ``make lib`` of
+2026-12-20.
+
+=====================================  ==========  ==========  ==========
+tp_dfrq_1                              tt          ss          ff
+=====================================  ==========  ==========  ==========
+setup, D rising / falling              -5 / 22     -7 / 40     -4 / 14
+hold, D rising / falling               48 / 0      82 / -3     34 / 1
+recovery of RESET_B                    -46         -76         -30
+removal of RESET_B                     85          146         53
+CLK high / low, least width            157 / 123   257 / 195   101 / 77
+RESET_B low, least width               200         313         128
+=====================================  ==========  ==========  ==========
+
+The comparison with the kit's cells below was written by ``make
+compare`` from the committed typical library and the kit's
+``sg13g2_stdcell_typ_1p20V_25C.lib``, and ``tests/test_compare.py``
+fails when it no longer matches them. The project's figures are the
+table entries that the arcs check of ``signoff run`` simulates again.
+
+.. include:: row_compare.rst
+
+The flip-flop is three sites narrower than the kit's and leaks half as
+much, but its clock to Q delay at 10 fF is 23 % (rise) and 35 % (fall)
+longer and its output slews are 1.5 and 2 times the kit's. The XOR has
+the kit's area, and its A to X delay is 27 % and 50 % longer. The
+multiplexer has the kit's area and lies within 9 % of its delays.
+
+16 Verification
+================
 
 ``signoff run signoff/tp.toml`` is the library's sign-off, and only a run
 that ends in SIGNOFF PASS is signed off. The run of 2026-12-20 ended in

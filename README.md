@@ -11,9 +11,9 @@ The cells and their present state are listed below.
 | `tp_pad_tol25` | 2.5 V-tolerant bidirectional pad, 80 um x 180 um | 1 | drawn; DRC, LVS, extraction, LEF and originality pass; the rx_dc, rx, tx and oxide rows pass at their corners; compared with the kit's I/O cell; Liberty at tt, ss and ff, liberty and arcs checks pass |
 | `tp_pad_conv` | conventional buffer, the reference that the pad is measured against | 1 | drawn; DRC, LVS, extraction, LEF and originality pass; Liberty at tt, ss and ff |
 | `tp_ring_seg` | two `tp_pad_tol25` between the kit's `sg13g2_Filler200` and `sg13g2_IOPadIn`, a placement test | 1 | DRC passes; LVS stands in the pending list (the kit's cells tap the substrate from VSS and IOVSS), `tpad.junction` checks the rails across the junctions |
-| `tp_dfrq_1` | D flip-flop, rising edge, active-low asynchronous reset | 2 | drawn in 24 sites (43.5 um2); DRC, LVS, extraction, LEF, originality and abutment pass; not characterised |
-| `tp_xor2_1` | 2-input XOR | 2 | drawn in 8 sites (14.5 um2); DRC, LVS, extraction, LEF, originality and abutment pass; not characterised |
-| `tp_mux2_1` | 2-input multiplexer | 2 | drawn in 10 sites (18.1 um2); DRC, LVS, extraction, LEF, originality and abutment pass; not characterised |
+| `tp_dfrq_1` | D flip-flop, rising edge, active-low asynchronous reset | 2 | drawn in 24 sites (43.5 um2, the kit's is 49.0); DRC, LVS, extraction, LEF, originality and abutment pass; Liberty at tt, ss and ff with setup, hold, recovery, removal and pulse widths; logic, liberty and arcs checks pass |
+| `tp_xor2_1` | 2-input XOR | 2 | drawn in 8 sites (14.5 um2, as the kit's); DRC, LVS, extraction, LEF, originality and abutment pass; Liberty at tt, ss and ff; logic, liberty and arcs checks pass |
+| `tp_mux2_1` | 2-input multiplexer | 2 | drawn in 10 sites (18.1 um2, as the kit's); DRC, LVS, extraction, LEF, originality and abutment pass; Liberty at tt, ss and ff; logic, liberty and arcs checks pass |
 | `tp_clkbuf_4` | clock buffer | 2 | not drawn |
 | `tp_inv_1` | inverter | 2 | not drawn |
 | `tp_fill_1`, `tp_fill_2` | fillers | 2 | not drawn |
@@ -29,7 +29,7 @@ Two commands build and check the library from a clean clone.
 | `make` | makes the Python environment (`.venv`), then builds every cell's layout and views under `build/` |
 | `make test` | extracts the cells, characterises them into Liberty at tt, ss and ff and writes their Verilog models, compares the PRBS slice's RTL in Icarus with the LFSR model (`make prbs`), runs the tests, then `signoff run signoff/tp.toml` |
 
-`make lib` copies the built Liberty and Verilog models into `lib/` and `verilog/`, and `make lef` the abstracts into `lef/`, after a change that moves them; signoff's rebuilt check compares the committed views with the built ones.
+`make lib` copies the built Liberty and Verilog models into `lib/` and `verilog/`, and `make lef` the abstracts into `lef/`, after a change that moves them; signoff's rebuilt check compares the committed views with the built ones. `make compare` then writes the datasheet's table of the row cells beside the kit's (`doc/row_compare.rst`) from the committed typical library.
 
 ## 3 Sign-off
 
@@ -50,7 +50,7 @@ The library is built and checked with the tools below.
 | ihp-gdsfactory | 2.0.1, installed without dependencies | installed, no cell of it is used yet (see below) |
 | KLayout (`klayout.db`) | 0.30 | layout generation and GDS reading |
 | ngspice | 45 | simulation, with the kit's `.spiceinit` |
-| liberty-parser | 0.0.29 | reads the kit's I/O Liberty for the kit bench; writes and reads the library's own Liberty, and parses its functions |
+| liberty-parser | 0.0.29 | reads the kit's I/O Liberty for the kit bench and its cell Liberty for the comparison of the row cells; writes and reads the library's own Liberty, and parses its functions |
 | Magic | 8.3 | extraction, inside `signoff` |
 | netgen | 1.5 | LVS, inside `signoff` |
 
@@ -73,6 +73,6 @@ Constraints are found by a search on the inputs' `constraint_slews_ns`, with the
 | CLK high, CLK low | `min_pulse_width` of CLK | 50 % to 50 % | Q stores the new level within 10 % of the reference delay from the rising edge |
 | RESET_B low | `min_pulse_width` of RESET_B | 50 % to 50 % | Q falls within 10 % of the clear delay and stays low |
 
-Negative times are written as they are found. A pulse shorter than its ramp turns back before the rail, as a short pulse on a net does. On the schematic at tt the three row cells take 564 ngspice runs in 3.6 minutes on three cores, 416 of them for the flip-flop (`make build/schematic/CELL.spice` writes each schematic as ngspice reads it).
+Negative times are written as they are found. A pulse shorter than its ramp turns back before the rail, as a short pulse on a net does. On the extracted netlists the three row cells take 570 ngspice runs at tt, 591 at ss and 555 at ff, in 137 s, 127 s and 118 s on six cores (2026-12-20), most of them for the flip-flop. `make build/schematic/CELL.spice` writes each schematic as ngspice reads it, for runs before a layout exists.
 
 The field's characterisers were tried first. The package index refused `lctime` (HTTP 403) on 2026-12-20, so it could not be installed. CharLib's package description (read on its PyPI page, not installed) names timing characterisation of combinational and sequential cells and says nothing of three-state outputs or inout pins, and its install asks for a PySpice fork from a Git repository rather than a registry. The pad needs three-state enable arcs and an inout pin, so the project writes its own characteriser, and uses liberty-parser for the Liberty text and the Boolean functions.
