@@ -2,12 +2,11 @@
 # pad.py    rows, rings and trunks shared by the pad cells
 # ------------------------------------------------------------------
 
-import argparse
 from dataclasses import dataclass, field
 
 from layout import mos
 from layout.kit import snap
-from layout.route import hwire, via12, via23_box, vwire, wire
+from layout.route import generator_main, hwire, via12, via23_box, vwire, wire
 
 LANE       = 0.3
 BUS        = 0.4
@@ -326,19 +325,4 @@ def label_inner_nets(canvas, nets):
 
 
 def main(cell, build, inner_nets, argv=None):
-    parser = argparse.ArgumentParser(description=f"Write the layout of {cell}.")
-    parser.add_argument("-o", "--output", default=f"build/gds/{cell}.gds")
-    parser.add_argument("--shorts", action="store_true", help="list touching nets and stop")
-    args = parser.parse_args(argv)
-
-    canvas = build()
-    label_inner_nets(canvas, inner_nets)
-    found = canvas.shorts()
-    for item in found:
-        print("short:", *item)
-    if found:
-        return 1
-    if args.shorts:
-        return 0
-    canvas.write(args.output)
-    return 0
+    return generator_main(cell, build, argv, lambda canvas: label_inner_nets(canvas, inner_nets))

@@ -2,6 +2,7 @@
 # route.py    net-tagged drawing and wiring helpers
 # ------------------------------------------------------------------
 
+import argparse
 from collections import defaultdict
 
 import klayout.db as kdb
@@ -88,3 +89,28 @@ def via12(canvas, net, x, y, width=0.4, height=0.4):
 def via23_box(canvas, net, x0, y0, x1, y1):
     canvas.net = net
     mos.via2_box(canvas, snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+# ==================================================================
+# Generator command line
+# ==================================================================
+
+def generator_main(cell, build, argv=None, finish=None):
+    """Builds a cell, lists shorts between its tagged nets, writes the GDS."""
+    parser = argparse.ArgumentParser(description=f"Write the layout of {cell}.")
+    parser.add_argument("-o", "--output", default=f"build/gds/{cell}.gds")
+    parser.add_argument("--shorts", action="store_true", help="list touching nets and stop")
+    args = parser.parse_args(argv)
+
+    canvas = build()
+    if finish:
+        finish(canvas)
+    found = canvas.shorts()
+    for item in found:
+        print("short:", *item)
+    if found:
+        return 1
+    if args.shorts:
+        return 0
+    canvas.write(args.output)
+    return 0

@@ -2,7 +2,6 @@
 # row.py    row-cell template on the kit's CoreSite
 # ------------------------------------------------------------------
 
-import argparse
 import functools
 import re
 from dataclasses import dataclass, field
@@ -12,7 +11,7 @@ import klayout.db as kdb
 from layout import kit
 from layout.kit import rule, snap
 from layout.kitlef import LefError, read_macro
-from layout.route import NetCanvas
+from layout.route import NetCanvas, generator_main
 
 # kit cell whose rails, well and implant edges every row cell repeats
 KIT_FRAME = "sg13g2_fill_1"
@@ -486,6 +485,21 @@ def pin(canvas, net, x0, y0, x1, y1):
 # Placement and wiring inside a cell
 # ==================================================================
 
+def gate_columns(start, widths, gaps, gates):
+    """Left edges of gate columns in the order of widths, from start, each
+    next one its gap further, and the p and n fingers on them."""
+    x = {}
+    edge = start
+    for name in widths:
+        x[name] = snap(edge)
+        edge += GATE_LENGTH + gaps.get(name, 0)
+    fingers = {
+        side: [Finger(x[name], widths[name][index], gates[name]) for name in x]
+        for index, side in enumerate("pn")
+    }
+    return x, fingers
+
+
 def node_x(strip, index):
     """Centre of the contact stripe of node index."""
     stripe = strip.contact(index)
@@ -550,18 +564,4 @@ def rise(canvas, net, x, y0, y1):
 
 def main(name, build, argv=None):
     """Builds a cell, lists shorts between its tagged nets, writes the GDS."""
-    parser = argparse.ArgumentParser(description=f"Write the layout of {name}.")
-    parser.add_argument("-o", "--output", default=f"build/gds/{name}.gds")
-    parser.add_argument("--shorts", action="store_true", help="list touching nets and stop")
-    args = parser.parse_args(argv)
-
-    canvas = build()
-    found = canvas.shorts()
-    for item in found:
-        print("short:", *item)
-    if found:
-        return 1
-    if args.shorts:
-        return 0
-    canvas.write(args.output)
-    return 0
+    return generator_main(name, build, argv)

@@ -7,7 +7,7 @@ import sys
 from layout import kit, row
 from layout.kit import snap
 from layout.row import (CONT, CONT_ACTIV, CONT_GATE, CONT_POLY, GATE_LENGTH, M1_ENDCAP, M1_SPACE,
-                        M1_WIDTH, Finger)
+                        M1_WIDTH)
 
 CELL = "tp_mux2_1"
 SITES = 10
@@ -67,15 +67,7 @@ def build():
     top = plan.p_top - CONT_ACTIV
 
     # gate columns: output inverter, AOI22, select inverter
-    x = {}
-    edge = OUT_X
-    for name in WIDTH:
-        x[name] = snap(edge)
-        edge += L + GAP.get(name, 0)
-    fingers = {
-        side: [Finger(x[name], WIDTH[name][index], GATE[name]) for name in x]
-        for index, side in enumerate("pn")
-    }
+    x, fingers = row.gate_columns(OUT_X, WIDTH, GAP, GATE)
 
     # n row in one strip, with the VSS of the second break beside S
     vss_x = snap(x["s"] + L + CONT_GATE + CONT / 2)

@@ -7,7 +7,7 @@ import sys
 from layout import kit, row
 from layout.kit import snap
 from layout.row import (CONT, CONT_ACTIV, CONT_GATE, CONT_POLY, GATE_LENGTH, M1_SPACE, M1_WIDTH,
-                        POLY_SPACE, Finger)
+                        POLY_SPACE)
 
 CELL = "tp_xor2_1"
 SITES = 8
@@ -63,15 +63,7 @@ def build():
     top = plan.p_top - CONT_ACTIV
 
     # gate columns: the NOR, then the AOI after a break in the p row
-    x = {}
-    edge = A1_X
-    for name in WIDTH:
-        x[name] = snap(edge)
-        edge += L + GAP.get(name, 0)
-    fingers = {
-        side: [Finger(x[name], WIDTH[name][index], GATE[name]) for name in x]
-        for index, side in enumerate("pn")
-    }
+    x, fingers = row.gate_columns(A1_X, WIDTH, GAP, GATE)
 
     # n row in one strip, with the VSS of the break beside B2
     vss_x = snap(x["b2"] - CONT_GATE - CONT / 2)
