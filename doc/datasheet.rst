@@ -608,6 +608,15 @@ in for it with a 10 kohm pull to each rail after a transmitted high and
 low, at tt and ss. The kit rows are not met (section 9), and every such
 item stands in the pending list ``signoff/pending`` with its reason.
 
+The three row cells pass DRC, LVS, extraction, LEF, originality and
+rebuilt views in the same run, and the logic, liberty and arcs checks at
+tt, ss and ff, including the arcs check's runs at each setup, hold,
+recovery, removal and pulse width, where the cell must work at the
+table's time and be disturbed 30 % short of it. The abutment check
+places every pair of the row cells and three of the kit's cells in
+every flip, with no DRC error. The routed check stays open until the
+PRBS slice is placed and routed with every row cell.
+
 Five faults are planted in copies of the pad by the same run, each a
 patch that changes the schematic and the layout alike, so that LVS
 still passes. They are listed below with what the named row read. A
