@@ -80,11 +80,7 @@ def timing_group(cell_group, pin_name, kind):
 
 def check_value(group, name):
     """Entry of a constraint table at its middle slews, rounded down, as Liberty writes it."""
-    tables = group.get_groups(name)
-    if len(tables) != 1:
-        raise MeasureError(f"{len(tables)} {name} tables where one is expected")
-    values = tables[0].get_array("values")
-    return f"{values[(values.shape[0] - 1) // 2, (values.shape[1] - 1) // 2]:.6g}"
+    return f"{table_value(group, name):.6g}"
 
 
 # ==================================================================
