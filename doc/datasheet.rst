@@ -639,8 +639,12 @@ With Po5's gate on VDD, No3 alone still pulls PG to within 1 mV of VSS.
 The three faults that are not caught stand on the pending list.
 
 The whole of ``.ci/run`` was timed on a clean clone under
-``taskset -c 0,1`` on 2026-12-20. With the pads' Liberty (commit
-2c5a7f4) the build and the tests took 1719 s. The characterisation of
+``taskset -c 0,1`` on 2026-12-20. With the three central row cells
+(commit e4fa480) the build and the tests took 3930 s, of which the
+characterisation of the five cells at three corners took 39 minutes,
+the tests 5 minutes and the sign-off 20 minutes. On six cores the same
+commit took 1906 s. With the pads' Liberty alone (commit
+2c5a7f4) the build and the tests took 1719 s under two cores. The characterisation of
 the three corners took about 785 s of it (section 12), and in the
 sign-off the arcs check ran for 430 s, the spec check for 505 s, the
 logic check for 70 s and the planted faults for 209 s, partly at the
