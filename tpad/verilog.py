@@ -87,6 +87,16 @@ def check_value(group, name):
 # Model
 # ==================================================================
 
+def declarations(cell):
+    """Port declarations in the order of the ports; supplies are inout."""
+    lines = []
+    for port in cell.ports:
+        pin = cell.pins.get(port)
+        direction = pin.direction if pin else "inout"
+        lines.append(f"    {direction:<6} {port};")
+    return lines
+
+
 def module_text(cell, cell_group, liberty_name):
     if cell.flop:
         return flop_module_text(cell, cell_group, liberty_name)
@@ -102,10 +112,7 @@ def module_text(cell, cell_group, liberty_name):
         "`celldefine",
         f"module {cell.name} ({', '.join(cell.ports)});",
     ]
-    for port in cell.ports:
-        pin = cell.pins.get(port)
-        direction = pin.direction if pin else "inout"
-        lines.append(f"    {direction:<6} {port};")
+    lines += declarations(cell)
 
     lines.append("")
     for pin in cell.pins.values():
@@ -144,9 +151,7 @@ def flop_module_text(cell, cell_group, liberty_name):
         "`celldefine",
         f"module {cell.name} ({', '.join(cell.ports)});",
     ]
-    for port in cell.ports:
-        pin = cell.pins.get(port)
-        lines.append(f"    {pin.direction if pin else 'inout':<6} {port};")
+    lines += declarations(cell)
     lines += ["", f"    reg    {flop.state};"]
     names = {symbol.name for symbol in parsed(output.function).free_symbols}
     if flop.inverted in names:
