@@ -103,6 +103,7 @@ def simulate_all(setting):
     raws += pad.simulate(setting, "rx_release", rx.release_deck(setting, saves), ["release.raw"])
     for rate in tx.RATES:
         raws += pad.simulate(setting, f"tx_{rate}", tx.pulse_deck(setting, rate, False, saves), [f"tx_{rate}.raw"])
+    raws += pad.simulate(setting, "tx_hold", tx.hold_deck(setting, saves), ["tx_hold.raw"])
     raws += pad.simulate(setting, "sweep", sweep_deck(setting, saves), ["sweep_up_dc.raw", "sweep_down_dc.raw"])
     for level in HELD:
         name = enable_name(level)

@@ -34,6 +34,16 @@ CROWBAR_SPAN = 25e-9
 SLEW_LOW     = 0.1
 SLEW_HIGH    = 0.9
 
+# one falling edge after PAD has been held high until settled: the run
+# starts from the operating point with I high, which is the state after
+# any length of hold, then I falls
+HOLD_FALL    = 10e-9
+HOLD_RUN     = 40e-9
+HOLD_STEP    = 25e-12
+
+# share of VDD that PAD must hold before that edge, as in tx_pad_high
+HOLD_HIGH    = 0.95
+
 
 # ==================================================================
 # Ammeters on the output stage
@@ -120,6 +130,23 @@ write tx_{rate}.raw
     return pad.deck_text(f"tp_pad_tol25 transmit at {rate}", setting, stimulus, control)
 
 
+def hold_deck(setting, saves=None):
+    grid = pad.step_grid([HOLD_FALL], EDGE_SPAN, HOLD_STEP)
+    stimulus = f"""
+VEN     EN     0    0
+VI      I      0    PWL(0 {{vdd}} {HOLD_FALL:g} {{vdd}} {HOLD_FALL + EDGE:g} 0)
+CPAD    PAD    VSS  {PAD_LOAD:g}
+{grid}
+.tran 10p {HOLD_FALL + HOLD_RUN:g} 0 0.2n
+"""
+    control = f"""
+save {saves or "v(i) v(pad) v(x1.nw) v(x1.g6)"}
+run
+write tx_hold.raw
+"""
+    return pad.deck_text("tp_pad_tol25 falling edge after a settled high", setting, stimulus, control)
+
+
 # ==================================================================
 # Figures
 # ==================================================================
@@ -167,6 +194,22 @@ def edge_figures(raw, vdd, period, count, settled):
             "pad_low_frac": wave.worst(lows)}
 
 
+def hold_figures(raw, vdd):
+    """NW's distance from VDD over the falling edge after a settled high, and G6 before it."""
+    waves = wave.read_raw(raw)
+    time = signal(waves, "time")
+    level = signal(waves, "v(pad)")
+    well = signal(waves, "v(x1.nw)")
+    held = signal(waves, "v(x1.g6)")
+
+    high, still = wave.settled_value(time, level, HOLD_FALL)
+    if not still or high < HOLD_HIGH * vdd:
+        raise MeasureError(f"PAD is at {high:.4g} V before the edge, not settled high")
+    wave.crossing(time, level, SLEW_LOW * vdd, False, after=HOLD_FALL)
+    return {"nw_dev_held_mv": wave.window_peak(time, well - vdd, time[0], time[-1]) * 1e3,
+            "g6_held_v": wave.value_at(time, held, HOLD_FALL)}
+
+
 def crowbar_figures(raw, period):
     """Net charge through Po1 on the second falling edge and through No1 on the second rising edge.
 
@@ -204,10 +247,18 @@ def transmit(setting):
         if slow:
             crowbar = crowbar_figures(raw, period)
 
-    merged = {name: wave.worst(part[name] for part in figures)
-              for name in ("pad_delay_ns", "pad_slew_ns", "pg_low_mv", "nw_dev_mv", "pad_low_frac")}
-    merged["pad_high_frac"] = wave.worst((part["pad_high_frac"] for part in figures), larger=False)
+    raw = pad.simulate(setting, "tx_hold", hold_deck(setting), ["tx_hold.raw"])[0]
+    return merged_figures(figures, hold_figures(raw, setting.vdd), crowbar)
+
+
+def merged_figures(runs, held, crowbar):
+    """The worst of the pulse runs, with NW's distance also taken over the edge after a settled high."""
+    merged = {name: wave.worst(part[name] for part in runs)
+              for name in ("pad_delay_ns", "pad_slew_ns", "pg_low_mv", "pad_low_frac")}
+    merged["nw_dev_mv"] = wave.worst([part["nw_dev_mv"] for part in runs] + [held["nw_dev_held_mv"]])
+    merged["pad_high_frac"] = wave.worst((part["pad_high_frac"] for part in runs), larger=False)
     merged.update(crowbar)
+    merged.update(held)
     return merged
 
 

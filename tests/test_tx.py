@@ -16,6 +16,7 @@ import pad
 import tx
 import command
 from rawfile import write_raw
+from tpad import wave
 from tpad.wave import MeasureError
 
 VDD = 1.2
@@ -257,6 +258,96 @@ def test_crowbar_of_a_short_run_fails(tmp_path):
 
 
 # ==================================================================
+# Edge after a settled high
+# ==================================================================
+
+HOLD_NAMES = ["time", "v(i)", "v(pad)", "v(x1.nw)", "v(x1.g6)"]
+
+
+def hold_raw(tmp_path, high=VDD, low=0.0, dip=0.05, held=0.1, ripple=0.0):
+    """PAD at high until I falls, then a 1 ns ramp to low; NW dips by dip 1 ns after the edge."""
+    time = np.arange(0.0, tx.HOLD_FALL + tx.HOLD_RUN, 0.01e-9)
+    edge = tx.HOLD_FALL
+    data = np.interp(time, [0.0, edge, edge + tx.EDGE], [VDD, VDD, 0.0])
+    level = np.interp(time, [0.0, edge + 0.5e-9, edge + 1.5e-9], [high, high, low])
+    level = level + ripple * np.sin(2 * np.pi * time / 1e-9) * (time < edge)
+    well = VDD - np.interp(time, [0.0, edge + 0.5e-9, edge + 1e-9, edge + 3e-9], [0.0, 0.0, dip, 0.0])
+    gate = np.interp(time, [0.0, edge, edge + 2e-9], [held, held, 0.0])
+    path = tmp_path / "tx_hold.raw"
+    write_raw(path, HOLD_NAMES, np.column_stack([time, data, level, well, gate]))
+    return path
+
+
+def test_hold_reads_nw_and_g6_before_the_edge(tmp_path):
+    figures = tx.hold_figures(hold_raw(tmp_path, dip=0.12, held=0.93), VDD)
+    assert figures["nw_dev_held_mv"] == pytest.approx(120.0)
+    assert figures["g6_held_v"] == pytest.approx(0.93)
+
+
+def test_hold_nw_distance_is_a_magnitude_either_way(tmp_path):
+    for dip in (0.07, -0.07):
+        assert tx.hold_figures(hold_raw(tmp_path, dip=dip), VDD)["nw_dev_held_mv"] == pytest.approx(70.0)
+
+
+def test_hold_pad_just_below_95_percent_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not settled high"):
+        tx.hold_figures(hold_raw(tmp_path, high=0.949 * VDD), VDD)
+
+
+def test_hold_pad_just_above_95_percent_is_measured(tmp_path):
+    assert tx.hold_figures(hold_raw(tmp_path, high=0.951 * VDD), VDD)["nw_dev_held_mv"] == pytest.approx(50.0)
+
+
+def test_hold_pad_still_moving_before_the_edge_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not settled high"):
+        tx.hold_figures(hold_raw(tmp_path, ripple=0.01), VDD)
+
+
+def test_hold_pad_that_never_falls_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        tx.hold_figures(hold_raw(tmp_path, low=0.2 * VDD), VDD)
+
+
+def test_hold_without_g6_fails(tmp_path):
+    waves = wave.read_raw(hold_raw(tmp_path))
+    path = tmp_path / "tx_hold.raw"
+    write_raw(path, HOLD_NAMES[:-1], np.column_stack([waves[name] for name in HOLD_NAMES[:-1]]))
+    with pytest.raises(MeasureError):
+        tx.hold_figures(path, VDD)
+
+
+def test_hold_without_raw_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        tx.hold_figures(tmp_path / "tx_hold.raw", VDD)
+
+
+def test_hold_deck_starts_from_the_settled_high(tmp_path):
+    setting = pad.Setting(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, VDD)
+    text = tx.hold_deck(setting)
+    assert "VEN     EN     0    0" in text
+    assert f"PWL(0 {{vdd}} {tx.HOLD_FALL:g} {{vdd}} " in text
+    assert "uic" not in text.lower()
+
+
+def pulse_runs(first, second):
+    names = ("pad_delay_ns", "pad_slew_ns", "pg_low_mv", "pad_low_frac", "nw_dev_mv", "pad_high_frac")
+    return [dict.fromkeys(names, 0.5) | {"nw_dev_mv": first}, dict.fromkeys(names, 0.5) | {"nw_dev_mv": second}]
+
+
+def test_merged_nw_takes_the_held_edge_when_worse():
+    for first, second in ((7.0, 5.0), (5.0, 7.0)):
+        merged = tx.merged_figures(pulse_runs(first, second), {"nw_dev_held_mv": 123.0, "g6_held_v": 0.9}, {})
+        assert merged["nw_dev_mv"] == pytest.approx(123.0)
+
+
+def test_merged_nw_keeps_a_worse_pulse_run():
+    for first, second in ((80.0, 5.0), (5.0, 80.0)):
+        merged = tx.merged_figures(pulse_runs(first, second), {"nw_dev_held_mv": 2.0, "g6_held_v": 0.0}, {})
+        assert merged["nw_dev_mv"] == pytest.approx(80.0)
+        assert merged["nw_dev_held_mv"] == pytest.approx(2.0)
+
+
+# ==================================================================
 # Command on stand-in cells
 # ==================================================================
 
@@ -269,7 +360,7 @@ def test_command_on_switches(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = dict(re.findall(r"(\w+) = (\S+)\n", result.stdout))
     assert set(printed) == {"pad_delay_ns", "pad_slew_ns", "pg_low_mv", "nw_dev_mv", "pad_high_frac",
-                            "pad_low_frac", "crowbar_fall_pc", "crowbar_rise_pc"}
+                            "pad_low_frac", "crowbar_fall_pc", "crowbar_rise_pc", "nw_dev_held_mv", "g6_held_v"}
     figures = {name: float(value) for name, value in printed.items()}
 
     # Po1 charges 30 pF through 10 ohm (tau 0.3 ns), No2 and No1 discharge
@@ -291,6 +382,24 @@ def test_command_on_switches(tmp_path):
     # at 100 MHz PG has fallen for 4.95 ns through its 1 ns lag when the half period ends
     assert figures["pg_low_mv"] == pytest.approx(1.2e3 * np.exp(-4.95), rel=0.03)
     assert figures["nw_dev_mv"] < 1.0
+
+
+def test_command_on_coupled_well(tmp_path):
+    result = run_command(tmp_path, "tx_stub_coupled.spice")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(\w+) = (\S+)\n", result.stdout)}
+
+    # PAD falls from VDD through 20 ohm into 30 pF, plus up to 1 pF
+    # through NW, so its time constant lies between 0.60 ns and 0.62 ns.
+    # NW is a high-pass of 1 kohm and 1 pF (1 ns), whose answer to
+    # VDD exp(-t / tp) peaks at VDD tc / (tc - tp) (exp(-t / tc) - exp(-t / tp)),
+    # t = ln(tc / tp) tp tc / (tc - tp): 558 mV and 550 mV at the two ends.
+    def dip(tp, tc=1.0):
+        peak = np.log(tc / tp) * tp * tc / (tc - tp)
+        return VDD * tc / (tc - tp) * (np.exp(-peak / tc) - np.exp(-peak / tp)) * 1e3
+    assert dip(0.62) - 2.0 < figures["nw_dev_held_mv"] < dip(0.60) + 2.0
+    assert figures["g6_held_v"] == pytest.approx(VDD / 2, abs=1e-3)
+    assert figures["nw_dev_mv"] >= figures["nw_dev_held_mv"]
 
 
 def test_command_without_output_devices_fails(tmp_path):

@@ -35,7 +35,7 @@ RATES = {
     "100M": (10e-9, 4, 20e-12),
 }
 
-CASE_STEP = {"case1": 100e-12, "case3": 20e-12, "rx_step": 100e-12, "release": 50e-12}
+CASE_STEP = {"case1": 100e-12, "case3": 20e-12, "rx_step": 100e-12, "release": 50e-12, "tx_hold": 20e-12}
 
 
 # ==================================================================
@@ -326,6 +326,23 @@ def case3_figures(folder, run, vdd):
     return figures
 
 
+def tx_hold_figures(folder, run, vdd):
+    """NW's distance from VDD on the falling edge that follows a settled high, and G6 before it."""
+    waves = wave.read_raw(folder / "tx_hold.raw")
+    t = signal(waves, "time")
+    stimulus = signal(waves, "v(i)")
+    pad = signal(waves, "v(pad)")
+    nw = signal(waves, "v(x1.nw)")
+    g6 = signal(waves, "v(x1.g6)")
+    edge = wave.crossing(t, stimulus, vdd / 2, False)
+    return {
+        "g6_before_v": wave.value_at(t, g6, edge),
+        "pad_before_v": wave.value_at(t, pad, edge),
+        "nw_dev_mv": wave.window_peak(t, nw - vdd, t[0], t[-1]) * 1e3,
+        "delay_fall_ns": (wave.crossing(t, pad, vdd / 2, False, after=edge) - edge) * 1e9,
+    }
+
+
 def release_figures(folder, run, vdd):
     waves = wave.read_raw(folder / "release.raw")
     t = signal(waves, "time")
@@ -353,6 +370,7 @@ FIGURES = {
     "case3":    case3_figures,
     "rx_step":  rx_step_figures,
     "release":  release_figures,
+    "tx_hold":  tx_hold_figures,
 }
 
 
@@ -374,7 +392,7 @@ def spec_figures(results, corner):
     if tx:
         figures["tx.pad_delay_ns"] = wave.worst(f[k] for f in tx for k in ("delay_rise_ns", "delay_fall_ns"))
         figures["tx.pad_slew_ns"] = wave.worst(f[k] for f in tx for k in ("slew_rise_ns", "slew_fall_ns"))
-        figures["tx.nw_dev_mv"] = wave.worst(f["nw_dev_mv"] for f in tx)
+        figures["tx.nw_dev_mv"] = wave.worst(f["nw_dev_mv"] for f in tx + runs("tx_hold"))
         for slow in runs("tx", "1M"):
             for key in ("pg_low_mv", "pad_high_frac", "pad_low_frac"):
                 figures[f"tx.{key}"] = slow[key] if slow["settled"] else None
@@ -437,7 +455,9 @@ def plan(corners, benches, cases):
     if cases:
         for corner in ("tt", "ss"):
             runs += [Run("case1", corner), Run("case1_dc", corner), Run("case3", corner), Run("rx_step", corner),
-                     Run("release", corner)]
+                     Run("release", corner), Run("tx_hold", corner)]
+        # NW's hold is also given at ff, where the oxide bench runs the same edge
+        runs.append(Run("tx_hold", "ff"))
     return runs
 
 

@@ -22,5 +22,6 @@ X1      PAD    pg   VDD  nw   sg13_lv_pmos w=160u l=0.13u
 RNO2    PAD    mid  10
 X2      mid    pd   VSS  VSS  sg13_lv_nmos w=140u l=0.13u
 RNW     nw     VDD  1k
+RG6     g6     VSS  1k
 RZN     ZN     VSS  1k
 .ends tp_pad_tol25
