@@ -49,7 +49,12 @@ MPM1   MID  RXB  VDD  VDD  sg13_lv_pmos m=1 w=0.3u  l=4.0u    ng=1
 MPO6   NW   G6   VDD  NW   sg13_lv_pmos m=1 w=60.0u l=130.00n ng=12
 MPO7   NW   VDD  PAD  NW   sg13_lv_pmos m=1 w=4.0u  l=130.00n ng=1
 MPO8   G6   VDD  PAD  NW   sg13_lv_pmos m=1 w=8.0u  l=130.00n ng=2
-MNO8   G6   VDD  PAD  VSS  sg13_lv_nmos m=1 w=0.3u  l=130.00n ng=1
+MNO8   G6   PU   PAD  VSS  sg13_lv_nmos m=1 w=0.3u  l=130.00n ng=1
+
+* G6 held low while transmitting, G6S on MID in receive mode
+MNO9   G6   VDD  G6S  VSS  sg13_lv_nmos m=1 w=1.0u  l=130.00n ng=1
+MNO10  G6S  ENB  VSS  VSS  sg13_lv_nmos m=1 w=1.0u  l=130.00n ng=1
+MPS2   G6S  ENB  MID  VDD  sg13_lv_pmos m=1 w=2.0u  l=130.00n ng=1
 
 * ==================================================================
 * Gate tracking
