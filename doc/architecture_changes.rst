@@ -174,3 +174,94 @@ Keeper current, largest (uA)                3.62        1.99        5.87        
 
 No5 and No2 now settle together, and the ss margin of both lies in
 MID's restore by Pm1, which stays weak to bound the keeper current.
+
+4 G6 Held Low While Transmitting
+================================
+
+In transmit mode with PAD driven high, No8 and Po8 have VDD on their
+gates and on their sources, so both are off and G6 is not driven. G6
+leaks up towards PAD through Po8, Po6 turns off and NW floats, and the
+next falling edge pulls NW down through Po1's drain junction. The tx
+bench now starts one falling edge from the settled high, with I high at
+the operating point. On the extracted cell that edge took NW 192 mV (tt),
+186 mV (ss) and 188 mV (ff) below VDD, against the 100 mV of tx_nw_hold,
+with G6 at VDD before the edge.
+
+G6 is now pulled to VSS whenever the cell transmits. The devices that
+changed or were added are listed below (terminals drain, gate, source,
+body).
+
+=======  ======  =====  =====  =====  =====  ================  ================
+Device   Kind    D      G      S      B      W / L (um)        Before
+=======  ======  =====  =====  =====  =====  ================  ================
+No8      nmos    G6     PU     PAD    VSS    0.3 / 0.13        gate on VDD
+No9      nmos    G6     VDD    G6S    VSS    1.0 / 0.13        none
+No10     nmos    G6S    ENB    VSS    VSS    1.0 / 0.13        none
+Ps2      pmos    G6S    ENB    MID    VDD    2.0 / 0.13        none
+=======  ======  =====  =====  =====  =====  ================  ================
+
+No9 and No10 form a stack like No5 and No6. While ENB is high, they hold
+G6 at VSS and Po6 holds NW on VDD, whatever PAD did before. In receive
+mode No10 is off and Ps2 joins G6S to MID, which Pm1 holds at VDD while
+PAD is high, so No9 carries exactly what No2 carries. With PAD low, No8
+holds G6 at PAD, No2 holds MID at PAD and Pm1 is off, so no path from
+VDD to PAD is added.
+
+No8's gate moves from VDD to PU. PU is low only in transmit mode with I
+high, which is exactly when the stack holds G6 low with PAD at VDD. With
+No8's gate left on VDD, No8 conducts from PAD into G6 against the stack
+and the settled transmitted high draws 80 uA from VDD at tt (131 uA at
+ff). In receive mode and in a transmitted low PU is at VDD, and No8 acts
+as it did before.
+
+Ps2 is as wide as Ps1 for the same reason. G6S must follow MID on a fast
+receive edge to 2.5 V, and the riser that carries G6S from the tracking
+row to the pre-driver rows adds wiring. With 8 fF on G6S, No9 peaked at
+1.766 V at ss with Ps2 at 1.0 um and at 1.751 V at 2.0 um.
+
+The schematic figures of the change are given below. They were made by
+``benches/sizing/run.py --cases`` with the ``tx_hold`` deck, which
+starts from the operating point with I high and lets I fall once.
+
+==============================================  ==========  ==========  ==========
+Figure                                          tt          ss          ff
+==============================================  ==========  ==========  ==========
+G6 before the edge, before the change (V)       1.200       1.080       1.320
+G6 before the edge (V)                          < 0.001     < 0.001     < 0.001
+NW below VDD on the edge, before (mV)           224         207         225
+NW below VDD on the edge (mV)                   1.8         1.6         1.8
+VDD current, transmitted high, settled (uA)     0.02        0.13        0.04
+No9 drain to source, peak (V)                   1.66        1.75
+No9 drain to source, settled (V)                1.31        1.45
+==============================================  ==========  ==========  ==========
+
+Three other fixes were simulated and rejected. The figures are schematic
+figures at the corner named.
+
+================================================  ==============================================
+Alternative                                       Result
+================================================  ==============================================
+No9 and No10 alone, G6S floating in receive mode  No9 settles at 1.58 V and peaks at 1.80 V at
+                                                  ss with PAD at 2.5 V, above 1.5 V and at the
+                                                  1.8 V bound.
+G6S restored from VDD by a PMOS gated by ENB      With PAD low in receive mode, VDD feeds PAD
+                                                  through the PMOS, No9 and No8 (82 uA at tt in
+                                                  the DC sweep, against 10 uA).
+No8's gate left on VDD                            80 uA from VDD at tt in a settled transmitted
+                                                  high.
+================================================  ==============================================
+
+The change costs charge on entry to receive mode. When EN rises after a
+transmitted high, G6 and G6S rise from VSS towards VDD less one
+threshold, and part of that charge comes from MID, which only the weak
+Pm1 restores. In the ``entry`` deck of the sizing runner, where the far
+end drives PAD to 2.5 V 5 ns after EN rises (the earliest that the
+operating conditions allow), MID falls to 0.78 V at ss (1.00 V before the
+change), and No2 and No9 carry up to 1.60 V for about 35 ns while Pm1
+restores MID. On the extracted cell the same deck gives 0.87 V, 1.54 V and
+38 ns (1.05 V, 1.43 V and none before), much as a receive step from 0 V
+leaves No2 at 1.58 V 30 ns after the step. The peak stays below 1.8 V, and no node is settled before
+MID has returned (1.45 V at the first settled point). With 8 fF of extra
+wiring on G6S, a Po6 of 20 um raised MID's lowest level only from 0.77 V
+to 0.85 V and cut the time above 1.5 V from 37 ns to 34 ns, so Po6 was
+left at 60 um.

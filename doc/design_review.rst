@@ -426,3 +426,167 @@ afterwards and was not reviewed again. The findings are listed below.
        VDD 5 ns after EN rises, and ZN rises before PG can sag further.
        The record states PG at EN + 5 ns and describes the sag.
      - release deck of the sizing runner; row rx_release.
+
+6 Review of the G6 hold
+=======================
+
+The hold of G6 in transmit mode (the record of architecture changes,
+section 4) was reviewed before its layout was drawn, on the statement of
+work, the plan and the change alone. The reviewer ran its own decks on
+the schematic before and after the change at tt, ss and ff. The version
+reviewed had Ps2 at 1.0 um, and it was widened to 2.0 um afterwards for
+the wiring of G6S. Figures are given as tt / ss / ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 42 8 26 20
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - Transmitted high, EN rises at 5 ns, and the far end drives PAD to
+       2.5 V through 50 ohm at 10 ns, the earliest that the operating
+       conditions allow. G6 and G6S rise from VSS and take part of their
+       charge from MID, which falls to 0.86 / 0.79 / 0.93 V (1.11 / 1.00
+       / 1.21 V before). No2 and No9 then carry up to 1.51 / 1.59 /
+       1.39 V, above 1.5 V for about 37 ns at ss while Pm1 restores MID.
+     - medium
+     - None. The peak stays below 1.8 V, and the nodes are not settled
+       while MID returns (1.45 V at ss at the first settled point). A
+       receive step from 0 V to 2.5 V already leaves No2 at 1.58 V 30 ns
+       after the step at ss on the extracted cell, before and after the
+       change, because Pm1 stays weak to bound the keeper current. A Po6
+       of 20 um cut the time above 1.5 V only to 34 ns. On the extracted
+       cell the entry deck gives MID 0.87 V, No2 1.54 V at peak and
+       38 ns above 1.5 V at ss (1.05 V, 1.43 V and none before).
+     - entry deck of the sizing runner, schematic and extracted; rows
+       channel_peak and channel_settled. The pending row
+       case/turnaround covers a sign-off bench of this sequence.
+   * - H2
+     - Receive mode with 1.2 V logic, PAD held at VDD for 2 us and then
+       falling in 1 ns. No9 lifts G6 to VDD less one threshold
+       (0.93 / 0.88 / 1.03 V, 0.87 / 0.81 / 0.98 V before), and the edge
+       takes NW 195 / 234 / 147 mV below VDD for less than 1 ns (144 /
+       186 / 106 mV before).
+     - low
+     - None. The forward bias of Po1's source junction stays below
+       0.3 V, and no row of the specification bounds NW in receive mode.
+     - pending row case/rx_low_logic, until a receive bench runs 1.2 V
+       logic.
+   * - H3
+     - EN falls with PAD held at VDD and I high. NW dips 139 / 119 /
+       136 mV for about 0.3 ns, and Po6 restores it within 1 ns. Before
+       the change the dip was 105 / 91 / 117 mV and NW stayed there.
+     - low
+     - None. The lasting fault is gone. tx_nw_hold is measured with EN
+       held low.
+     - oxide bench, EN switching with PAD held at 1.2 V (junction rows).
+   * - H4
+     - Abuse cases. EN falls with PAD held at 2.5 V and I high, so PU falls
+       and No8 sees 2.33 / 2.32 / 2.32 V from gate to source. No9 carries
+       up to 2.27 V from drain to source, and VDD ramping up with PAD at
+       2.5 V gives No9 2.50 V from gate to drain.
+     - low
+     - None. Both cases are outside the operating conditions, as for the
+       devices that already had them.
+     - abuse bench, rows abuse_turnaround and abuse_powerup, which gate
+       nothing.
+   * - H5
+     - The plan still shows No8's gate on VDD, lacks No9, No10, Ps2 and
+       G6S, and calls G6 floating in receive mode with PAD at VDD, where
+       No9 now holds it at VDD less one threshold.
+     - low
+     - The change is recorded in the record of architecture changes,
+       section 4, and the datasheet's device stress section. Ps2 sits in
+       a VDD well of the pre-driver rows.
+     - lvs of the sign-off run against ``cells/tp_pad_tol25.cdl``.
+
+The reviewer ran the three rejected alternatives again. No8 left on VDD
+drew 79.8 / 42.6 / 131.3 uA in a transmitted high, a G6S restored from
+VDD fed a static 84.4 / 44.8 / 139.6 uA into PAD held at 0 V in receive
+mode, and a floating G6S let No9 peak at 1.804 V at ss and stay at
+1.517 V after 2 us. No simpler fix was found.
+
+7 Cases of the third review of the plan
+=======================================
+
+The plan was reviewed a third time before the slice and the checker are
+drawn ("Tolerant Pad and PRBS Slice for IHP SG13G2: Design Review",
+section 4). Its cases are carried below with what now covers each. Where
+the part is not built yet, the row names the bench or row that a later
+issue adds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Transmit mode, PAD held high, then I falls. G6 floated up towards
+       PAD and Po6 let go of NW. Starting from the settled high, the
+       extracted cell took NW 192 / 186 / 188 mV below VDD at tt / ss /
+       ff, with G6 at VDD before the edge.
+     - high
+     - No9 and No10 hold G6 low while transmitting, Ps2 joins G6S to MID
+       in receive mode, and No8's gate moved to PU (section 6 and the
+       record of architecture changes, section 4).
+     - tx bench, row tx_nw_hold at tt and ss, with one falling edge from
+       the settled high; oxide bench at tt, ss and ff, which runs the
+       same edge.
+   * - T2
+     - The fault "Po5 never on" was expected to leave PG above 0 V in
+       transmit mode, but No3 alone pulls PG down and Po3 stays off.
+     - low
+     - None. The fault is benign in this topology and no row can catch
+       it honestly. It stays a listed miss.
+     - fault entry po5_never_on, pending as not caught with PG at
+       0.75 mV (tt) and 0.99 mV (ss) against 10 mV.
+   * - T3
+     - CI budget. Release 1 alone took 26 minutes on two cores, and the
+       three central row cells brought it to 3930 s.
+     - high
+     - The budget is re-based on measurement. Each issue times its own
+       steps, and savings that cost no check come first.
+     - pending row ci/timing, with the wall time on two cores.
+   * - T4
+     - The 2 Mb/s loopback switches about 430 clock edges and 72 PAD
+       edges in 71.5 us, so a fixed fine step costs tens of minutes a
+       run.
+     - high
+     - A short lane run is timed before the loopback bench is set, with
+       fine steps after edges only.
+     - loop bench, row loop_errors_2, added by release 3 (pending rows
+       bench/loop and tp:spec:loop_errors_2).
+   * - T5
+     - A slice on the pad's core edge covers the pad's EN pin, and a
+       checker covers EN and I, so the mode cannot be set once the block
+       is placed.
+     - high
+     - The slice and the checker carry their pad's EN (and the checker
+       its I) from top-edge pins to bottom-edge pins at the pad's x. The
+       lanes tp_tx_lane and tp_rx_lane are cells, so DRC and LVS judge
+       the joins.
+     - drc and lvs of tp_tx_lane and tp_rx_lane, added by the issues
+       that draw them (pending row cell/tp_prbs_slice).
+   * - T6
+     - A tie cell used by only one block fails the routed check, which
+       requires the routed block to use every row cell.
+     - medium
+     - No tie cells. Constants come from the level above through pins,
+       and the checker uses no cell that the slice does not.
+     - routed check of the sign-off run, once the slice is routed
+       (pending row tp:routed).
+   * - T7
+     - A checker whose flip-flops never clock keeps ERR at its reset
+       value, and the loopback's three criteria still pass.
+     - medium
+     - ERR during the lock bits must equal the model's prediction for a
+       register leaving reset at zero.
+     - loop bench, added by release 3 (pending row bench/loop).

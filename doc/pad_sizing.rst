@@ -86,7 +86,10 @@ MNZ1    4 / 0.13 (1)        6 / 0.13 (2)        Drives the wider MPZ2 gate. With
 ======  ==================  ==================  ============================================  ===========
 
 Ps1 is a change of topology, recorded with its reasons in the project's
-record of architecture changes (section 3).
+record of architecture changes (section 3). So are No9, No10 and Ps2,
+which hold G6 low while the cell transmits, and No8's gate, which moved
+from VDD to PU (section 4 of the same record). With G6 held low, the
+sizes of Po6 and No8 above no longer set NW's hold in transmit mode.
 
 Pm1, Pi1 and No8 were first sized at 0.15 um wide. They are drawn at
 0.3 um, because the project's device generator puts its contacts on a
@@ -120,7 +123,7 @@ specification's limits. They are made by
    .venv/bin/python benches/sizing/run.py --cases
 
 which writes ``build/sizing/figures.json`` and prints the same table
-(run of 2026-12-20, after the ZN buffer was widened). A
+(run of 2026-12-20, after G6 was held low while transmitting). A
 delay or slew is the worse of the two edges and of the 1 MHz and 100 MHz
 runs. A level is taken from the 1 MHz run at the end of a half period,
 where every node has moved by less than 1 mV in the last 2 ns. Figures
@@ -131,12 +134,12 @@ ff, because the leakage rows name that corner.
 Row              Figure              tt          ss          ff          Limit
 ===============  ==================  ==========  ==========  ==========  ============
 tx_delay         pad_delay_ns        0.91        1.44                    max 2.5
-tx_slew          pad_slew_ns         1.32        2.05                    max 3.0
-tx_pg_low        pg_low_mv           0.0006      0.0018                  max 10
-tx_nw_hold       nw_dev_mv           69.7        67.3                    max 100
+tx_slew          pad_slew_ns         1.32        2.04                    max 3.0
+tx_pg_low        pg_low_mv           0.0006      0.0011                  max 10
+tx_nw_hold       nw_dev_mv           7.4         6.0                     max 100
 tx_pad_high      pad_high_frac       1.000       1.000                   min 0.95
 tx_pad_low       pad_low_frac        < 0.001     < 0.001                 max 0.05
-rx_delay         zn_delay_ns         1.50        2.09                    max 3.0
+rx_delay         zn_delay_ns         1.49        2.11                    max 3.0
 rx_zn_high       zn_high_frac        1.000       1.000                   min 0.95
 rx_zn_low        zn_low_frac         < 0.001     < 0.001                 max 0.05
 rx_nw_follow     nw_lag_mv           0.001       0.029       < 0.001     max 100
@@ -149,7 +152,11 @@ rx_threshold     vth_frac            0.446       0.449                   0.35 to
 
 With the first sizes, rx_leak_peak read 359 uA (tt), 209 uA (ss) and
 602 uA (ff), and tx_nw_hold read 173 mV (tt) and 172 mV (ss). Every other
-row passed at the first sizes. rx_leak_ratio needs ``tp_pad_conv`` and is
+row passed at the first sizes. Before G6 was held low, tx_nw_hold read
+69.7 mV (tt) and 67.3 mV (ss) on the pulse runs and 224 mV (tt) and
+207 mV (ss) on the falling edge after a settled high (``tx_hold`` deck),
+which now gives 1.8 mV and 1.6 mV. The tx_nw_hold figures above include
+that edge. rx_leak_ratio needs ``tp_pad_conv`` and is
 not part of these runs.
 
 4 Other Figures
@@ -199,7 +206,8 @@ Deck           Stimulus                                       Load        Larges
                10 mV steps
 =============  =============================================  ==========  ==============
 
-The review cases (``--cases``) add the decks below at tt and ss.
+The review cases (``--cases``) add the decks below at tt and ss, and
+``tx_hold.cir`` also at ff.
 
 ================  ===========================================  ==========  ==============
 Deck              Stimulus                                     Load        Largest step
@@ -215,6 +223,11 @@ Deck              Stimulus                                     Load        Large
 ``release.cir``   transmit high, EN rises at 20 ns, PAD left   50 kohm,    50 ps
                   to a 50 kohm pull-down                       30 pF on
                                                                ZN
+``tx_hold.cir``   transmit mode, I high from the operating     30 pF       20 ps
+                  point, then I falls at 10 ns
+``entry.cir``     transmit high, EN rises at 5 ns, 2.5 V       50 ohm,     20 ps
+                  through 50 ohm from 10 ns                    30 pF on
+                                                               ZN
 ================  ===========================================  ==========  ==============
 
 ``--extracted build/extracted/tp_pad_tol25.spice`` runs the same decks on
@@ -229,12 +242,11 @@ eleven runs take about 50 core-seconds together.
 6 Limitations
 =============
 
-The NW hold in transmit mode depends on how long PAD has been high. G6
-floats up towards VDD while PAD is high, so Po6 is weaker on the next
-falling edge. At 1 MHz the dip is 69 mV at tt with the drawn No8.
-With PAD held high for 10 us, G6 reaches 0.92 V and the dip is 137 mV at
-tt, above the 100 mV of tx_nw_hold. No size change removes this, because
-nothing pulls G6 down while PAD is at VDD.
+G6 is held low while the cell transmits, so NW's hold on a falling edge
+no longer depends on how long PAD was high. The cost is charge taken from
+MID on entry to receive mode. In the ``entry`` deck MID falls to 0.78 V
+at ss, and once 2.5 V arrives No2 and No9 carry up to 1.60 V for 35 ns
+while Pm1 restores MID (the record of architecture changes, section 4).
 
 Pm1 is now too weak to restore MID within one edge. On a rising PAD edge
 MID follows PAD through No2 to VDD less one threshold, and Pm1 then

@@ -28,6 +28,7 @@ MID_RISER = 67.8
 JOG_Y = 40.0
 CLR_RISER = 63.3
 G3S_RISER = 71.0
+G6S_RISER = 61.9
 PD_RISER = 69.6
 I_RISER = 6.8
 EN_RISER = 7.8
@@ -132,7 +133,8 @@ TRACK_P = [
 ]
 
 TRACK_N = [
-    Device("No8", "n", 0.3, 0.13, 1, "G6", "VDD", "PAD"),
+    Device("No8", "n", 0.3, 0.13, 1, "G6", "PU", "PAD"),
+    Device("No9", "n", 1.0, 0.13, 1, "G6", "VDD", "G6S", flip=True),
     Device("No4", "n", 1.0, 0.13, 1, "G3", "VDD", "PAD"),
     Device("No3", "n", 5.0, 0.13, 4, "PG", "VDD", "PU"),
     Device("Ni1", "n", 4.0, 0.13, 4, "RX", "VDD", "PAD"),
@@ -144,7 +146,8 @@ TRACK_N = [
 def tracking(canvas, risers):
     y0 = 52.0
     below = {"G3S": 45.0, "PAD": 46.0, "VDD": 47.0, "PU": 48.0, "VSS": None}
-    above = {"NW": None, "G3": 61.0, "PG": 62.0, "G6": 63.0, "RX": 64.0, "VDD": 65.0, "CLR": 66.0}
+    above = {"NW": None, "PU": 60.1, "G3": 61.0, "PG": 62.0, "G6": 63.0, "RX": 64.0, "VDD": 65.0,
+             "CLR": 66.0, "G6S": 67.0}
 
     # the Metal1 ring of the well is the NW bus
     ring_bottom, ring_top = 49.2, 59.4
@@ -155,7 +158,8 @@ def tracking(canvas, risers):
               ("MID", MID_TAP, 0.0, JOG_Y), ("MID", MID_RISER, JOG_Y, HEIGHT),
               ("PAD", PAD_RISER[0], 0.0, below["PAD"]),
               ("PAD", PAD_RISER[1], 0.0, below["PAD"]), ("PAD", sum(PAD_RISER) / 2, 0.0, below["PAD"]),
-              ("CLR", CLR_RISER, above["CLR"], HEIGHT), ("G3S", G3S_RISER, below["G3S"], HEIGHT)]
+              ("CLR", CLR_RISER, above["CLR"], HEIGHT), ("G3S", G3S_RISER, below["G3S"], HEIGHT),
+              ("G6S", G6S_RISER, above["G6S"], HEIGHT)]
 
     def target(net, up):
         return (above if up else below)[net] or ring_top
@@ -176,14 +180,15 @@ def tracking(canvas, risers):
     pad_x = sum(PAD_RISER) / 2
     draw_buses(canvas, lanes, below, {"VDD": [vdd_x], "PAD": [pad_x], "PU": [PU_RISER], "G3S": [G3S_RISER]})
     draw_buses(canvas, lanes, above, {"VDD": [vdd_x], "PG": [PG_RISER], "RX": [RX_RISER],
-                                      "CLR": [CLR_RISER]})
+                                      "CLR": [CLR_RISER], "PU": [PU_RISER], "G6S": [G6S_RISER]})
     via12(canvas, "NW", NW_RISER, ring_bottom + 0.3, PAD_SIZE, 0.5)
 
     vwire(canvas, "Metal2", "PG", PG_RISER, risers["PG"][1], above["PG"], LANE)
     vwire(canvas, "Metal2", "NW", NW_RISER, risers["NW"][1], ring_bottom + 0.3, LANE)
     wire(canvas, "Metal2", "PAD", PAD_RISER[0], 2.0, PAD_RISER[1], below["PAD"] + 0.2)
     return {"PU": (PU_RISER, below["PU"]), "RX": (RX_RISER, above["RX"]),
-            "CLR": (CLR_RISER, above["CLR"]), "G3S": (G3S_RISER, below["G3S"])}
+            "CLR": (CLR_RISER, above["CLR"]), "G3S": (G3S_RISER, below["G3S"]),
+            "G6S": (G6S_RISER, above["G6S"])}
 
 
 # ==================================================================
@@ -196,12 +201,17 @@ DRIVER_N += [
     Device("MND1", "n", 0.3, 0.5, 1, "PUD", "PU2", "VSS"),
     Device("MNC1", "n", 1.0, 0.13, 1, "CLR", "ENB", "VSS"),
     Device("MNC2", "n", 2.0, 1.0, 1, "CLR", "PUD", "VSS"),
+    Device("MNO10", "n", 1.0, 0.13, 1, "G6S", "ENB", "VSS"),
 ]
 DRIVER_P += [
     Device("MPD1", "p", 0.3, 2.0, 1, "PUD", "PU2", "VDD", drain_up=False, flip=True),
     Device("MPC1", "p", 2.0, 0.13, 1, "CL1", "ENB", "VDD", drain_up=True, flip=True),
     Device("MPC2", "p", 2.0, 0.13, 1, "CLR", "PUD", "CL1", drain_up=False, flip=True),
 ]
+
+# Ps2 fills the gap that the PD chain's lanes leave in the PMOS row
+DRIVER_P.insert([device.name for device in DRIVER_P].index("MPDB") + 1,
+                Device("MPS2", "p", 2.0, 0.13, 1, "G6S", "ENB", "MID", drain_up=False, flip=True))
 
 INPUT_N = [
     Device("MNV1", "n", 2.0, 0.13, 1, "RXB", "RX", "VSS"),
@@ -225,20 +235,22 @@ def logic(canvas, risers):
                  ("MID", MID_RISER, 0.0, HEIGHT), ("ZN", ZN_RISER, 0.0, HEIGHT),
                  ("PU", PU_RISER, 0.0, HEIGHT), ("RX", RX_RISER, 0.0, HEIGHT),
                  ("PD", PD_RISER, 0.0, HEIGHT), ("CLR", CLR_RISER, 0.0, HEIGHT),
-                 ("G3S", G3S_RISER, 0.0, HEIGHT)]
-    lanes_a, buses_a, top_a, _ = row_pair(
+                 ("G3S", G3S_RISER, 0.0, HEIGHT), ("G6S", G6S_RISER, 0.0, HEIGHT)]
+    lanes_a, buses_a, top_a, outer_a = row_pair(
         canvas, DRIVER_N, DRIVER_P, 7.0, 6.0, 67.5,
-        ["I", "EN", "ENB", "PU1", "PU2", "PD1", "PD2", "PUD", "CLR", "PU", "PD"],
-        ["NU1"], ["PP1", "CL1"], obstacles)
+        ["I", "EN", "ENB", "PU1", "PU2", "PD1", "PD2", "PUD", "CLR", "PU", "PD", "G6S"],
+        ["NU1"], ["PP1", "CL1"], obstacles, outer_high=["MID"])
     draw_buses(canvas, lanes_a, buses_a, {"I": [I_RISER], "EN": [EN_RISER], "CLR": [CLR_RISER],
-                                          "PU": [PU_RISER], "PD": [PD_RISER]})
+                                          "PU": [PU_RISER], "PD": [PD_RISER], "G6S": [G6S_RISER]})
+    draw_buses(canvas, lanes_a, outer_a, {"MID": [MID_RISER]})
+    vwire(canvas, "Metal2", "G6S", G6S_RISER, risers["G6S"][1], buses_a["G6S"], LANE)
     vwire(canvas, "Metal2", "CLR", CLR_RISER, risers["CLR"][1], buses_a["CLR"], LANE)
     vwire(canvas, "Metal2", "PU", PU_RISER, risers["PU"][1], buses_a["PU"], LANE)
     vwire(canvas, "Metal2", "PD", PD_RISER, risers["PD"][1], buses_a["PD"], LANE)
 
     # Ps1's source takes MID over the ring, where the MID riser meets it
     lanes_b, buses_b, top_b, outer_b = row_pair(
-        canvas, INPUT_N, INPUT_P, 40.0, 9.0, snap(top_a + 1.2),
+        canvas, INPUT_N, INPUT_P, 40.0, 9.0, snap(outer_a["MID"] + 1.2),
         ["MID", "RX", "RXB", "ZN1", "ZN", "CLR", "G3S"], [], [], obstacles, outer_high=["MID"])
     draw_buses(canvas, lanes_b, buses_b, {"MID": [MID_RISER], "RX": [RX_RISER], "ZN": [ZN_RISER],
                                           "CLR": [CLR_RISER], "G3S": [G3S_RISER]})
@@ -268,7 +280,7 @@ def build():
     return canvas
 
 
-INNER_NETS = ["NW", "PG", "G3", "G6", "MID", "RX", "RXB", "PU", "PD", "ENB", "ZN1", "CLR", "PUD", "G3S"]
+INNER_NETS = ["NW", "PG", "G3", "G6", "MID", "RX", "RXB", "PU", "PD", "ENB", "ZN1", "CLR", "PUD", "G3S", "G6S"]
 
 
 if __name__ == "__main__":

@@ -20,10 +20,10 @@ module tp_pad_tol25 (PAD, I, EN, ZN, VDD, VSS, IOVDD, IOVSS);
     assign ZN    = !PAD;
 
     specify
-        (I => PAD) = (0.493, 0.429);
-        (EN => PAD) = (0.680, 0.431);
-        (I => ZN) = (0.888, 1.076);
-        (PAD => ZN) = (0.915, 0.750);
+        (I => PAD) = (0.497, 0.431);
+        (EN => PAD) = (0.722, 0.434);
+        (I => ZN) = (0.887, 1.078);
+        (PAD => ZN) = (0.913, 0.747);
     endspecify
 endmodule
 `endcelldefine

@@ -35,7 +35,8 @@ RATES = {
     "100M": (10e-9, 4, 20e-12),
 }
 
-CASE_STEP = {"case1": 100e-12, "case3": 20e-12, "rx_step": 100e-12, "release": 50e-12, "tx_hold": 20e-12}
+CASE_STEP = {"case1": 100e-12, "case3": 20e-12, "rx_step": 100e-12, "release": 50e-12, "tx_hold": 20e-12,
+             "entry": 20e-12}
 
 
 # ==================================================================
@@ -343,6 +344,22 @@ def tx_hold_figures(folder, run, vdd):
     }
 
 
+def entry_figures(folder, run, vdd):
+    """MID's dip on entry to receive mode and the stress on No2 once 2.5 V arrives."""
+    waves = wave.read_raw(folder / "entry.raw")
+    t = signal(waves, "time")
+    pad = signal(waves, "v(pad)")
+    mid = signal(waves, "v(x1.mid)")
+    no2 = pad - mid
+    after = t >= 5e-9
+    over = t[no2 > 1.5]
+    return {
+        "mid_lowest_v": float(mid[after].min()),
+        "no2_vds_peak_v": float(no2.max()),
+        "no2_over_1v5_ns": float(over.max() - over.min()) * 1e9 if over.size else 0.0,
+    }
+
+
 def release_figures(folder, run, vdd):
     waves = wave.read_raw(folder / "release.raw")
     t = signal(waves, "time")
@@ -371,6 +388,7 @@ FIGURES = {
     "rx_step":  rx_step_figures,
     "release":  release_figures,
     "tx_hold":  tx_hold_figures,
+    "entry":    entry_figures,
 }
 
 
@@ -455,7 +473,7 @@ def plan(corners, benches, cases):
     if cases:
         for corner in ("tt", "ss"):
             runs += [Run("case1", corner), Run("case1_dc", corner), Run("case3", corner), Run("rx_step", corner),
-                     Run("release", corner), Run("tx_hold", corner)]
+                     Run("release", corner), Run("tx_hold", corner), Run("entry", corner)]
         # NW's hold is also given at ff, where the oxide bench runs the same edge
         runs.append(Run("tx_hold", "ff"))
     return runs
