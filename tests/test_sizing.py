@@ -257,3 +257,71 @@ def test_rx_step_figures_settle_after_last_move(tmp_path):
     assert figures["settle_ns"] * 1e-9 == pytest.approx(settle, abs=0.3e-9)
     assert figures["no5_vds_peak_v"] == pytest.approx(1.7)
     assert figures["no5_vds_settled_v"] == pytest.approx(1.3 + 0.4 * np.exp(-(settle - 11e-9) / 10e-9), abs=2e-3)
+
+
+def write_hold(folder, g6=0.9, dip=0.15, with_g6=True):
+    time = np.linspace(0, 60e-9, 6001)
+    stimulus = np.interp(time, [0, 10e-9, 10.1e-9], [1.2, 1.2, 0.0])
+    pad = np.interp(time, [0, 10.5e-9, 12e-9], [1.2, 1.2, 0.0])
+    nw = 1.2 - np.interp(time, [0, 11e-9, 12e-9, 14e-9], [0.0, 0.0, dip, 0.0])
+    names = ["time", "v(i)", "v(pad)", "v(x1.nw)"]
+    columns = [time, stimulus, pad, nw]
+    if with_g6:
+        names.append("v(x1.g6)")
+        columns.append(np.interp(time, [0, 10.5e-9, 12e-9], [g6, g6, 0.0]))
+    write_raw(folder / "tx_hold.raw", names, np.column_stack(columns))
+
+
+def test_tx_hold_figures(tmp_path):
+    write_hold(tmp_path)
+    figures = run.tx_hold_figures(tmp_path, None, 1.2)
+    assert figures["g6_before_v"] == pytest.approx(0.9)
+    assert figures["nw_dev_mv"] == pytest.approx(150.0)
+    assert figures["delay_fall_ns"] == pytest.approx(1.25 - 0.05, abs=0.02)
+
+
+def test_tx_hold_without_g6_fails(tmp_path):
+    write_hold(tmp_path, with_g6=False)
+    with pytest.raises(MeasureError):
+        run.tx_hold_figures(tmp_path, None, 1.2)
+
+
+def test_hold_edge_joins_nw_of_the_pulse_runs():
+    for pulse, held in ((10.0, 150.0), (150.0, 10.0)):
+        results = {"tx_tt_1M": tx_result("1M", 0.9),
+                   "tx_hold_tt": {"deck": "tx_hold", "corner": "tt", "rate": "", "figures": {"nw_dev_mv": held}}}
+        results["tx_tt_1M"]["figures"]["nw_dev_mv"] = pulse
+        assert run.spec_figures(results, "tt")["tx.nw_dev_mv"] == 150.0
+
+
+def write_entry(folder, lowest=0.8, peak=2.5, with_mid=True):
+    time = np.linspace(0, 300e-9, 30001)
+    pad = np.interp(time, [0, 10e-9, 11e-9], [1.2, 1.2, peak])
+    mid = np.interp(time, [0, 5e-9, 6e-9, 100e-9], [1.2, 1.2, lowest, 1.2])
+    names = ["time", "v(pad)"] + (["v(x1.mid)"] if with_mid else [])
+    write_raw(folder / "entry.raw", names, np.column_stack([time, pad] + ([mid] if with_mid else [])))
+
+
+def test_entry_figures(tmp_path):
+    write_entry(tmp_path)
+    figures = run.entry_figures(tmp_path, None, 1.2)
+    assert figures["mid_lowest_v"] == pytest.approx(0.8, abs=1e-3)
+
+    # MID climbs back at 0.4 V in 94 ns from 6 ns, so PAD - MID peaks at
+    # 11 ns, passes 1.5 V on PAD's ramp and falls back through it at 53 ns,
+    # where MID is at 1.0 V
+    recovery = 0.4 / 94e-9
+    assert figures["no2_vds_peak_v"] == pytest.approx(2.5 - 0.8 - recovery * 5e-9, abs=2e-3)
+    enter = 10e-9 + (1.5 - 1.2 + 0.8 + recovery * 4e-9) / (1.3e9 - recovery)
+    assert figures["no2_over_1v5_ns"] == pytest.approx((53e-9 - enter) * 1e9, abs=0.05)
+
+
+def test_entry_below_1v5_reads_zero(tmp_path):
+    write_entry(tmp_path, lowest=1.1, peak=2.5)
+    assert run.entry_figures(tmp_path, None, 1.2)["no2_over_1v5_ns"] == 0.0
+
+
+def test_entry_without_mid_fails(tmp_path):
+    write_entry(tmp_path, with_mid=False)
+    with pytest.raises(MeasureError):
+        run.entry_figures(tmp_path, None, 1.2)
