@@ -67,20 +67,31 @@ are the worse of the rising and falling edges and of a 1 MHz and a
 100 MHz run, with I switched from an ideal source in 0.1 ns and 30 pF on
 PAD. A level is read where the next edge of I starts, and at 1 MHz it
 must also have settled (every node moved by less than 1 mV in the last
-2 ns). They were made by the ``tx`` bench in ``signoff run
-signoff/tp.toml`` on 2026-12-20, on the netlist that ``signoff extract``
-writes.
+2 ns). NW's distance also covers one falling edge after PAD has been held
+high until settled: that run starts from the operating point with I high,
+which is the state after any length of hold, and lets I fall once. They
+were made by the ``tx`` bench in ``signoff run signoff/tp.toml`` on
+2026-12-20 (after G6 was held low while transmitting), on the netlist
+that ``signoff extract`` writes.
 
 =====================================  ==========  ==========  ==============
 Figure                                 tt          ss          Limit
 =====================================  ==========  ==========  ==============
 I to PAD delay, 50 % to 50 % (ns)      0.96        1.52        max 2.5
 PAD slew, 10 % to 90 % (ns)            1.33        2.06        max 3.0
-PG while PAD is high (mV)              0.0075      0.059       max 10
-NW distance from VDD (mV)              74.5        70.5        max 100
-PAD high level (share of VDD)          0.99994     0.998       min 0.95
+PG while PAD is high (mV)              0.015       0.059       max 10
+NW distance from VDD (mV)              6.2         5.5         max 100
+PAD high level (share of VDD)          0.99995     0.998       min 0.95
 PAD low level (share of VDD)           < 0.001     < 0.001     max 0.05
 =====================================  ==========  ==========  ==============
+
+No9 and No10 hold G6 at VSS while the cell transmits, so Po6 keeps NW on
+VDD however long PAD has been high. On the edge after the settled high,
+NW moves 3.7 mV (tt) and 3.2 mV (ss) from VDD, and 4.0 mV at ff in the
+same bench run by hand at that corner. Before G6 was held, G6 drifted up
+to VDD during the hold and the same edge took NW 192 mV (tt), 186 mV (ss)
+and 188 mV (ff) below VDD. The sizing runner's ``tx_hold`` deck on the
+same extracted netlist reads 3.8 mV (tt) and 3.2 mV (ss).
 
 On a falling edge No3 lifts PG only to VDD less its own threshold, so
 Po1 still conducts while No1 and No2 discharge PAD, until No4 lets G3
@@ -92,20 +103,20 @@ second period's edges of the 1 MHz run. The table below gives that charge
 =====================================  ==========  ==========
 Charge through Po1 and No1 (pC)        tt          ss
 =====================================  ==========  ==========
-Falling edge, through Po1              0.69        0.58
+Falling edge, through Po1              0.63        0.52
 Rising edge, through No1               -0.13       -0.11
 =====================================  ==========  ==========
 
 On a rising edge No1 turns off before Po1 turns on, and the negative
 figure is No1's gate charge returning through its source as PD falls.
 The falling-edge figure agrees with a hand estimate at tt. In the bench's
-waveform PG stays between 0.67 V and 0.71 V from about 0.4 ns after I
+waveform PG stays between 0.66 V and 0.70 V from about 0.4 ns after I
 falls until PAD passes 0.5 V. Po1 (160 um) at a gate of 0.68 V draws
 0.49 mA, 0.76 mA and 0.95 mA with PAD at 1.1 V, 0.8 V and 0.5 V (DC
 points of the kit's tt model), about 0.73 mA on average. PAD falls the
 0.7 V from VDD to 0.5 V in 0.97 ns at the slope of its 10 % to 90 % slew
 (0.96 V in 1.33 ns). The estimate is 0.73 mA times 0.97 ns, 0.71 pC,
-against 0.69 pC from the bench. A factor of 2 in the metering, or a
+against 0.63 pC from the bench. A factor of 2 in the metering, or a
 swapped edge, which would read the 36 pC that charges the load, would
 show against it.
 
@@ -126,7 +137,7 @@ further from half of VDD. The figures were made by the ``rx`` and
 =========================================  ==========  ==========  ==========  ==============
 Figure                                     tt          ss          ff          Limit
 =========================================  ==========  ==========  ==========  ==============
-PAD to ZN delay, 50 % to 50 % (ns)         1.56        2.23                    max 3.0
+PAD to ZN delay, 50 % to 50 % (ns)         1.56        2.22                    max 3.0
 ZN high level (share of VDD)               0.9995      0.981                   min 0.95
 ZN low level (share of VDD)                < 0.001     0.007                   max 0.05
 Input threshold (share of VDD)             0.446       0.449                   0.35 to 0.65
@@ -138,7 +149,7 @@ tp_pad_conv over tp_pad_tol25 at 2.5 V     2.0e8       1.8e7       4.4e8       m
 =========================================  ==========  ==========  ==========  ==============
 
 The largest current in the sweep is the keeper current out of PAD
-(section 6). At 100 MHz and ss ZN crosses VDD/2 at most 2.23 ns after
+(section 6). At 100 MHz and ss ZN crosses VDD/2 at most 2.22 ns after
 PAD and reaches 0.98 of VDD before the next edge, which is why the last
 stage of the ZN buffer is 154 um wide.
 
@@ -152,7 +163,8 @@ between the input threshold and VDD less one threshold, Pm1 and Pi1 feed
 a few microamperes out of PAD through those nodes (the keeper current).
 
 The figures below were made by ``signoff sim signoff/tp.toml rx_input``
-on 2026-12-20, on the netlist that ``signoff extract`` writes. The
+on 2026-12-20 (after G6 was held low), on the netlist that ``signoff
+extract`` writes. The
 capacitance is the charge out of PAD over a 0.1 V swing about each level
 on two falling ramps (2.5 V in 250 ns and in 2.5 us), with the steady
 current separated by the two slopes. The keeper current is the largest
@@ -162,8 +174,8 @@ range is where that current exceeds 10 % of the largest.
 ===================================  ==========  ==========  ==========  ==============
 Figure                               tt          ss          ff          Kit pad, tt
 ===================================  ==========  ==========  ==========  ==============
-Capacitance at 0.3 V (pF)            0.82        0.84        0.82        0.354
-Capacitance at 0.7 V (pF)            0.92        1.36        1.07        0.354
+Capacitance at 0.3 V (pF)            0.86        0.86        0.86        0.354
+Capacitance at 0.7 V (pF)            1.10        1.46        1.08        0.354
 Capacitance at 1.1 V (pF)            0.31        0.32        0.31        0.354
 Capacitance at 2.0 V (pF)            0.45        0.45        0.45        0.354
 Keeper current, largest (uA)         3.62        1.99        5.87
@@ -175,8 +187,8 @@ the kit's typical Liberty at 1.2 V and 3.3 V. Note that the 0.7 V figure
 lies inside the keeper window, where MID and RX lag PAD, so it depends on
 the ramp rates and is given for these two ramps only. At 1.1 V the
 capacitance agrees with a hand estimate from the extracted netlist
-(wiring 145.0 fF, junctions 62.5 fF, gate overlaps 100.4 fF, total
-307.9 fF, against 312.3 fF measured at tt), in the test
+(wiring 145.2 fF, junctions 62.5 fF, gate overlaps 100.4 fF, total
+308.1 fF, against 312.9 fF measured at tt), in the test
 ``tests/test_rx_estimate.py``.
 
 7 Release After Transmit
@@ -192,7 +204,7 @@ They were made by the ``rx`` bench in ``signoff run signoff/tp.toml``
 =======================  ==========  ==========  ==========
 Figure                   tt          ss          Limit
 =======================  ==========  ==========  ==========
-Release time (ns)        4.52        7.10        max 100
+Release time (ns)        4.25        6.81        max 100
 =======================  ==========  ==========  ==========
 
 8 Device Stress
@@ -202,24 +214,25 @@ The cell uses thin-oxide devices only, so every terminal pair of every
 device is held to the limits below, which come from the SG13G2 Process
 Specification (sections 2.1 and 2.2) and the header of the kit's
 thin-oxide model file. The ``oxide`` bench runs the stimuli of the rx and
-tx benches at both rates, the release after transmit, the receive-mode
+tx benches at both rates, the tx bench's falling edge after a settled
+high, the release after transmit, the receive-mode
 DC sweep from 0 V to 2.5 V and back, and EN rising and falling with PAD
 held at 0 V and at 1.2 V through 50 ohm. The project's check
 ``tpad.oxide`` then reads every MOS device of the extracted cell with its
 drain, gate, source and body nets and takes the largest value of each
 pair over all of these runs. A settled value is one where every device
 net has moved by less than 1 mV in the last 2 ns, and every point of a
-DC sweep. The figures below come from ``signoff sim signoff/tp.toml
-oxide`` at each corner on 2026-12-20.
+DC sweep. The figures below come from the oxide bench of ``signoff run
+signoff/tp.toml`` at each corner on 2026-12-20, after G6 was held low.
 
 =========================================  ==========  ==========  ==========  ==============
 Figure (V)                                 tt          ss          ff          Limit
 =========================================  ==========  ==========  ==========  ==============
-Gate to drain, source or body              1.34        1.42        1.47        max 1.65
-Drain to source, settled                   1.32        1.46        1.41        max 1.5
+Gate to drain, source or body              1.33        1.42        1.47        max 1.65
+Drain to source, settled                   1.33        1.47        1.41        max 1.5
 Drain to source, peak                      1.67        1.77        1.54        max 1.8
-Junction forward bias, settled             0.081       0.053       0.093       max 0.3
-Junction forward bias, peak                0.580       0.586       0.551       0.6, gates nothing
+Junction forward bias, settled             0.076       0.120       0.088       max 0.3
+Junction forward bias, peak                0.571       0.589       0.531       0.6, gates nothing
 Junction reverse bias                      2.50        2.50        2.50        max 12
 =========================================  ==========  ==========  ==========  ==============
 
@@ -229,22 +242,22 @@ limit, are listed below (``tpad.oxide --table``, same run).
 =================  ===========  ==================  ==========  ==========  ==================
 Device             Pair         Figure              Value (V)   Limit (V)   Run
 =================  ===========  ==================  ==========  ==========  ==================
-Ni1                drain to     peak                1.775       1.8         100 MHz receive,
+Ni1                drain to     peak                1.774       1.8         100 MHz receive,
                    source                                                   rising edge
-Po1                drain to     forward peak        0.586       0.6         1 MHz receive,
+Po1                drain to     forward peak        0.589       0.6         1 MHz receive,
                    well                                                     rising edge
-Po8, Po4, Po2,     PAD side to  forward peak        0.586       0.6         the same edge
+Po8, Po4, Po2,     PAD side to  forward peak        0.589       0.6         the same edge
 Po7                well
-No5                drain to     settled             1.464       1.5         1 MHz receive,
+No5, No9, No2      drain to     settled             1.468       1.5         1 MHz receive,
                    source                                                   PAD high
-No2                drain to     settled             1.464       1.5         the same
-                   source
+No9                drain to     peak                1.725       1.8         100 MHz receive,
+                   source                                                   rising edge
 =================  ===========  ==================  ==========  ==========  ==================
 
 On each rising edge in receive mode PAD leads NW by a PMOS threshold
 until Po7 conducts, so the forward peak of every PMOS with a terminal on
-PAD reaches 0.58 V to 0.59 V. No5 and No2 carry PAD less MID while the
-pad is high, because Ps1 joins G3S to MID. At ff the settled drain to
+PAD reaches 0.53 V to 0.59 V. No5, No9 and No2 carry PAD less MID while
+the pad is high, because Ps1 joins G3S and Ps2 joins G6S to MID. At ff the settled drain to
 source voltage is largest on the pre-driver stacks, where EN's edge
 couples the inner node of a stack that is off (NU1, PP1) about 0.09 V
 past a rail.
@@ -252,16 +265,18 @@ past a rail.
 Outside the operating conditions of section 3 the ``abuse`` bench gives
 the largest gate voltage of any device in two cases, in rows that gate
 nothing. When EN falls with PAD held at 2.5 V through 50 ohm and I high,
-the pre-driver pulls PG down while NW is still near the pad, and Po1 and
-Po5 see 1.79 V from gate to well (tt). When VDD ramps from 0 V in
-200 ns with PAD held at 2.5 V, every device whose gate is on VDD and
-whose drain or source is on PAD (No2, Ni1, Po8, No8) sees the full
-2.5 V at the start of the ramp.
+PU falls while PAD is still at 2.5 V, and No8, whose gate is on PU, sees
+2.02 V from gate to source (tt). The pre-driver also pulls PG down while
+NW is still near the pad, as before G6 was held, when Po1 and Po5 saw
+1.79 V from gate to well. When VDD ramps from 0 V in 200 ns with PAD
+held at 2.5 V, every device whose gate is on VDD and whose drain or
+source is on PAD (No2, Ni1, Po8) sees the full 2.5 V at the start of the
+ramp.
 
 =========================================  ==========  ==========  ==========  ==============
 Largest gate voltage (V)                   tt          ss          ff          Limit
 =========================================  ==========  ==========  ==========  ==============
-EN falling, PAD at 2.5 V                   1.79        1.71        1.83        1.65, gates nothing
+EN falling, PAD at 2.5 V                   2.02        2.15        1.93        1.65, gates nothing
 VDD ramping up, PAD at 2.5 V               2.50        2.50        2.50        1.65, gates nothing
 =========================================  ==========  ==========  ==========  ==============
 
@@ -292,11 +307,11 @@ Figure                                     tp_pad_tol25    Kit cell        tp_pa
 Area (um2, from the LEF)                   14400           14400           14400           14400
 Supplies (V)                               1.2             1.2 and 3.3     1.08            1.08 and 3.0
 Delay to PAD at 10 pF, worse edge (ns)     0.55            2.58            0.87            4.19
-Supply leakage, PAD low (nA)               51.1            4.1             206             30.6
+Supply leakage, PAD low (nA)               51.2            4.1             207             30.6
 =========================================  ==============  ==============  ==============  ==============
 
 The tolerant pad is 4.7 times faster into 10 pF at tt but leaks 12 times
-as much (6.7 times at ss). Its leakage flows almost all from VDD to VSS,
+as much (6.8 times at ss). Its leakage flows almost all from VDD to VSS,
 25.6 nA at tt, through thin-oxide devices only. The kit_leak row (at most 1.0)
 is not met, and the kit_delay row, which names 30 pF, has no figure;
 both stand on the pending list. Note that the kit's Liberty gives its pad
@@ -314,7 +329,7 @@ of floating. At 1e12 ohm the shunt moved the pad's leakage at 2.5 V by
 still moved by 2.4 % at ff, so 1e14 ohm was chosen. The table below
 gives the figures of the rx_dc bench with and without it, from
 ``signoff sim signoff/tp.toml rx_dc`` and the same with
-``-D shunt=""`` on 2026-12-20. The rx and tx benches printed every
+``-D shunt=""`` on 2026-12-20, after G6 was held low. The rx and tx benches printed every
 figure with and without the shunt within one unit of its fifth digit, at
 tt and ss.
 
@@ -325,14 +340,14 @@ PAD less NW at 2.5 V (uV)                  1.0289 /       28.393 /       0.27295
                                            1.0289         28.393         0.27294
 PAD less PG at 2.5 V (uV)                  0.22620 /      1.8871 /       0.13567 /
                                            0.22579        1.8866         0.13534
-Current into PAD at 2.5 V (nA)             9.2263 /       119.34 /       3.5487 /
-                                           9.2249         119.34         3.5473
-Largest current, 0 V to 2.5 V (uA)         3.6235 /       1.9855 /       5.8680 /
-                                           3.6235         1.9855         5.8680
+Current into PAD at 2.5 V (nA)             9.2281 /       119.36 /       3.5500 /
+                                           9.2267         119.36         3.5487
+Largest current, 0 V to 2.5 V (uA)         3.6235 /       1.9856 /       5.8679 /
+                                           3.6235         1.9856         5.8679
 Input threshold (share of VDD)             0.44627 /      0.44907 /      0.44318 /
                                            0.44627        0.44907        0.44318
-Current ratio to tp_pad_conv               1.9698e8 /     1.8213e7 /     4.4351e8 /
-                                           1.9701e8       1.8214e7       4.4368e8
+Current ratio to tp_pad_conv               1.9694e8 /     1.8210e7 /     4.4334e8 /
+                                           1.9697e8       1.8210e7       4.4350e8
 =========================================  =============  =============  =============
 
 The largest change is 0.24 % (PG's lag at ff, 0.33 nV).
@@ -395,21 +410,21 @@ VDD times its rise), so the 1 pF on PAD of the I to ZN runs is left out
 too. The settled leakage and pin currents are means over the last
 nanosecond of a run, because trapezoidal integration leaves the current
 of a source on a large capacitance alternating in sign from step to
-step. The figures below were read from the libraries of ``make models``
-of 2026-12-20, as committed in ``lib/``.
+step. The figures below were read from the libraries of ``make lib``
+of 2026-12-20 (after G6 was held low), as committed in ``lib/``.
 
 =====================================  ===========  ===========  ===========
 tp_pad_tol25                           tt           ss           ff
 =====================================  ===========  ===========  ===========
-I to PAD, 0.3 ns, 12 pF (ns)           0.66 / 0.57  1.02 / 0.87  0.46 / 0.40
-I to PAD, 0.3 ns, 40 pF (ns)           1.23 / 1.08  1.93 / 1.68  0.82 / 0.76
-PAD slew at 40 pF (ns)                 1.18 / 0.97  1.86 / 1.56  0.76 / 0.70
-EN to PAD, 0.3 ns, 12 pF (ns)          0.85 / 0.57  1.29 / 0.88  0.59 / 0.39
-EN to PAD off, 0.3 ns (ns)             0.34 / 0.65  0.46 / 0.93  0.26 / 0.47
+I to PAD, 0.3 ns, 12 pF (ns)           0.67 / 0.58  1.03 / 0.87  0.46 / 0.40
+I to PAD, 0.3 ns, 40 pF (ns)           1.24 / 1.08  1.93 / 1.68  0.83 / 0.76
+PAD slew at 40 pF (ns)                 1.18 / 0.97  1.85 / 1.56  0.76 / 0.70
+EN to PAD, 0.3 ns, 12 pF (ns)          0.89 / 0.58  1.36 / 0.88  0.62 / 0.39
+EN to PAD off, 0.3 ns (ns)             0.34 / 0.71  0.47 / 1.04  0.26 / 0.51
 PAD to ZN, 1.0 ns, 0.3 pF (ns)         0.91 / 0.75  1.20 / 1.22  0.69 / 0.44
-PAD capacitance, EN high (pF)          0.649        0.644        0.668
-I, EN capacitance (fF)                 42, 40       41, 39       42, 40
-Leakage, mean of six states (nW)       24.2         122.9        53.0
+PAD capacitance, EN high (pF)          0.673        0.665        0.692
+I, EN capacitance (fF)                 42, 40       42, 40       42, 40
+Leakage, mean of six states (nW)       24.5         123.9        53.8
 =====================================  ===========  ===========  ===========
 
 Delays are given as rise / fall of the output, and for the disable as
@@ -440,14 +455,14 @@ point of each I to PAD and I to ZN table, the capacitance of I, three
 leakage states and the energy of PAD and ZN. It does not drive PAD from
 outside, so the EN to PAD, PAD to ZN and EN capacitance figures are not
 simulated again there. A hand-written deck (``tests/test_char_hand.py``)
-checks five of them at tt against the typical library. It gives 0.750 ns
-from PAD rising (1.0 ns slew) to ZN falling with 0.3 pF, against 0.750
-ns in the table, 0.852 ns from EN falling (0.3 ns) to PAD rising into 12
-pF, against 0.853 ns, 0.652 ns from EN rising (0.3 ns) until the 8.8 mA
+checks five of them at tt against the typical library. It gives 0.747 ns
+from PAD rising (1.0 ns slew) to ZN falling with 0.3 pF, against 0.747
+ns in the table, 0.894 ns from EN falling (0.3 ns) to PAD rising into 12
+pF, against 0.894 ns, 0.709 ns from EN rising (0.3 ns) until the 8.8 mA
 that the cell drives into PAD held at 1.08 V falls to a tenth, against
-0.650 ns, with that current falling from 80 % to 20 % in 66 ps, against
-68 ps, and 0.634 pF of charge over swing into PAD with EN high, against
-0.623 pF for a rising PAD. The EN capacitance and the energy of ZN from
+0.709 ns, with that current falling from 80 % to 20 % in 70 ps, against
+71 ps, and 0.659 pF of charge over swing into PAD with EN high, against
+0.647 pF for a rising PAD. The EN capacitance and the energy of ZN from
 PAD are not compared with a second simulation.
 
 Characterising both cells takes 91 ngspice runs a cell and corner. The
@@ -628,7 +643,7 @@ Fault                        Row             Reading                            
 ===========================  ==============  ==================================  ==========
 Po5's gate cut               rx_leak_cold    5.1 uA to 6.8 uA against 100 nA     yes
 Po5's gate cut               rx_pg_follow    at most 0.0029 mV against 100 mV    no
-Po5's gate on VDD            tx_pg_low       0.75 mV (tt), 0.99 mV (ss)          no
+Po5's gate on VDD            tx_pg_low       0.79 mV (tt), 1.01 mV (ss)          no
 Po7's source cut from PAD    rx_nw_follow    197 mV to 512 mV against 100 mV     yes
 Po2 and Po4 gates swapped    tx_pg_low       unchanged, both gates are on VDD    no
 ===========================  ==============  ==================================  ==========

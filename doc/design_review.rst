@@ -126,8 +126,8 @@ The findings are listed below in order of severity.
        gate (shunted by 1e14 ohm) leaves Po5 partly on, and PAD at 2.5 V
        leaks 6.8 uA (tt) through Po4 and Po5 into VDD, while Po2 still
        holds PG within 3 uV of PAD. The leak entry catches the cut and
-       the PG entry does not. With the gate on VDD, PG settles at 0.75 mV
-       (tt) and 0.99 mV (ss) in transmit mode against 10 mV, and the
+       the PG entry does not. With the gate on VDD, PG settles at 0.79 mV
+       (tt) and 1.01 mV (ss) in transmit mode against 10 mV, and the
        entry is not caught.
      - The three Po5 fault entries, run in every sign-off run. The two that
        are not caught stand on the pending list with their figures.
@@ -547,7 +547,7 @@ issue adds.
      - None. The fault is benign in this topology and no row can catch
        it honestly. It stays a listed miss.
      - fault entry po5_never_on, pending as not caught with PG at
-       0.75 mV (tt) and 0.99 mV (ss) against 10 mV.
+       0.79 mV (tt) and 1.01 mV (ss) against 10 mV.
    * - T3
      - CI budget. Release 1 alone took 26 minutes on two cores, and the
        three central row cells brought it to 3930 s.
