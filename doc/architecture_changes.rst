@@ -231,7 +231,7 @@ G6 before the edge (V)                          < 0.001     < 0.001     < 0.001
 NW below VDD on the edge, before (mV)           224         207         225
 NW below VDD on the edge (mV)                   1.8         1.6         1.8
 VDD current, transmitted high, settled (uA)     0.02        0.13        0.04
-No9 drain to source, peak (V)                   1.66        1.75
+No9 drain to source, peak (V)                   1.65        1.74
 No9 drain to source, settled (V)                1.31        1.45
 ==============================================  ==========  ==========  ==========
 

@@ -91,6 +91,27 @@ which hold G6 low while the cell transmits, and No8's gate, which moved
 from VDD to PU (section 4 of the same record). With G6 held low, the
 sizes of Po6 and No8 above no longer set NW's hold in transmit mode.
 
+The devices of the G6 hold were sized on trial copies of the schematic
+with ``benches/sizing/run.py --cdl`` and its ``rx_step``, ``tx_hold``
+and ``entry`` decks, with a capacitor on G6S standing in for the riser
+that carries it to the pre-driver rows. The runs are listed below.
+
+=======  ==================  ==========================================  ==================
+Device   Size tried          Figure                                      Result
+=======  ==================  ==========================================  ==================
+Ps2      0.5 / 0.13          No9 peak at ss, 15 fF on G6S                1.862 V
+Ps2      1.0 / 0.13          No9 peak at ss, 8 fF on G6S                 1.766 V
+Ps2      2.0 / 0.13          No9 peak at ss, 8 fF on G6S                 1.751 V (drawn)
+No8      1.0 and 2.0 / 0.13  MID's lowest level at ss, ``entry`` deck    0.791 V and 0.805 V
+                                                                         (0.774 V at 0.3 um)
+Po6      40 and 20 / 0.13    the same                                    0.803 V and 0.853 V
+No9      1.0 / 0.13          G6 before the edge, ``tx_hold`` deck        below 1 uV at every
+No10     1.0 / 0.13                                                      corner (drawn)
+=======  ==================  ==========================================  ==================
+
+No8 and Po6 kept their sizes, because neither moved MID's dip enough to
+keep No2 below 1.5 V while Pm1 restores MID.
+
 Pm1, Pi1 and No8 were first sized at 0.15 um wide. They are drawn at
 0.3 um, because the project's device generator puts its contacts on a
 straight active, which needs 0.30 um. Pm1 and Pi1 keep the W/L of the
