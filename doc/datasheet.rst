@@ -654,7 +654,13 @@ With Po5's gate on VDD, No3 alone still pulls PG to within 1 mV of VSS.
 The three faults that are not caught stand on the pending list.
 
 The whole of ``.ci/run`` was timed on a clean clone under
-``taskset -c 0,1`` on 2026-12-20. With the three central row cells
+``taskset -c 0,1`` on 2026-12-20. After G6 was held low (commit
+b4e9dcb) the build and the tests took 4351 s, with 42 minutes of
+characterisation, 5 minutes of tests and about 24 minutes of sign-off,
+in which the spec check ran for 1029 s because the tx and oxide benches
+also run the falling edge after a settled high. The same commit took
+2071 s on six cores, while the two-core run shared the machine for its
+first 35 minutes. With the three central row cells
 (commit e4fa480) the build and the tests took 3930 s, of which the
 characterisation of the five cells at three corners took 39 minutes,
 the tests 5 minutes and the sign-off 20 minutes. On six cores the same
