@@ -87,8 +87,8 @@ PAD low level (share of VDD)           < 0.001     < 0.001     max 0.05
 
 No9 and No10 hold G6 at VSS while the cell transmits, so Po6 keeps NW on
 VDD however long PAD has been high. On the edge after the settled high,
-NW moves 3.7 mV (tt) and 3.2 mV (ss) from VDD, and 4.0 mV at ff in the
-same bench run by hand at that corner. Before G6 was held, G6 drifted up
+NW moves 3.7 mV (tt) and 3.2 mV (ss) from VDD, and 4.0 mV at ff when
+the same bench is run outside the sign-off with that corner's header. Before G6 was held, G6 drifted up
 to VDD during the hold and the same edge took NW 192 mV (tt), 186 mV (ss)
 and 188 mV (ff) below VDD. The sizing runner's ``tx_hold`` deck on the
 same extracted netlist reads 3.8 mV (tt) and 3.2 mV (ss).

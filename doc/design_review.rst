@@ -12,7 +12,7 @@ tp Library: Design Review Findings
 This table carries the findings of the review of the library's architecture
 ("Tolerant Pad and PRBS Slice for IHP SG13G2: Architecture"). The review was
 made on the plan alone, before any design work, and each finding was worked
-by hand through a concrete case without simulation. Every finding has been
+through a concrete case by reading, without simulation. Every finding has been
 fixed in the plan or is kept with its reason. The last column names the
 bench, row or test that must show the fix. The rx_dc, rx and tx benches
 run on the extracted tp_pad_tol25 in every sign-off run, and so do the
