@@ -7,10 +7,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tpad import spice
+from tpad import spice, wave
 from tpad.wave import MeasureError
 
 TIMEOUT = 1800
+
+# share of VDD that a transmitted high must hold, as in tx_pad_high
+PAD_HIGH = 0.95
 
 PAD_AND_SUPPLIES = """\
 X1      PAD I EN ZN VDD VSS IOVDD IOVSS  tp_pad_tol25
@@ -121,6 +124,14 @@ def simulate(setting, name, text, raws):
     (setting.folder / deck).write_text(text)
     spice.run_deck(setting.folder, deck, TIMEOUT)
     return [setting.folder / raw for raw in raws]
+
+
+def settled_high(time, level, at, vdd, when):
+    """PAD's level at `at`, which must be a settled transmitted high."""
+    high, still = wave.settled_value(time, level, at)
+    if not still or high < PAD_HIGH * vdd:
+        raise MeasureError(f"PAD is at {high:.4g} V {when}, not settled high")
+    return high
 
 
 # ==================================================================

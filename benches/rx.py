@@ -23,9 +23,6 @@ ZN_LOAD      = 30e-12
 RELEASE_RUN  = 1e-6
 RELEASE_STEP = 0.2e-9
 
-# share of VDD that the transmitted high must hold, as in tx_pad_high
-PAD_HIGH     = 0.95
-
 # pulses from a 50 ohm source
 PULSE_TOP    = 2.5
 PULSE_EDGE   = 1e-9
@@ -70,9 +67,7 @@ def release_figures(raw, vdd):
     zn = signal(waves, "v(zn)")
     half = vdd / 2
 
-    high, settled = wave.settled_value(time, level, ENABLE_RISE)
-    if not settled or high < PAD_HIGH * vdd:
-        raise MeasureError(f"PAD is at {high:.4g} V when EN rises, not settled at VDD")
+    pad.settled_high(time, level, ENABLE_RISE, vdd, "when EN rises")
     if wave.value_at(time, zn, ENABLE_RISE) >= half:
         raise MeasureError("ZN is not low when EN rises")
 

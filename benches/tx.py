@@ -41,9 +41,6 @@ HOLD_FALL    = 10e-9
 HOLD_RUN     = 40e-9
 HOLD_STEP    = 25e-12
 
-# share of VDD that PAD must hold before that edge, as in tx_pad_high
-HOLD_HIGH    = 0.95
-
 
 # ==================================================================
 # Ammeters on the output stage
@@ -202,9 +199,7 @@ def hold_figures(raw, vdd):
     well = signal(waves, "v(x1.nw)")
     held = signal(waves, "v(x1.g6)")
 
-    high, still = wave.settled_value(time, level, HOLD_FALL)
-    if not still or high < HOLD_HIGH * vdd:
-        raise MeasureError(f"PAD is at {high:.4g} V before the edge, not settled high")
+    pad.settled_high(time, level, HOLD_FALL, vdd, "before the edge")
     wave.crossing(time, level, SLEW_LOW * vdd, False, after=HOLD_FALL)
     return {"nw_dev_held_mv": wave.window_peak(time, well - vdd, time[0], time[-1]) * 1e3,
             "g6_held_v": wave.value_at(time, held, HOLD_FALL)}

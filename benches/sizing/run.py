@@ -35,6 +35,10 @@ RATES = {
     "100M": (10e-9, 4, 20e-12),
 }
 
+# entry deck: EN's edge, and the settled drain-source bound of channel_settled
+ENTRY_ENABLE = 5e-9
+SETTLED_VDS  = 1.5
+
 CASE_STEP = {"case1": 100e-12, "case3": 20e-12, "rx_step": 100e-12, "release": 50e-12, "tx_hold": 20e-12,
              "entry": 20e-12}
 
@@ -351,8 +355,8 @@ def entry_figures(folder, run, vdd):
     pad = signal(waves, "v(pad)")
     mid = signal(waves, "v(x1.mid)")
     no2 = pad - mid
-    after = t >= 5e-9
-    over = t[no2 > 1.5]
+    after = t >= ENTRY_ENABLE
+    over = t[no2 > SETTLED_VDS]
     return {
         "mid_lowest_v": float(mid[after].min()),
         "no2_vds_peak_v": float(no2.max()),
