@@ -74,7 +74,7 @@ build/schematic/%.spice: cells/%.cdl
 	sed -e 's/^[Mm]/X&/' $< > $@
 
 # each corner's runs use every core that the process may run on
-build/lib/tp_%.lib: $(EXTRACTED) tpad/char.py tpad/cells.toml signoff/tp.toml signoff/tp.limits.toml | setup
+build/lib/tp_%.lib: $(EXTRACTED) $(wildcard tpad/char/*.py) tpad/cells.toml signoff/tp.toml signoff/tp.limits.toml | setup
 	$(PY) -m tpad.char --config signoff/tp.toml --cells tpad/cells.toml --corner $* \
 	    --netlist 'build/extracted/{cell}.spice' --folder build/char -o $@
 

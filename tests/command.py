@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tpad import char
+from tpad.char.corners import Corner, header_text
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,5 +32,5 @@ def run_bench(tmp_path, bench, cells):
 
 def kit_header(path, vdd=1.2, options=()):
     """The typical corner's model libraries, as signoff's header gives them, with more options."""
-    path.write_text(char.header_text(char.Corner("tt", "tt", vdd, 25, " ".join(options))))
+    path.write_text(header_text(Corner("tt", "tt", vdd, 25, " ".join(options))))
     return path

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -10,14 +11,24 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from tpad import char, wave
+from tpad import wave
+from tpad.char import pool
+from tpad.char.arcs import Arc, Side, arcs, leakage_states, when_text
+from tpad.char.cells import Library, read_cells
+from tpad.char.combinational import arc_runs, capacitance_runs, driven_load, measure_capacitance, measure_disable
+from tpad.char.command import main
+from tpad.char.corners import Corner, header_text, read_corners
+from tpad.char.decks import Run, shared_runs
+from tpad.char.measure import charged, transition
+from tpad.char.plan import worst_table
+from tpad.char.pool import Plan, Shared
 from tpad.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "tests" / "cases" / "char"
 
 VDD     = 1.2
-LIBRARY = char.Library("test", 50, 50, 20, 80, 20e-12)
+LIBRARY = Library("test", 50, 50, 20, 80, 20e-12)
 
 # ramps of VDD per nanosecond from 1 ns: 50 % falls at 1.5 ns, 20 % to 80 % takes 0.6 ns
 TIME  = np.arange(0.0, 3e-9, 1e-12)
@@ -27,9 +38,9 @@ SLOPE = VDD / 1e-9
 def characterise(folder, netlist):
     """tpad.char on the stand-in buffer at tt; its exit code and the Liberty path."""
     output = folder / "lib" / "test_tt.lib"
-    code = char.main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "cells.toml"),
-                      "--corner", "tt", "--netlist", str(netlist), "--folder", str(folder / "run"),
-                      "-o", str(output)])
+    code = main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "cells.toml"),
+                 "--corner", "tt", "--netlist", str(netlist), "--folder", str(folder / "run"),
+                 "-o", str(output)])
     return code, output
 
 
@@ -46,25 +57,25 @@ def falling(floor):
 
 
 def test_rise_just_past_80_percent_gives_a_slew():
-    cross, slew = char.transition(TIME, rising(0.8 * VDD + 1e-3), True, 0.5e-9, LIBRARY, VDD)
+    cross, slew = transition(TIME, rising(0.8 * VDD + 1e-3), True, 0.5e-9, LIBRARY, VDD)
     assert cross == pytest.approx(1.5e-9, abs=1e-13)
     assert slew == pytest.approx(0.6e-9, abs=1e-13)
 
 
 def test_rise_short_of_80_percent_fails():
     with pytest.raises(MeasureError):
-        char.transition(TIME, rising(0.8 * VDD - 1e-3), True, 0.5e-9, LIBRARY, VDD)
+        transition(TIME, rising(0.8 * VDD - 1e-3), True, 0.5e-9, LIBRARY, VDD)
 
 
 def test_fall_just_past_20_percent_gives_a_slew():
-    cross, slew = char.transition(TIME, falling(0.2 * VDD - 1e-3), False, 0.5e-9, LIBRARY, VDD)
+    cross, slew = transition(TIME, falling(0.2 * VDD - 1e-3), False, 0.5e-9, LIBRARY, VDD)
     assert cross == pytest.approx(1.5e-9, abs=1e-13)
     assert slew == pytest.approx(0.6e-9, abs=1e-13)
 
 
 def test_fall_short_of_20_percent_fails():
     with pytest.raises(MeasureError):
-        char.transition(TIME, falling(0.2 * VDD + 1e-3), False, 0.5e-9, LIBRARY, VDD)
+        transition(TIME, falling(0.2 * VDD + 1e-3), False, 0.5e-9, LIBRARY, VDD)
 
 
 def test_fall_just_past_50_percent_crosses():
@@ -76,7 +87,7 @@ def test_fall_short_of_50_percent_fails():
     with pytest.raises(MeasureError):
         wave.crossing(TIME, falling(0.5 * VDD + 1e-3), 0.5 * VDD, False, 0.5e-9)
     with pytest.raises(MeasureError):
-        char.transition(TIME, falling(0.5 * VDD + 1e-3), False, 0.5e-9, LIBRARY, VDD)
+        transition(TIME, falling(0.5 * VDD + 1e-3), False, 0.5e-9, LIBRARY, VDD)
 
 
 # ==================================================================
@@ -89,8 +100,8 @@ def disable_run(driven, floor):
     The source ramps from 1 ns in 0.5 ns, so its 50 % point is at 1.25 ns.
     """
     current = np.interp(TIME, [0.0, 1.3e-9, 1.5e-9, 3e-9], [driven, driven, floor, floor])
-    side = char.Side((("I", 1),), 1, False)
-    arc = char.Arc("EN", "PAD", "three_state_disable", (side,))
+    side = Side((("I", 1),), 1, False)
+    arc = Arc("EN", "PAD", "three_state_disable", (side,))
     run = SimpleNamespace(name="disable", corner=SimpleNamespace(vdd=VDD),
                           meta=dict(arc=arc, side=side, start=1e-9, ramp=0.5e-9))
     return run, {"time": TIME, "i(vhold)": current}
@@ -98,7 +109,7 @@ def disable_run(driven, floor):
 
 def test_disable_just_past_a_tenth_gives_a_delay():
     run, waves = disable_run(-10e-3, -0.99e-3)
-    figures = char.measure_disable(LIBRARY, run, waves)["fall"]
+    figures = measure_disable(LIBRARY, run, waves)["fall"]
     assert figures["delay"] == pytest.approx(1.3e-9 + 0.2e-9 * 9.0 / 9.01 - 1.25e-9, abs=2e-12)
     assert figures["slew"] == pytest.approx(0.2e-9 * 6.0 / 9.01, abs=2e-12)
 
@@ -106,13 +117,13 @@ def test_disable_just_past_a_tenth_gives_a_delay():
 def test_disable_short_of_a_tenth_fails():
     run, waves = disable_run(10e-3, 1.01e-3)
     with pytest.raises(MeasureError):
-        char.measure_disable(LIBRARY, run, waves)
+        measure_disable(LIBRARY, run, waves)
 
 
 def test_disable_of_an_undriven_pin_fails():
     run, waves = disable_run(0.5e-6, 0.0)
     with pytest.raises(MeasureError):
-        char.measure_disable(LIBRARY, run, waves)
+        measure_disable(LIBRARY, run, waves)
 
 
 # ==================================================================
@@ -130,7 +141,7 @@ def test_capacitance_ignores_a_current_that_alternates_after_the_edge():
         after = np.nonzero(time >= start + 0.2e-9)[0]
         current[after] = np.where(after % 2, 5e-6, -5e-6)
     run = SimpleNamespace(corner=SimpleNamespace(vdd=VDD), meta=dict(pin="A", start=1e-9, half=3e-9))
-    result = char.measure_capacitance(run, {"time": time, "i(vpin_a)": -current})
+    result = measure_capacitance(run, {"time": time, "i(vpin_a)": -current})
     assert result["rise"] == pytest.approx(50e-15, rel=0.02)
     assert result["fall"] == pytest.approx(50e-15, rel=0.02)
 
@@ -140,8 +151,8 @@ def test_energy_leaves_out_every_load_that_rises_and_none_that_falls():
     up = np.clip((time - 1e-9) * VDD / 0.5e-9, 0.0, VDD)
     run = SimpleNamespace(corner=SimpleNamespace(vdd=VDD), loads={"PAD": 1e-12, "ZN": 1e-14, "Y": 2e-14})
     waves = {"time": time, "v(pad)": up, "v(zn)": VDD - up, "v(y)": up}
-    assert char.charged(run, waves, 0.5e-9, 3.5e-9) == pytest.approx((1e-12 + 2e-14) * VDD * VDD)
-    assert char.charged(run, waves, 2e-9, 3.5e-9) == 0.0
+    assert charged(run, waves, 0.5e-9, 3.5e-9) == pytest.approx((1e-12 + 2e-14) * VDD * VDD)
+    assert charged(run, waves, 2e-9, 3.5e-9) == 0.0
 
 
 # ==================================================================
@@ -152,7 +163,7 @@ def test_energy_leaves_out_every_load_that_rises_and_none_that_falls():
 def test_worst_table_takes_the_larger_side_in_either_order(delays):
     runs = [SimpleNamespace(meta=dict(slew=0, load=0, arc="A->Y", side=side)) for side in (0, 1)]
     figures = [{"rise": {"delay": delay}} for delay in delays]
-    table = char.worst_table(runs, figures, "rise", "delay")
+    table = worst_table(runs, figures, "rise", "delay")
     assert table.shape == (1, 1)
     assert table[0, 0] == 3e-10
 
@@ -163,43 +174,43 @@ def test_worst_table_takes_the_larger_side_in_either_order(delays):
 
 @pytest.mark.parametrize("loads", [{"ZN": 1e-14, "PAD": 1e-12}, {"PAD": 1e-12, "ZN": 1e-14}])
 def test_driven_load_is_the_largest_in_either_order(loads):
-    assert char.driven_load(loads, "I") == 1e-12
+    assert driven_load(loads, "I") == 1e-12
 
 
 def test_driven_load_leaves_out_the_source():
-    assert char.driven_load({"PAD": 1e-12, "ZN": 1e-14}, "PAD") == 1e-14
-    assert char.driven_load({"PAD": 1e-12}, "PAD") == 0.0
+    assert driven_load({"PAD": 1e-12, "ZN": 1e-14}, "PAD") == 1e-14
+    assert driven_load({"PAD": 1e-12}, "PAD") == 0.0
 
 
 def test_capacitance_runs_of_the_xor_are_its_arc_runs():
-    library, cells = char.read_cells(ROOT / "tpad" / "cells.toml")
-    cell, corner = cells["tp_xor2_1"], char.Corner("tt", "tt", 1.2, 25.0)
-    timing = [run for arc in char.arcs(cell) for run in char.arc_runs(library, cell, corner, arc)]
-    caps = char.capacitance_runs(library, cell, corner)
-    unique, serves = char.shared_runs(timing + caps, CHAR / "test_buf.spice")
+    library, cells = read_cells(ROOT / "tpad" / "cells.toml")
+    cell, corner = cells["tp_xor2_1"], Corner("tt", "tt", 1.2, 25.0)
+    timing = [run for arc in arcs(cell) for run in arc_runs(library, cell, corner, arc)]
+    caps = capacitance_runs(library, cell, corner)
+    unique, serves = shared_runs(timing + caps, CHAR / "test_buf.spice")
     assert len(unique) == len(timing)
     assert [unique[index].name for index in serves[len(timing):]] == [
         f"combinational_{pin}_X_s{side}_0_0" for pin in "AB" for side in (0, 1)]
 
 
 def test_pad_receive_and_transmit_share_their_first_load():
-    library, cells = char.read_cells(ROOT / "tpad" / "cells.toml")
-    cell, corner = cells["tp_pad_tol25"], char.Corner("tt", "tt", 1.2, 25.0)
-    arcs = {(arc.source, arc.target): arc for arc in char.arcs(cell) if arc.kind == "combinational"}
-    to_pad = char.arc_runs(library, cell, corner, arcs[("I", "PAD")])
-    to_zn = char.arc_runs(library, cell, corner, arcs[("I", "ZN")])
-    unique, serves = char.shared_runs(to_pad + to_zn, CHAR / "test_buf.spice")
+    library, cells = read_cells(ROOT / "tpad" / "cells.toml")
+    cell, corner = cells["tp_pad_tol25"], Corner("tt", "tt", 1.2, 25.0)
+    found = {(arc.source, arc.target): arc for arc in arcs(cell) if arc.kind == "combinational"}
+    to_pad = arc_runs(library, cell, corner, found[("I", "PAD")])
+    to_zn = arc_runs(library, cell, corner, found[("I", "ZN")])
+    unique, serves = shared_runs(to_pad + to_zn, CHAR / "test_buf.spice")
     assert len(unique) == len(to_pad) + len(to_zn) - 3
     assert [unique[index].name for index in serves[len(to_pad)::4]] == [
         f"combinational_I_PAD_s0_{slew}_0" for slew in range(3)]
 
 
 def test_runs_one_load_apart_are_not_shared():
-    library, cells = char.read_cells(CHAR / "cells.toml")
-    cell, corner = cells["test_buf"], char.Corner("tt", "tt", 1.2, 25.0)
-    run = char.arc_runs(library, cell, corner, char.arcs(cell)[0])[0]
-    other = char.Run("other", cell, corner, run.stimuli, {"Y": run.loads["Y"] * 1.001}, run.stop, meta=run.meta)
-    unique, serves = char.shared_runs([run, other], CHAR / "test_buf.spice")
+    library, cells = read_cells(CHAR / "cells.toml")
+    cell, corner = cells["test_buf"], Corner("tt", "tt", 1.2, 25.0)
+    run = arc_runs(library, cell, corner, arcs(cell)[0])[0]
+    other = Run("other", cell, corner, run.stimuli, {"Y": run.loads["Y"] * 1.001}, run.stop, meta=run.meta)
+    unique, serves = shared_runs([run, other], CHAR / "test_buf.spice")
     assert len(unique) == 2 and serves == [0, 1]
 
 
@@ -213,11 +224,11 @@ def test_pool_hands_each_cell_its_own_results_with_chains_first():
         return run
 
     plans = {
-        "comb": char.Plan([task("c0"), task("c1")], lambda results: results),
+        "comb": Plan([task("c0"), task("c1")], lambda results: results),
         "fill": None,
-        "flop": char.Plan([task("chain"), task("f1")], lambda results: results, leading=1),
+        "flop": Plan([task("chain"), task("f1")], lambda results: results, leading=1),
     }
-    results = char.characterise(plans, 1)
+    results = pool.characterise(plans, 1)
     assert results == {"comb": ["c0", "c1"], "fill": None, "flop": ["chain", "f1"]}
     assert started[0] == "chain"
 
@@ -226,9 +237,9 @@ def test_pool_fails_with_its_first_failing_task():
     def fail():
         raise MeasureError("run failed")
 
-    plans = {"comb": char.Plan([lambda: 1, fail], lambda results: results)}
+    plans = {"comb": Plan([lambda: 1, fail], lambda results: results)}
     with pytest.raises(MeasureError, match="run failed"):
-        char.characterise(plans, 2)
+        pool.characterise(plans, 2)
 
 
 def test_shared_value_is_computed_once_across_threads():
@@ -238,8 +249,8 @@ def test_shared_value_is_computed_once_across_threads():
         calls.append(key)
         return key * 2
 
-    shared = char.Shared(compute)
-    with char.ThreadPoolExecutor(max_workers=4) as pool:
+    shared = Shared(compute)
+    with ThreadPoolExecutor(max_workers=4) as pool:
         values = list(pool.map(lambda key: shared[key], [1, 2, 1, 2, 1, 2]))
     assert values == [2, 4, 2, 4, 2, 4]
     assert sorted(calls) == [1, 2]
@@ -250,7 +261,7 @@ def test_shared_value_that_fails_raises():
         raise MeasureError(f"no reference {key}")
 
     with pytest.raises(MeasureError, match="no reference 3"):
-        char.Shared(compute)[3]
+        Shared(compute)[3]
 
 
 # ==================================================================
@@ -259,13 +270,13 @@ def test_shared_value_that_fails_raises():
 
 @pytest.fixture(scope="module")
 def pad():
-    _, cells = char.read_cells(ROOT / "tpad" / "cells.toml")
+    _, cells = read_cells(ROOT / "tpad" / "cells.toml")
     return cells["tp_pad_tol25"]
 
 
 @pytest.fixture(scope="module")
 def pad_arcs(pad):
-    return {(arc.source, arc.target, arc.kind): arc for arc in char.arcs(pad)}
+    return {(arc.source, arc.target, arc.kind): arc for arc in arcs(pad)}
 
 
 def sides_of(arc):
@@ -307,14 +318,14 @@ def test_pad_receive_arcs(pad_arcs):
 
 
 def test_pad_leakage_states(pad):
-    texts = [char.when_text(pad, state) for state in char.leakage_states(pad)]
+    texts = [when_text(pad, state) for state in leakage_states(pad)]
     assert sorted(texts) == sorted(["!I&!EN&!PAD", "!I&EN&!PAD", "!I&EN&PAD",
                                     "I&!EN&PAD", "I&EN&!PAD", "I&EN&PAD"])
 
 
 def test_xor_arcs_are_non_unate_with_two_sides():
-    _, cells = char.read_cells(CHAR / "xor.toml")
-    found = char.arcs(cells["test_xor2"])
+    _, cells = read_cells(CHAR / "xor.toml")
+    found = arcs(cells["test_xor2"])
     assert [(arc.source, arc.target, arc.kind) for arc in found] == [("A", "Y", "combinational"),
                                                                       ("B", "Y", "combinational")]
     for arc, other in zip(found, ("B", "A")):
@@ -324,12 +335,12 @@ def test_xor_arcs_are_non_unate_with_two_sides():
 
 @pytest.fixture(scope="module")
 def row_cells():
-    _, cells = char.read_cells(ROOT / "tpad" / "cells.toml")
+    _, cells = read_cells(ROOT / "tpad" / "cells.toml")
     return cells
 
 
 def test_row_xor_arcs_are_non_unate_with_both_levels_of_the_other_input(row_cells):
-    found = {(arc.source, arc.kind): arc for arc in char.arcs(row_cells["tp_xor2_1"])}
+    found = {(arc.source, arc.kind): arc for arc in arcs(row_cells["tp_xor2_1"])}
     assert set(found) == {("A", "combinational"), ("B", "combinational")}
     assert sides_of(found[("A", "combinational")]) == [({"B": 0}, 1), ({"B": 1}, 0)]
     assert sides_of(found[("B", "combinational")]) == [({"A": 0}, 1), ({"A": 1}, 0)]
@@ -337,7 +348,7 @@ def test_row_xor_arcs_are_non_unate_with_both_levels_of_the_other_input(row_cell
 
 
 def test_row_mux_arcs(row_cells):
-    found = {arc.source: arc for arc in char.arcs(row_cells["tp_mux2_1"])}
+    found = {arc.source: arc for arc in arcs(row_cells["tp_mux2_1"])}
     assert set(found) == {"A0", "A1", "S"}
     assert found["A0"].sense == "positive_unate"
     assert sides_of(found["A0"]) == [({"A1": 0, "S": 0}, 1), ({"A1": 1, "S": 0}, 1)]
@@ -345,7 +356,7 @@ def test_row_mux_arcs(row_cells):
     # the select moves X only where the data inputs differ, one way for each
     assert found["S"].sense == "non_unate"
     assert sides_of(found["S"]) == [({"A0": 0, "A1": 1}, 1), ({"A0": 1, "A1": 0}, 0)]
-    assert len(char.leakage_states(row_cells["tp_mux2_1"])) == 8
+    assert len(leakage_states(row_cells["tp_mux2_1"])) == 8
 
 
 # ==================================================================
@@ -353,15 +364,15 @@ def test_row_mux_arcs(row_cells):
 # ==================================================================
 
 def test_lib_only_corner_merges_into_the_locked_one():
-    corners = char.read_corners(CHAR / "signoff.toml")
+    corners = read_corners(CHAR / "signoff.toml")
     assert set(corners) == {"tt", "ss"}
-    assert corners["tt"] == char.Corner("tt", "tt", 1.2, 25.0, "rshunt=1e14")
+    assert corners["tt"] == Corner("tt", "tt", 1.2, 25.0, "rshunt=1e14")
     assert corners["ss"].options == "rshunt=1e14"
 
 
 def test_header_carries_the_substituted_shunt():
-    corner = char.read_corners(CHAR / "signoff.toml")["tt"]
-    assert ".option seed=1 rshunt=1e14" in char.header_text(corner).splitlines()
+    corner = read_corners(CHAR / "signoff.toml")["tt"]
+    assert ".option seed=1 rshunt=1e14" in header_text(corner).splitlines()
 
 
 @pytest.mark.parametrize("config, message", [
@@ -372,7 +383,7 @@ def test_header_carries_the_substituted_shunt():
 ])
 def test_bad_configuration_fails(config, message):
     with pytest.raises(MeasureError, match=message):
-        char.read_corners(CHAR / config)
+        read_corners(CHAR / config)
 
 
 # ==================================================================
@@ -443,9 +454,9 @@ slews_ns  = [0.05]
 
 def test_filler_writes_area_and_no_timing(tmp_path):
     output = tmp_path / "fill_tt.lib"
-    code = char.main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "fillers.toml"),
-                      "--corner", "tt", "--netlist", str(tmp_path / "absent_{cell}.spice"),
-                      "--folder", str(tmp_path / "run"), "-o", str(output)])
+    code = main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "fillers.toml"),
+                 "--corner", "tt", "--netlist", str(tmp_path / "absent_{cell}.spice"),
+                 "--folder", str(tmp_path / "run"), "-o", str(output)])
     assert code == 0
     cell = parse_liberty(output.read_text()).get_groups("cell")[0]
     assert cell["area"] == pytest.approx(1.8144)
@@ -460,7 +471,7 @@ def test_filler_with_a_signal_pin_fails(tmp_path):
     text = (CHAR / "fillers.toml").read_text().replace('ports  = "VDD VSS"', 'ports  = "A VDD VSS"')
     path.write_text(text.replace("pins   = {}\n", "") + FILLER_WITH_PIN)
     with pytest.raises(MeasureError, match="a filler has supplies alone"):
-        char.read_cells(path)
+        read_cells(path)
 
 
 def test_cell_without_pins_that_is_no_filler_fails(tmp_path):
@@ -468,4 +479,4 @@ def test_cell_without_pins_that_is_no_filler_fails(tmp_path):
     text = (CHAR / "fillers.toml").read_text().replace("filler = true\n", "")
     path.write_text(text.replace('area   = 1.8144', 'area   = 1.8144\nsettle_ns = 1\nsettle_ns_per_pf = 1'))
     with pytest.raises(MeasureError, match="no signal pins and is not a filler"):
-        char.read_cells(path)
+        read_cells(path)

@@ -12,7 +12,16 @@ import pytest
 from liberty.parser import parse_liberty
 
 from command import CASES, kit_header
-from tpad import char, spice, verilog, wave
+from tpad import spice, verilog, wave
+from tpad.char.cells import read_cells
+from tpad.char.command import main
+from tpad.char.corners import Corner, read_corners
+from tpad.char.decks import START, execute, ramp_time
+from tpad.char.flop import (Timeline, clock_runs, flop_states, input_runs, input_sides, measure_edges, prepare,
+                            stored_after)
+from tpad.char.pool import measured
+from tpad.char.search import (Probe, constraint_probes, constraint_tables, predicted, probe_result, probe_run,
+                              reference_delay, reference_of, search, search_chains, worst_side)
 from tpad.wave import MeasureError
 
 CHAR = CASES / "char"
@@ -20,16 +29,16 @@ STEP = 2e-12
 
 
 def read_flop(name="dff.toml"):
-    library, cells = char.read_cells(CHAR / name)
+    library, cells = read_cells(CHAR / name)
     return library, cells["test_dfrq"]
 
 
 def characterise(folder, netlist):
     """tpad.char on the stand-in flip-flop at tt; its exit code and the Liberty path."""
     output = folder / "lib" / "test_tt.lib"
-    code = char.main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "dff.toml"),
-                      "--corner", "tt", "--netlist", str(netlist), "--folder", str(folder / "run"),
-                      "-o", str(output)])
+    code = main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "dff.toml"),
+                 "--corner", "tt", "--netlist", str(netlist), "--folder", str(folder / "run"),
+                 "-o", str(output)])
     return code, output
 
 
@@ -41,31 +50,31 @@ def test_clear_wins_over_the_clock():
     _, cell = read_flop()
     flop = cell.flop
     low = {"CLK": 0, "D": 1, "RESET_B": 0}
-    assert char.stored_after(flop, 1, {**low, "RESET_B": 1}, low) == 0
-    assert char.stored_after(flop, 0, low, {**low, "CLK": 1}) == 0
-    assert char.stored_after(flop, 0, {**low, "RESET_B": 1}, {**low, "RESET_B": 1, "CLK": 1}) == 1
-    assert char.stored_after(flop, 1, {**low, "RESET_B": 1, "CLK": 1}, {**low, "RESET_B": 1}) == 1
+    assert stored_after(flop, 1, {**low, "RESET_B": 1}, low) == 0
+    assert stored_after(flop, 0, low, {**low, "CLK": 1}) == 0
+    assert stored_after(flop, 0, {**low, "RESET_B": 1}, {**low, "RESET_B": 1, "CLK": 1}) == 1
+    assert stored_after(flop, 1, {**low, "RESET_B": 1, "CLK": 1}, {**low, "RESET_B": 1}) == 1
 
 
 def test_sides_hold_the_state():
     _, cell = read_flop()
-    clock = [(stored, levels["D"], levels["RESET_B"]) for stored, levels in char.input_sides(cell, "CLK")]
+    clock = [(stored, levels["D"], levels["RESET_B"]) for stored, levels in input_sides(cell, "CLK")]
     assert sorted(clock) == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 1, 1)]
-    assert len(char.input_sides(cell, "D")) == 6
-    assert all(stored == 0 for stored, _ in char.input_sides(cell, "RESET_B"))
-    assert len(char.flop_states(cell)) == 12
+    assert len(input_sides(cell, "D")) == 6
+    assert all(stored == 0 for stored, _ in input_sides(cell, "RESET_B"))
+    assert len(flop_states(cell)) == 12
 
 
 def test_prepare_refuses_a_stored_high_under_clear():
     library, cell = read_flop()
-    corner = char.Corner("tt", "tt", 1.2, 25.0)
+    corner = Corner("tt", "tt", 1.2, 25.0)
     with pytest.raises(MeasureError, match="no start stores 1"):
-        char.prepare(library, cell, corner, 1, {"CLK": 0, "D": 1, "RESET_B": 0}, 5e-15)
+        prepare(library, cell, corner, 1, {"CLK": 0, "D": 1, "RESET_B": 0}, 5e-15)
 
 
 def test_short_pulse_turns_back_before_the_rail():
     library, _ = read_flop()
-    line = char.Timeline(library, 1.2, {"CLK": 0})
+    line = Timeline(library, 1.2, {"CLK": 0})
     line.pulse("CLK", 1e-9, 50e-12, 0.06e-9)
     points = line.points["CLK"]
     assert points[1:] == [pytest.approx((0.95e-9, 0.0)), pytest.approx((1.025e-9, 0.9)),
@@ -84,20 +93,20 @@ def threshold(limit):
 
 @pytest.mark.parametrize("start", [100e-12, -100e-12, 13.7e-12])
 def test_search_brackets_from_either_side(start):
-    value, trials = char.search(threshold(13.7e-12), start, 16e-12, STEP, -2e-9, 2e-9)
+    value, trials = search(threshold(13.7e-12), start, 16e-12, STEP, -2e-9, 2e-9)
     assert 13.7e-12 <= value <= 13.7e-12 + STEP
     assert any(passed for _, passed in trials) and not all(passed for _, passed in trials)
 
 
 def test_search_narrows_near_zero():
-    value, _ = char.search(threshold(-1.3e-12), 0.0, 16e-12, STEP, -2e-9, 2e-9, finest=0.5e-12)
+    value, _ = search(threshold(-1.3e-12), 0.0, 16e-12, STEP, -2e-9, 2e-9, finest=0.5e-12)
     assert -1.3e-12 <= value <= -1.3e-12 + 0.5e-12
-    value, _ = char.search(threshold(4e-12), 0.0, 16e-12, STEP, -2e-9, 2e-9, finest=0.5e-12)
+    value, _ = search(threshold(4e-12), 0.0, 16e-12, STEP, -2e-9, 2e-9, finest=0.5e-12)
     assert 4e-12 <= value <= 4e-12 + 0.15 * value
 
 
 def test_search_just_inside_its_span_passes():
-    value, _ = char.search(threshold(1.99e-9), 0.0, 16e-12, STEP, -2e-9, 2e-9)
+    value, _ = search(threshold(1.99e-9), 0.0, 16e-12, STEP, -2e-9, 2e-9)
     assert 1.99e-9 <= value <= 2e-9
 
 
@@ -105,29 +114,29 @@ def test_search_just_inside_its_span_passes():
                                             (-2.01e-9, "works even at -2000")])
 def test_search_past_its_span_fails(limit, message):
     with pytest.raises(MeasureError, match=message):
-        char.search(threshold(limit), 0.0, 16e-12, STEP, -2e-9, 2e-9)
+        search(threshold(limit), 0.0, 16e-12, STEP, -2e-9, 2e-9)
 
 
 @pytest.mark.parametrize("kind, sign", [("setup", -1), ("hold", 1), ("recovery", -1), ("removal", 1),
                                         ("clock_high", 1), ("clock_low", 1)])
 @pytest.mark.parametrize("previous, reference", [(200e-12, 236e-12), (236e-12, 200e-12)])
 def test_prediction_follows_the_reference_delay(kind, sign, previous, reference):
-    probe = char.Probe(kind, 1, 0, 0)
-    start = char.predicted(probe, 20e-12, reference, previous)
+    probe = Probe(kind, 1, 0, 0)
+    start = predicted(probe, 20e-12, reference, previous)
     assert start == pytest.approx(20e-12 + sign * (reference - previous))
 
 
 @pytest.mark.parametrize("limit, reference", [(float("nan"), 236e-12), (20e-12, float("inf"))])
 def test_prediction_from_no_figure_fails(limit, reference):
     with pytest.raises(MeasureError, match="no finite limit"):
-        char.predicted(char.Probe("setup", 1, 0, 0), limit, reference, 200e-12)
+        predicted(Probe("setup", 1, 0, 0), limit, reference, 200e-12)
 
 
 def test_chains_run_along_the_related_slews():
-    _, cells = char.read_cells(Path(__file__).resolve().parents[1] / "tpad" / "cells.toml")
+    _, cells = read_cells(Path(__file__).resolve().parents[1] / "tpad" / "cells.toml")
     cell = cells["tp_dfrq_1"]
-    chains = char.search_chains(cell)
-    assert sum(len(chain) for chain in chains) == len(char.constraint_probes(cell))
+    chains = search_chains(cell)
+    assert sum(len(chain) for chain in chains) == len(constraint_probes(cell))
     clear = [chain for chain in chains if chain[0].kind == "clear_pulse"]
     assert sorted((chain[0].related, chain[0].side) for chain in clear) == [(0, 0), (0, 1), (1, 0), (1, 1)]
     assert all(len(chain) == 1 for chain in clear)
@@ -142,35 +151,35 @@ def test_chains_run_along_the_related_slews():
 
 def test_clear_pulse_has_no_prediction():
     with pytest.raises(KeyError):
-        char.predicted(char.Probe("clear_pulse", 1, 1, 0), 200e-12, 340e-12, 216e-12)
+        predicted(Probe("clear_pulse", 1, 1, 0), 200e-12, 340e-12, 216e-12)
 
 
 def test_search_from_a_close_start_takes_few_trials():
-    _, trials = char.search(threshold(13.7e-12), 12e-12, 4e-12, STEP, -2e-9, 2e-9)
+    _, trials = search(threshold(13.7e-12), 12e-12, 4e-12, STEP, -2e-9, 2e-9)
     assert len(trials) <= 3
-    _, trials = char.search(threshold(13.7e-12), 0.0, 16e-12, STEP, -2e-9, 2e-9)
+    _, trials = search(threshold(13.7e-12), 0.0, 16e-12, STEP, -2e-9, 2e-9)
     assert len(trials) > 3
 
 
 @pytest.mark.parametrize("values", [(50e-12, 70e-12), (70e-12, 50e-12)])
 def test_worst_side_in_either_order(values):
-    assert char.worst_side(values) == 70e-12
+    assert worst_side(values) == 70e-12
 
 
 def test_worst_side_of_nothing_fails():
     with pytest.raises(MeasureError):
-        char.worst_side([])
+        worst_side([])
     with pytest.raises(MeasureError):
-        char.worst_side([50e-12, float("nan")])
+        worst_side([50e-12, float("nan")])
 
 
 @pytest.mark.parametrize("high, low", [(50e-12, 70e-12), (70e-12, 50e-12)])
 def test_pulse_table_takes_the_worse_side_in_either_order(high, low):
     _, cell = read_flop()
-    found = {probe: (10e-12, []) for probe in char.constraint_probes(cell)}
-    found[char.Probe("clock_high", 0, 0, 1)] = (high, [])
-    found[char.Probe("clock_high", 0, 0, 0)] = (low, [])
-    tables = char.constraint_tables(cell, found)
+    found = {probe: (10e-12, []) for probe in constraint_probes(cell)}
+    found[Probe("clock_high", 0, 0, 1)] = (high, [])
+    found[Probe("clock_high", 0, 0, 0)] = (low, [])
+    tables = constraint_tables(cell, found)
     assert tables[("clock_high", "rise")][0, 0] == 70e-12
     assert tables[("clock_low", "fall")][0, 0] == 10e-12
 
@@ -196,7 +205,7 @@ def test_garbled_flop_description_fails(tmp_path, old, new, message):
     path = tmp_path / "dff.toml"
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(MeasureError, match=message):
-        char.read_cells(path)
+        read_cells(path)
 
 
 # ==================================================================
@@ -220,10 +229,10 @@ def test_failing_flop_writes_no_liberty(tmp_path, capsys, netlist, message):
 
 def test_clock_short_of_its_threshold_fails(tmp_path):
     library, cell = read_flop()
-    corner = char.read_corners(CHAR / "signoff.toml")["tt"]
-    run = char.clock_runs(library, cell, corner)[0]
+    corner = read_corners(CHAR / "signoff.toml")["tt"]
+    run = clock_runs(library, cell, corner)[0]
     run.stimuli["CLK"] = [(time, 0.4 * level) for time, level in run.stimuli["CLK"]]
-    task = char.measured(library, [run], char.measure_edges, tmp_path, CHAR / "test_dfrq.spice")[0]
+    task = measured(library, [run], measure_edges, tmp_path, CHAR / "test_dfrq.spice")[0]
     with pytest.raises(MeasureError, match="no rising crossing of 0.6"):
         task()
 
@@ -309,20 +318,20 @@ def test_clock_energy_holds_only_while_q_stays(flop):
 
 def test_setup_search_from_either_side(tmp_path):
     library, cell = read_flop()
-    corner = char.read_corners(CHAR / "signoff.toml")["tt"]
+    corner = read_corners(CHAR / "signoff.toml")["tt"]
     netlist = CHAR / "test_dfrq.spice"
-    probe = char.Probe("setup", 0, 0, 1)
-    reference = char.reference_of(probe)
-    run = char.probe_run(library, cell, corner, reference, cell.settle, "reference")
-    delay = char.reference_delay(library, run, char.execute(run, tmp_path, netlist))
+    probe = Probe("setup", 0, 0, 1)
+    reference = reference_of(probe)
+    run = probe_run(library, cell, corner, reference, cell.settle, "reference")
+    delay = reference_delay(library, run, execute(run, tmp_path, netlist))
     count = iter(range(100))
 
     def works(value):
-        run = char.probe_run(library, cell, corner, probe, value, f"probe_{next(count)}")
-        return char.probe_result(library, run, char.execute(run, tmp_path, netlist), delay)[0]
+        run = probe_run(library, cell, corner, probe, value, f"probe_{next(count)}")
+        return probe_result(library, run, execute(run, tmp_path, netlist), delay)[0]
 
-    passing, _ = char.search(works, 150e-12, 16e-12, STEP, -2e-9, 2e-9)
-    failing, _ = char.search(works, -100e-12, 16e-12, STEP, -2e-9, 2e-9)
+    passing, _ = search(works, 150e-12, 16e-12, STEP, -2e-9, 2e-9)
+    failing, _ = search(works, -100e-12, 16e-12, STEP, -2e-9, 2e-9)
     assert abs(passing - failing) <= STEP
 
 
@@ -472,7 +481,7 @@ def test_model_follows_the_ff_group(model, tmp_path):
         before = dict(levels)
         pin = ("D", "CLK", "RESET_B")[generator.integers(3)]
         levels[pin] = 1 - levels[pin]
-        stored = char.stored_after(cell.flop, stored, before, levels)
+        stored = stored_after(cell.flop, stored, before, levels)
         steps.append(f"{levels['D']}{levels['CLK']}{levels['RESET_B']}")
         expected.append(stored)
     (tmp_path / "vectors.txt").write_text("\n".join(steps) + "\n")
@@ -490,16 +499,16 @@ def test_model_follows_the_ff_group(model, tmp_path):
 
 def test_start_without_a_move_leaves_room_for_the_slowest_edge():
     library, cell = read_flop()
-    corner = char.Corner("tt", "tt", 1.2, 25.0)
-    line, at = char.prepare(library, cell, corner, 0, {"CLK": 0, "D": 0, "RESET_B": 0}, 5e-15)
-    assert at == pytest.approx(char.START + char.ramp_time(library, 0.05e-9))
+    corner = Corner("tt", "tt", 1.2, 25.0)
+    line, at = prepare(library, cell, corner, 0, {"CLK": 0, "D": 0, "RESET_B": 0}, 5e-15)
+    assert at == pytest.approx(START + ramp_time(library, 0.05e-9))
     line.move("D", at, 0.05e-9)
     assert line.points["D"][1][0] > 0
 
 
 def test_every_input_run_of_the_row_flop_starts_after_zero():
-    library, cells = char.read_cells(Path(__file__).resolve().parents[1] / "tpad" / "cells.toml")
-    corner = char.Corner("tt", "tt", 1.2, 25.0)
-    runs = char.input_runs(library, cells["tp_dfrq_1"], corner)
+    library, cells = read_cells(Path(__file__).resolve().parents[1] / "tpad" / "cells.toml")
+    corner = Corner("tt", "tt", 1.2, 25.0)
+    runs = input_runs(library, cells["tp_dfrq_1"], corner)
     assert runs and all(points[1][0] > 0 for run in runs for points in run.stimuli.values()
                         if isinstance(points, list))

@@ -8,9 +8,10 @@ import shutil
 import pytest
 
 from command import CASES, ROOT
-from tpad import char, spice
+from tpad import spice
+from tpad.char.corners import header_text, read_corners
 
-CORNERS = char.read_corners(ROOT / "signoff" / "tp.toml")
+CORNERS = read_corners(ROOT / "signoff" / "tp.toml")
 
 
 # Stands in for signoff's logic check of PAD, whose pull moves no more
@@ -23,7 +24,7 @@ def test_pad_follows_a_pull_after_each_level(tmp_path, cell, corner):
     assert netlist.is_file(), f"no {netlist}: make models first"
     vdd = CORNERS[corner].vdd
 
-    (tmp_path / "header.spice").write_text(char.header_text(CORNERS[corner]))
+    (tmp_path / "header.spice").write_text(header_text(CORNERS[corner]))
     shutil.copy(netlist, tmp_path / "cell.spice")
     deck = (CASES / "pad_release.cir").read_text().replace("{vdd}", f"{vdd:g}").replace("CELL", cell)
     (tmp_path / "pad_release.cir").write_text(deck)

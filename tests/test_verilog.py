@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from tpad import char, verilog
-from tpad.char import parsed
+from tpad import verilog
+from tpad.char.arcs import parsed
+from tpad.char.command import main
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "tests" / "cases" / "char"
@@ -37,9 +38,9 @@ def test_expression(function, text):
 def liberty(tmp_path_factory):
     folder = tmp_path_factory.mktemp("buffer")
     output = folder / "test_tt.lib"
-    code = char.main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "cells.toml"),
-                      "--corner", "tt", "--netlist", str(CHAR / "{cell}.spice"), "--folder", str(folder / "run"),
-                      "-o", str(output)])
+    code = main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "cells.toml"),
+                 "--corner", "tt", "--netlist", str(CHAR / "{cell}.spice"), "--folder", str(folder / "run"),
+                 "-o", str(output)])
     assert code == 0
     return output
 
@@ -82,9 +83,9 @@ def test_missing_liberty_writes_nothing(tmp_path):
 
 def test_filler_model_has_supplies_and_no_logic(tmp_path):
     liberty = tmp_path / "fill_tt.lib"
-    assert char.main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "fillers.toml"),
-                      "--corner", "tt", "--netlist", str(tmp_path / "{cell}.spice"),
-                      "--folder", str(tmp_path / "run"), "-o", str(liberty)]) == 0
+    assert main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "fillers.toml"),
+                 "--corner", "tt", "--netlist", str(tmp_path / "{cell}.spice"),
+                 "--folder", str(tmp_path / "run"), "-o", str(liberty)]) == 0
     assert write_model(liberty, tmp_path / "verilog", cells="fillers.toml") == 0
     text = (tmp_path / "verilog" / "test_fill.v").read_text()
     assert "module test_fill (VDD, VSS);" in text

@@ -9,7 +9,9 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from sympy.logic import boolalg
 
-from tpad.char import flop_output, output_level, parsed, read_cells
+from tpad.char.arcs import parsed
+from tpad.char.cells import read_cells
+from tpad.char.flop import flop_output, output_level
 from tpad.wave import MeasureError
 
 

@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------
+# command.py    Liberty of the tp cells from ngspice runs
+# ------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from tpad.char import decks
+from tpad.char.cells import read_cells
+from tpad.char.corners import read_corners
+from tpad.char.liberty import liberty_text
+from tpad.char.plan import plan
+from tpad.char.pool import characterise, workers_available
+from tpad.wave import MeasureError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise tp cells into one Liberty library per corner.")
+    parser.add_argument("--config", required=True, help="signoff configuration that names the corners")
+    parser.add_argument("--cells", required=True, help="pins, functions and grids of the cells")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--netlist", required=True, help="netlist of each cell, with {cell} for its name")
+    parser.add_argument("--folder", required=True, help="run folder")
+    parser.add_argument("--only", nargs="*", help="cells to characterise, by default all")
+    parser.add_argument("-o", "--output", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        corners = read_corners(arguments.config)
+        if arguments.corner not in corners:
+            raise MeasureError(f"no corner {arguments.corner} in {arguments.config}")
+        corner = corners[arguments.corner]
+        library, cells = read_cells(arguments.cells)
+        names = arguments.only or list(cells)
+        unknown = [name for name in names if name not in cells]
+        if unknown:
+            raise MeasureError(f"no cell {unknown} in {arguments.cells}")
+
+        first = next(decks.RUN_COUNT)
+        plans = {}
+        for name in names:
+            netlist = Path(arguments.netlist.replace("{cell}", name))
+            if not cells[name].filler and not netlist.is_file():
+                raise MeasureError(f"no netlist {netlist}")
+            folder = Path(arguments.folder) / corner.name / name
+            plans[name] = plan(library, cells[name], corner, folder, netlist)
+        results = characterise(plans, workers_available())
+
+        command = "python -m tpad.char " + " ".join(argv if argv is not None else sys.argv[1:])
+        text = liberty_text(library, corner, [cells[name] for name in names], results, command)
+    except MeasureError as error:
+        print(f"tpad.char: {error}", file=sys.stderr)
+        return 1
+
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".part")
+    partial.write_text(text)
+    partial.replace(output)
+    print(f"tpad.char: wrote {output} from {next(decks.RUN_COUNT) - first - 1} ngspice runs")
+    return 0

@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------
+# decks.py    ngspice decks and runs of the characteriser
+# ------------------------------------------------------------------
+
+import itertools
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tpad import spice, wave
+from tpad.char.cells import Cell
+from tpad.char.corners import Corner, header_text
+
+TIMEOUT = 900
+
+# A run starts from the operating point of its first levels, which is
+# settled, so the first edge follows after a short lead.
+START = 0.2e-9
+
+
+@dataclass
+class Run:
+    name:   str
+    cell:   Cell
+    corner: Corner
+    stimuli: dict           # pin: PWL points or a level
+    loads:  dict            # pin: capacitance
+    stop:   float
+    initial: dict = field(default_factory=dict)
+    analysis: str = "tran"
+    meta:   dict = field(default_factory=dict)
+
+
+def ramp_time(library, slew):
+    return round(slew * 100.0 / (library.slew_high_pct - library.slew_low_pct), 13)
+
+
+def edge(start, ramp, rising, vdd):
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return [(start, low), (start + ramp, high)]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time * 1e12:.1f}p {value:.6g}" for time, value in points) + ")"
+
+
+def deck_text(run, header, netlist):
+    cell = run.cell
+    nodes = list(cell.ports)
+    lines = [
+        f"* tpad.char {cell.name} {run.name} at {run.corner.name}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"XDUT {' '.join(nodes)} {cell.name}",
+        f"VSUPPLY {cell.power} 0 {run.corner.vdd:g}",
+        f"VGROUND {cell.ground} 0 0",
+    ]
+    for pin, stimulus in run.stimuli.items():
+        text = pwl(stimulus) if isinstance(stimulus, list) else f"{stimulus:.6g}"
+        lines.append(f"VPIN_{pin} {pin} 0 {text}")
+    for pin, load in sorted(run.loads.items()):
+        lines.append(f"CLOAD_{pin} {pin} 0 {load:.6g}")
+    for pin, level in run.initial.items():
+        lines.append(f".ic v({pin})={level:.6g}")
+    if "hold" in run.meta:
+        pin, level = run.meta["hold"]
+        lines.append(f"VHOLD {pin} 0 {level:.6g}")
+
+    saves = [f"v({pin})" for pin in cell.pins] + ["i(VSUPPLY)"] + [f"i(VPIN_{pin})" for pin in run.stimuli]
+    if "hold" in run.meta:
+        saves.append("i(VHOLD)")
+    if run.analysis == "tran":
+        step = run.meta["max_step"]
+        analysis = f"tran {step * 1e12:.3g}p {run.stop * 1e12:.1f}p 0 {step * 1e12:.3g}p"
+    else:
+        analysis = "dc VDUMMY 0 1 1"
+        lines.append("VDUMMY DUMMY 0 0")
+    # KLU takes a quarter off every run of the extracted pads. A reltol
+    # of 1e-4 resolves 50 ps edges under a 20 ps step limit at about
+    # the same cost, where the default left 3 ps in the slew. The row
+    # cells' edges of 20 ps also need trtol=1, because the default let
+    # the step grow across them and read a mux's 19 ps slew as 22 ps.
+    method = f" method={run.meta['method']}" if "method" in run.meta else ""
+    lines += [
+        f".option klu reltol=1e-4 trtol=1{method}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {' '.join(saves)}",
+        analysis,
+        f"write {run.name}.raw {' '.join(saves)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+RUN_COUNT = itertools.count()
+
+
+def execute(run, folder, netlist):
+    next(RUN_COUNT)
+    folder = Path(folder) / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_text(run.corner))
+    raw = folder / f"{run.name}.raw"
+    raw.unlink(missing_ok=True)
+    (folder / f"{run.name}.cir").write_text(deck_text(run, header.name, Path(netlist).resolve()))
+    spice.run_deck(folder, f"{run.name}.cir", TIMEOUT)
+    return wave.read_raw(raw)
+
+
+def deck_key(run, netlist):
+    """A run's deck without its name. Runs of one key give the same waveforms."""
+    return deck_text(run, "header.spice", Path(netlist).resolve()).replace(run.name, "{run}")
+
+
+def shared_runs(runs, netlist):
+    """The runs that must be simulated, and for each run the index of the one that serves it."""
+    unique, index = [], {}
+    serves = []
+    for run in runs:
+        key = deck_key(run, netlist)
+        if key not in index:
+            index[key] = len(unique)
+            unique.append(run)
+        serves.append(index[key])
+    return unique, serves
+
+
+def settle(cell, slew_ramp, load):
+    """Half period of a run, on a 0.1 ns grid so that the stop time meets no rounding."""
+    span = cell.settle + slew_ramp + cell.settle_per_pf * load * 1e12
+    return math.ceil(span / 1e-10 - 1e-6) * 1e-10
