@@ -40,11 +40,18 @@ def edge(start, ramp, rising, vdd):
     return [(start, low), (start + ramp, high)]
 
 
+def pwl_values(stimulus):
+    """PWL points of a stimulus, a level being one point at zero."""
+    points = stimulus if isinstance(stimulus, list) else [(0.0, stimulus)]
+    return " ".join(f"{time * 1e12:.1f}p {value:.6g}" for time, value in points)
+
+
 def pwl(points):
-    return "PWL(" + " ".join(f"{time * 1e12:.1f}p {value:.6g}" for time, value in points) + ")"
+    return f"PWL({pwl_values(points)})"
 
 
-def deck_text(run, header, netlist):
+def circuit_lines(run, header, netlist, every_pwl=False):
+    """The run's circuit, without analysis; every_pwl writes a level as a PWL source too."""
     cell = run.cell
     nodes = list(cell.ports)
     lines = [
@@ -57,7 +64,7 @@ def deck_text(run, header, netlist):
         f"VGROUND {cell.ground} 0 0",
     ]
     for pin, stimulus in run.stimuli.items():
-        text = pwl(stimulus) if isinstance(stimulus, list) else f"{stimulus:.6g}"
+        text = pwl(stimulus) if isinstance(stimulus, list) or every_pwl else f"{stimulus:.6g}"
         lines.append(f"VPIN_{pin} {pin} 0 {text}")
     for pin, load in sorted(run.loads.items()):
         lines.append(f"CLOAD_{pin} {pin} 0 {load:.6g}")
@@ -67,7 +74,18 @@ def deck_text(run, header, netlist):
         pin, level = run.meta["hold"]
         lines.append(f"VHOLD {pin} 0 {level:.6g}")
 
-    saves = [f"v({pin})" for pin in cell.pins] + ["i(VSUPPLY)"] + [f"i(VPIN_{pin})" for pin in run.stimuli]
+    # KLU takes a quarter off every run of the extracted pads. A reltol
+    # of 1e-4 resolves 50 ps edges under a 20 ps step limit at about
+    # the same cost, where the default left 3 ps in the slew. The row
+    # cells' edges of 20 ps also need trtol=1, because the default let
+    # the step grow across them and read a mux's 19 ps slew as 22 ps.
+    method = f" method={run.meta['method']}" if "method" in run.meta else ""
+    return lines + [f".option klu reltol=1e-4 trtol=1{method}"]
+
+
+def deck_text(run, header, netlist):
+    lines = circuit_lines(run, header, netlist)
+    saves = [f"v({pin})" for pin in run.cell.pins] + ["i(VSUPPLY)"] + [f"i(VPIN_{pin})" for pin in run.stimuli]
     if "hold" in run.meta:
         saves.append("i(VHOLD)")
     if run.analysis == "tran":
@@ -75,15 +93,8 @@ def deck_text(run, header, netlist):
         analysis = f"tran {step * 1e12:.3g}p {run.stop * 1e12:.1f}p 0 {step * 1e12:.3g}p"
     else:
         analysis = "dc VDUMMY 0 1 1"
-        lines.append("VDUMMY DUMMY 0 0")
-    # KLU takes a quarter off every run of the extracted pads. A reltol
-    # of 1e-4 resolves 50 ps edges under a 20 ps step limit at about
-    # the same cost, where the default left 3 ps in the slew. The row
-    # cells' edges of 20 ps also need trtol=1, because the default let
-    # the step grow across them and read a mux's 19 ps slew as 22 ps.
-    method = f" method={run.meta['method']}" if "method" in run.meta else ""
+        lines.insert(-1, "VDUMMY DUMMY 0 0")
     lines += [
-        f".option klu reltol=1e-4 trtol=1{method}",
         "",
         ".control",
         "set num_threads=1",

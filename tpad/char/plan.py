@@ -9,10 +9,10 @@ import numpy as np
 from tpad.char.arcs import arcs
 from tpad.char.combinational import (arc_runs, capacitance_runs, leakage_runs, measure_arc, measure_capacitance,
                                      measure_disable, measure_leakage)
-from tpad.char.decks import execute, shared_runs
+from tpad.char.decks import shared_runs
 from tpad.char.flop import (clear_runs, clock_runs, flop_inputs, flop_leakage_runs, input_runs, measure_edges,
                             measure_flop_leakage, measure_input)
-from tpad.char.pool import Plan, Shared, measured
+from tpad.char.pool import Plan, Shared, measured, simulated
 from tpad.char.search import (chain_task, constraint_tables, probe_name, probe_run, reference_delay,
                               search_chains, write_searches)
 from tpad.wave import MeasureError
@@ -45,10 +45,11 @@ def plan(library, cell, corner, folder, netlist):
     leak_runs = leakage_runs(cell, corner)
     everything = timing_runs + cap_runs + leak_runs
     unique, serves = shared_runs(everything, netlist)
-    tasks = [lambda run=run: execute(run, folder, netlist) for run in unique]
+    tasks = simulated(unique, folder, netlist)
 
     def finish(results):
-        by_name = {run.name: results[index] for run, index in zip(everything, serves)}
+        waves = dict(pair for batch in results for pair in batch)
+        by_name = {run.name: waves[unique[index].name] for run, index in zip(everything, serves)}
         return figures_of(library, cell, cell_arcs, timing_runs, cap_runs, leak_runs, by_name)
 
     return Plan(tasks, finish)
@@ -96,7 +97,7 @@ def plan_flop(library, cell, corner, folder, netlist):
 
     def reference(probe):
         run = probe_run(library, cell, corner, probe, cell.settle, f"reference_{probe_name(probe)}")
-        return measured(library, [run], reference_delay, folder, netlist)[0]()
+        return measured(library, [run], reference_delay, folder, netlist)[0]()[0][1]
 
     references = Shared(reference)
     grid = {"clock": clock_runs(library, cell, corner), "clear": clear_runs(library, cell, corner),
@@ -117,11 +118,9 @@ def plan_flop(library, cell, corner, folder, netlist):
 
 def flop_figures(cell, grid, chains, results, folder):
     found = dict(pair for chain in results[:len(chains)] for pair in chain)
-    results = results[len(chains):]
+    measures = dict(pair for batch in results[len(chains):] for pair in batch)
     write_searches(folder / "searches.txt", found)
-    figures = {}
-    for part, runs in grid.items():
-        figures[part], results = results[:len(runs)], results[len(runs):]
+    figures = {part: [measures[run.name] for run in runs] for part, runs in grid.items()}
 
     timing = {}
     for arc in ("clock", "clear"):

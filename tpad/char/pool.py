@@ -7,26 +7,50 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from tpad.char.decks import execute
+from tpad.char.session import Session, structure
 from tpad.wave import MeasureError
+
+# Runs of one circuit share an ngspice session, at most this many, so
+# that the pool keeps tasks enough to balance across its workers.
+BATCH = 12
 
 
 @dataclass
 class Plan:
-    tasks:   list       # callables, each one ngspice run or a chain of them
+    tasks:   list       # callables, each a batch of ngspice runs or a chain of them
     finish:  object     # results of the tasks, in order, to the cell's figures
     leading: int = 0    # tasks at the head that are long chains, to be started first
 
 
+def batches(runs, netlist, size=BATCH):
+    """Runs grouped by circuit in their order, each group cut into pieces of at most size."""
+    groups = {}
+    for run in runs:
+        groups.setdefault(structure(run, netlist), []).append(run)
+    return [group[start:start + size] for group in groups.values() for start in range(0, len(group), size)]
+
+
+def simulated(runs, folder, netlist, measure=None):
+    """Tasks that each run a batch in one session and give (name, figures) of its runs.
+
+    Without a measure the figures are the waveforms themselves.
+    """
+    def task(batch):
+        found = []
+        with Session(folder, netlist) as session:
+            for run in batch:
+                waves = session.run(run)
+                try:
+                    found.append((run.name, waves if measure is None else measure(run, waves)))
+                except MeasureError as error:
+                    raise MeasureError(f"{run.name}: {error}") from None
+        return found
+    return [lambda batch=batch: task(batch) for batch in batches(runs, netlist)]
+
+
 def measured(library, runs, measure, folder, netlist):
-    """Tasks that run and measure one run each, so that no waveform outlives its figures."""
-    def task(run):
-        waves = execute(run, folder, netlist)
-        try:
-            return measure(library, run, waves)
-        except MeasureError as error:
-            raise MeasureError(f"{run.name}: {error}") from None
-    return [lambda run=run: task(run) for run in runs]
+    """Tasks that run and measure batches of runs, so that no waveform outlives its figures."""
+    return simulated(runs, folder, netlist, lambda run, waves: measure(library, run, waves))
 
 
 def run_tasks(tasks, workers):

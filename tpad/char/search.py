@@ -9,8 +9,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from tpad import wave
-from tpad.char.decks import execute, ramp_time, settle
+from tpad.char.decks import ramp_time, settle
 from tpad.char.flop import flop_output, flop_run, output_level, prepare, related_crossing, released
+from tpad.char.session import Session
 from tpad.wave import MeasureError
 
 # A search that reaches this far from zero has met a cell that cannot
@@ -228,7 +229,7 @@ def probe_name(probe):
     return f"{probe.kind}_{probe.related}_{probe.constrained}_s{probe.side}"
 
 
-def search_task(library, cell, corner, probe, reference, folder, netlist, start=None):
+def search_task(library, cell, corner, probe, reference, session, start=None):
     """A search of one constraint at one grid point and side, one run at a time.
 
     Without a start, a pulse starts from the output's own delay and the
@@ -241,7 +242,7 @@ def search_task(library, cell, corner, probe, reference, folder, netlist, start=
     def works(value):
         name = f"{probe_name(probe)}_{next(count)}"
         run = probe_run(library, cell, corner, probe, value, name)
-        passed, figure = probe_result(library, run, execute(run, folder, netlist), reference)
+        passed, figure = probe_result(library, run, session.run(run), reference)
         figures[value] = figure
         return passed
 
@@ -295,15 +296,16 @@ def predicted(probe, limit, reference, previous_reference):
 
 
 def chain_task(library, cell, corner, chain, references, folder, netlist):
-    """Searches of one chain, each after the first starting from the prediction of the last one's limit."""
+    """Searches of one chain in one session, each after the first starting from the last one's limit."""
     found, start, last = [], None, None
-    for probe in chain:
-        reference = references[reference_of(probe)]
-        if last is not None:
-            start = predicted(probe, found[-1][1][0], reference, last)
-        result = search_task(library, cell, corner, probe, reference, folder, netlist, start)
-        found.append((probe, result))
-        last = reference
+    with Session(folder, netlist) as session:
+        for probe in chain:
+            reference = references[reference_of(probe)]
+            if last is not None:
+                start = predicted(probe, found[-1][1][0], reference, last)
+            result = search_task(library, cell, corner, probe, reference, session, start)
+            found.append((probe, result))
+            last = reference
     return found
 
 
