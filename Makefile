@@ -73,10 +73,11 @@ build/schematic/%.spice: cells/%.cdl
 	mkdir -p build/schematic
 	sed -e 's/^[Mm]/X&/' $< > $@
 
-# each corner's runs use every core that the process may run on
-build/lib/tp_%.lib: $(EXTRACTED) $(wildcard tpad/char/*.py) tpad/cells.toml signoff/tp.toml signoff/tp.limits.toml | setup
-	$(PY) -m tpad.char --config signoff/tp.toml --cells tpad/cells.toml --corner $* \
-	    --netlist 'build/extracted/{cell}.spice' --folder build/char -o $@
+# The corners share one pool of runs on every core that the process may
+# use, so that no core waits for the last runs of a corner.
+$(LIBS) &: $(EXTRACTED) $(wildcard tpad/char/*.py) tpad/cells.toml signoff/tp.toml signoff/tp.limits.toml | setup
+	$(PY) -m tpad.char --config signoff/tp.toml --cells tpad/cells.toml --corner $(CORNERS) \
+	    --netlist 'build/extracted/{cell}.spice' --folder build/char -o 'build/lib/tp_{corner}.lib'
 
 build/verilog/%.v: build/lib/tp_tt.lib tpad/verilog.py tpad/cells.toml | setup
 	$(PY) -m tpad.verilog --cells tpad/cells.toml --liberty $< --folder build/verilog --only $*

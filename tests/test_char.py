@@ -480,3 +480,35 @@ def test_cell_without_pins_that_is_no_filler_fails(tmp_path):
     path.write_text(text.replace('area   = 1.8144', 'area   = 1.8144\nsettle_ns = 1\nsettle_ns_per_pf = 1'))
     with pytest.raises(MeasureError, match="no signal pins and is not a filler"):
         read_cells(path)
+
+
+# ==================================================================
+# Several corners from one pool
+# ==================================================================
+
+def test_two_corners_write_one_library_each(tmp_path, capsys):
+    code = main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "cells.toml"),
+                 "--corner", "tt", "ss", "--netlist", str(CHAR / "{cell}.spice"), "--folder", str(tmp_path / "run"),
+                 "-o", str(tmp_path / "lib" / "test_{corner}.lib")])
+    assert code == 0, capsys.readouterr().err
+    typical, slow = (parse_liberty((tmp_path / "lib" / f"test_{name}.lib").read_text()) for name in ("tt", "ss"))
+    assert float(typical["nom_voltage"]) == 1.2 and float(slow["nom_voltage"]) == 1.08
+
+    # the slow corner's buffer is the slower one
+    delay = lambda library: float(str(library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+                                      .get_groups("cell_rise")[0]["values"][0]).strip('"').split(",")[0])
+    assert delay(slow) > delay(typical)
+
+
+@pytest.mark.parametrize("corners, output, message", [
+    (["tt", "ss"], "test.lib",          "has no {corner}"),
+    (["tt", "tt"], "test_{corner}.lib", "repeat"),
+    (["tt", "hot"], "test_{corner}.lib", r"no corner \[.hot.\]"),
+])
+def test_bad_corner_list_fails(tmp_path, capsys, corners, output, message):
+    code = main(["--config", str(CHAR / "signoff.toml"), "--cells", str(CHAR / "cells.toml"),
+                 "--corner", *corners, "--netlist", str(CHAR / "{cell}.spice"), "--folder", str(tmp_path / "run"),
+                 "-o", str(tmp_path / output)])
+    assert code == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not list(tmp_path.glob("*.lib"))

@@ -100,3 +100,16 @@ def test_run_past_its_time_fails(tmp_path, stand_in):
     with pytest.raises(MeasureError, match="ran past 0.01 s"):
         with Session(tmp_path, BUFFER, timeout=0.01) as session:
             session.run(runs[-1])
+
+
+def test_each_process_leaves_its_processor_time(tmp_path, stand_in):
+    _, cell, corner, runs = stand_in
+    leakage = leakage_runs(cell, corner)
+    with Session(tmp_path, BUFFER) as session:
+        session.run(runs[0])
+        session.run(runs[1])
+        session.run(leakage[0])
+    times = sorted(path.parent.name for path in tmp_path.glob("*/ngspice.time"))
+    assert times == sorted([runs[0].name, leakage[0].name])
+    user, system, elapsed = (float(word) for word in (tmp_path / runs[0].name / "ngspice.time").read_text().split())
+    assert 0 < user + system <= elapsed * 1.5

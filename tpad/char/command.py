@@ -19,18 +19,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise tp cells into one Liberty library per corner.")
     parser.add_argument("--config", required=True, help="signoff configuration that names the corners")
     parser.add_argument("--cells", required=True, help="pins, functions and grids of the cells")
-    parser.add_argument("--corner", required=True)
+    parser.add_argument("--corner", required=True, nargs="+", help="corners, which share one pool of runs")
     parser.add_argument("--netlist", required=True, help="netlist of each cell, with {cell} for its name")
     parser.add_argument("--folder", required=True, help="run folder")
     parser.add_argument("--only", nargs="*", help="cells to characterise, by default all")
-    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("-o", "--output", required=True, help="Liberty file, with {corner} for several corners")
     arguments = parser.parse_args(argv)
 
     try:
         corners = read_corners(arguments.config)
-        if arguments.corner not in corners:
-            raise MeasureError(f"no corner {arguments.corner} in {arguments.config}")
-        corner = corners[arguments.corner]
+        unknown = [name for name in arguments.corner if name not in corners]
+        if unknown:
+            raise MeasureError(f"no corner {unknown} in {arguments.config}")
+        if len(set(arguments.corner)) != len(arguments.corner):
+            raise MeasureError(f"corners {arguments.corner} repeat")
+        if len(arguments.corner) > 1 and "{corner}" not in arguments.output:
+            raise MeasureError(f"{arguments.output} has no {{corner}} for {len(arguments.corner)} corners")
         library, cells = read_cells(arguments.cells)
         names = arguments.only or list(cells)
         unknown = [name for name in names if name not in cells]
@@ -39,24 +43,31 @@ def main(argv=None):
 
         first = next(decks.RUN_COUNT)
         plans = {}
-        for name in names:
-            netlist = Path(arguments.netlist.replace("{cell}", name))
-            if not cells[name].filler and not netlist.is_file():
-                raise MeasureError(f"no netlist {netlist}")
-            folder = Path(arguments.folder) / corner.name / name
-            plans[name] = plan(library, cells[name], corner, folder, netlist)
+        for corner in (corners[name] for name in arguments.corner):
+            for name in names:
+                netlist = Path(arguments.netlist.replace("{cell}", name))
+                if not cells[name].filler and not netlist.is_file():
+                    raise MeasureError(f"no netlist {netlist}")
+                folder = Path(arguments.folder) / corner.name / name
+                plans[(corner.name, name)] = plan(library, cells[name], corner, folder, netlist)
         results = characterise(plans, workers_available())
 
         command = "python -m tpad.char " + " ".join(argv if argv is not None else sys.argv[1:])
-        text = liberty_text(library, corner, [cells[name] for name in names], results, command)
+        texts = {}
+        for corner in (corners[name] for name in arguments.corner):
+            found = {name: results[(corner.name, name)] for name in names}
+            texts[corner.name] = liberty_text(library, corner, [cells[name] for name in names], found, command)
     except MeasureError as error:
         print(f"tpad.char: {error}", file=sys.stderr)
         return 1
 
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".part")
-    partial.write_text(text)
-    partial.replace(output)
-    print(f"tpad.char: wrote {output} from {next(decks.RUN_COUNT) - first - 1} ngspice runs")
+    runs = next(decks.RUN_COUNT) - first - 1
+    for corner, text in texts.items():
+        output = Path(arguments.output.replace("{corner}", corner))
+        output.parent.mkdir(parents=True, exist_ok=True)
+        partial = output.with_suffix(".part")
+        partial.write_text(text)
+        partial.replace(output)
+        print(f"tpad.char: wrote {output}")
+    print(f"tpad.char: {runs} ngspice runs at {', '.join(texts)}")
     return 0

@@ -91,6 +91,8 @@ class Session:
         self.reader = threading.Thread(target=self.read, daemon=True)
         self.reader.start()
         self.key = structure(run, self.netlist)
+        self.first = run.name
+        self.started = time.monotonic()
         # Interactive ngspice reads v(I) as a function of a vector and saves
         # nothing for it, so nodes and branches are saved by their names.
         nodes, sources = saved(run)
@@ -163,12 +165,25 @@ class Session:
             self.process.stdin.close()
         except (BrokenPipeError, OSError, ValueError):
             pass
-        try:
-            self.process.wait(timeout=10)
-        except subprocess.TimeoutExpired:
-            self.process.kill()
-            self.process.wait()
+        self.account(self.process)
         self.reader.join(timeout=10)
         self.log.close()
         self.process = None
         self.key = None
+
+    def account(self, process, grace=10.0):
+        """Reap the process and write its processor time beside its deck, for the profile."""
+        deadline = time.monotonic() + grace
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                pid, status, usage = os.wait4(process.pid, 0)
+                break
+            time.sleep(0.01)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        elapsed = time.monotonic() - self.started
+        (self.folder / self.first / "ngspice.time").write_text(
+            f"{usage.ru_utime:.2f} {usage.ru_stime:.2f} {elapsed:.2f}\n")
