@@ -78,6 +78,21 @@ def test_fall_short_of_20_percent_fails():
         transition(TIME, falling(0.2 * VDD + 1e-3), False, 0.5e-9, LIBRARY, VDD)
 
 
+def windowed(end):
+    """A run whose step limit holds from 0.9 ns to end, of a 3 ns run."""
+    return SimpleNamespace(analysis="tran", stop=3e-9, meta=dict(max_step=1e-12, fine=[(0.9e-9, end)]))
+
+
+@pytest.mark.parametrize("end, passes", [(1.81e-9, True), (1.79e-9, False)])
+def test_edge_must_end_inside_its_fine_window(end, passes):
+    # the rise reaches 80 % at 1.8 ns
+    if passes:
+        transition(TIME, rising(VDD), True, 0.5e-9, LIBRARY, VDD, windowed(end))
+    else:
+        with pytest.raises(MeasureError, match="past the run's fine window"):
+            transition(TIME, rising(VDD), True, 0.5e-9, LIBRARY, VDD, windowed(end))
+
+
 def test_fall_just_past_50_percent_crosses():
     cross = wave.crossing(TIME, falling(0.5 * VDD - 1e-3), 0.5 * VDD, False, 0.5e-9)
     assert cross == pytest.approx(1.5e-9, abs=1e-13)
@@ -193,16 +208,46 @@ def test_capacitance_runs_of_the_xor_are_its_arc_runs():
         f"combinational_{pin}_X_s{side}_0_0" for pin in "AB" for side in (0, 1)]
 
 
-def test_pad_receive_and_transmit_share_their_first_load():
+def test_pad_runs_to_pad_and_to_zn_differ_by_their_step_limit():
     library, cells = read_cells(ROOT / "tpad" / "cells.toml")
     cell, corner = cells["tp_pad_tol25"], Corner("tt", "tt", 1.2, 25.0)
     found = {(arc.source, arc.target): arc for arc in arcs(cell) if arc.kind == "combinational"}
     to_pad = arc_runs(library, cell, corner, found[("I", "PAD")])
     to_zn = arc_runs(library, cell, corner, found[("I", "ZN")])
     unique, serves = shared_runs(to_pad + to_zn, CHAR / "test_buf.spice")
-    assert len(unique) == len(to_pad) + len(to_zn) - 3
-    assert [unique[index].name for index in serves[len(to_pad)::4]] == [
-        f"combinational_I_PAD_s0_{slew}_0" for slew in range(3)]
+    assert len(unique) == len(to_pad) + len(to_zn)
+    assert to_pad[0].stimuli == to_zn[0].stimuli and to_pad[0].loads == to_zn[0].loads
+
+
+def test_runs_that_time_pad_take_its_step_limit():
+    library, cells = read_cells(ROOT / "tpad" / "cells.toml")
+    cell, corner = cells["tp_pad_tol25"], Corner("tt", "tt", 1.2, 25.0)
+    steps = {}
+    for arc in arcs(cell):
+        for run in arc_runs(library, cell, corner, arc):
+            steps.setdefault((arc.target, arc.kind), set()).add(round(run.meta["max_step"] * 1e15))
+    steps["capacitance"] = {round(run.meta["max_step"] * 1e15) for run in capacitance_runs(library, cell, corner)}
+    assert steps[("PAD", "combinational")] == steps[("PAD", "three_state_enable")] == {50000}
+    # a tenth of the ramps of 0.05 ns and 0.3 ns slews, then the library's 20 ps
+    assert steps[("ZN", "combinational")] == {8330, 20000}
+    assert steps[("PAD", "three_state_disable")] == {8330, 20000}
+    assert steps["capacitance"] == {8330, 20000}
+
+
+@pytest.mark.parametrize("pin, text, message", [
+    ("Y", "max_step_ps = 0\n", "above zero"),
+    ("Y", "max_step_ps = -5\n", "above zero"),
+    ("A", "max_step_ps = 50\n", "on an output or inout"),
+    ("Y", "max_step_ps = \"fifty\"\n", "fifty"),
+])
+def test_bad_pin_step_limit_fails(tmp_path, pin, text, message):
+    source = (CHAR / "cells.toml").read_text()
+    old = f"[cell.pins.{pin}]\n"
+    assert old in source
+    path = tmp_path / "cells.toml"
+    path.write_text(source.replace(old, old + text, 1))
+    with pytest.raises(MeasureError, match=message):
+        read_cells(path)
 
 
 def test_runs_one_load_apart_are_not_shared():

@@ -16,7 +16,7 @@ from tpad import spice, verilog, wave
 from tpad.char.cells import read_cells
 from tpad.char.command import main
 from tpad.char.corners import Corner, read_corners
-from tpad.char.decks import START, execute, ramp_time
+from tpad.char.decks import START, execute, pieces, ramp_time
 from tpad.char.flop import (Timeline, clock_runs, flop_states, input_runs, input_sides, measure_edges, prepare,
                             stored_after)
 from tpad.char.pool import measured
@@ -198,6 +198,7 @@ def test_pulse_table_takes_the_worse_side_in_either_order(high, low):
      'constraint_slews_ns = []\n\n[cell.pins.RESET_B]', "CLK has no constraint slews"),
     ('function  = "IQ"',        'function  = "D"',           "needs"),
     ('pushout_pct           = 10', 'pushout_pct           = "ten"', "ten"),
+    ('function  = "IQ"\n',      'function  = "IQ"\nmax_step_ps = 50\n', "without a flip-flop"),
 ])
 def test_garbled_flop_description_fails(tmp_path, old, new, message):
     text = (CHAR / "dff.toml").read_text()
@@ -496,6 +497,21 @@ def test_model_follows_the_ff_group(model, tmp_path):
 # ==================================================================
 # Start of a run
 # ==================================================================
+
+def test_probe_lifts_its_step_limit_only_before_it_is_ready():
+    library, cell = read_flop()
+    corner = read_corners(CHAR / "signoff.toml")["tt"]
+    probe = Probe("setup", 0, 0, 1)
+    run = probe_run(library, cell, corner, probe, 20e-12, "probe")
+    (ready, stop), = run.meta["fine"]
+    assert stop == run.stop
+    found = pieces(run)
+    assert [fine for _, _, fine in found] == [False, True]
+    # every edge of the probe itself lies where the step limit holds
+    first = min(time for points in run.stimuli.values() if isinstance(points, list)
+                for time, _ in points if time > ready - 1e-15)
+    assert found[1][0] == ready <= first
+
 
 def test_start_without_a_move_leaves_room_for_the_slowest_edge():
     library, cell = read_flop()

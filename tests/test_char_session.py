@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -11,7 +12,7 @@ from tpad.char.arcs import arcs
 from tpad.char.cells import read_cells
 from tpad.char.combinational import arc_runs, leakage_runs, measure_arc, measure_leakage
 from tpad.char.corners import read_corners
-from tpad.char.decks import execute
+from tpad.char.decks import Run, analysis_commands, execute, fine_at, pieces
 from tpad.char.pool import batches
 from tpad.char.session import Session, alter_lines, structure
 from tpad.wave import MeasureError
@@ -113,3 +114,63 @@ def test_each_process_leaves_its_processor_time(tmp_path, stand_in):
     assert times == sorted([runs[0].name, leakage[0].name])
     user, system, elapsed = (float(word) for word in (tmp_path / runs[0].name / "ngspice.time").read_text().split())
     assert 0 < user + system <= elapsed * 1.5
+
+
+# ==================================================================
+# Step limit switched between pieces
+# ==================================================================
+
+def timed(windows, stop=10e-9, step=10e-12):
+    return SimpleNamespace(analysis="tran", stop=stop, meta=dict(max_step=step, fine=windows))
+
+
+def test_pieces_alternate_between_windows():
+    assert pieces(timed([(1e-9, 3e-9), (6e-9, 8e-9)])) == [
+        (0.0, 1e-9, False), (1e-9, 3e-9, True), (3e-9, 6e-9, False), (6e-9, 8e-9, True), (8e-9, 10e-9, False)]
+
+
+@pytest.mark.parametrize("windows", [[(6e-9, 8e-9), (1e-9, 3e-9)], [(1e-9, 3e-9), (6e-9, 8e-9)]])
+def test_windows_in_either_order_give_the_same_pieces(windows):
+    assert [fine for _, _, fine in pieces(timed(windows))] == [False, True, False, True, False]
+
+
+@pytest.mark.parametrize("gap, count", [(0.19e-9, 3), (0.21e-9, 5)])
+def test_gap_shorter_than_twenty_steps_stays_fine(gap, count):
+    assert len(pieces(timed([(1e-9, 3e-9), (3e-9 + gap, 8e-9)]))) == count
+
+
+def test_windows_past_the_stop_are_clipped_and_a_short_head_is_fine():
+    assert pieces(timed([(0.1e-9, 4e-9), (9e-9, 12e-9)])) == [(0.0, 4e-9, True), (4e-9, 9e-9, False), (9e-9, 10e-9, True)]
+
+
+@pytest.mark.parametrize("windows, step", [(None, 10e-12), ([(1e-9, 3e-9)], 200e-12)])
+def test_run_without_windows_or_with_a_coarse_limit_is_fine_throughout(windows, step):
+    run = timed(windows or [], step=step)
+    assert pieces(run) == [(0.0, 10e-9, True)]
+    assert fine_at(run, 5e-9)
+    assert analysis_commands(run, "save a")[-1] == f"tran {step * 1e12:.3g}p 10000.0p 0 {step * 1e12:.3g}p"
+
+
+def test_commands_stop_at_each_piece_and_switch_the_limit():
+    commands = analysis_commands(timed([(1e-9, 3e-9)]), "save a")
+    assert commands[:5] == ["delete all", "save a", "stop after 1", "set nostepsizelimit", "tran 10p 10000.0p"]
+    assert commands[5:] == ["delete all", "stop when time > 1000.0p", "set nostepsizelimit", "resume",
+                            "delete all", "stop when time > 3000.0p", "unset nostepsizelimit", "resume",
+                            "delete all", "set nostepsizelimit", "resume"]
+    assert not fine_at(timed([(1e-9, 3e-9)]), 0.5e-9) and fine_at(timed([(1e-9, 3e-9)]), 2e-9)
+
+
+def test_windowed_run_leaves_its_step_limit_between_edges(tmp_path, stand_in):
+    _, _, _, runs = stand_in
+    start, half = runs[0].meta["start"], runs[0].meta["half"]
+    run = Run(runs[0].name, runs[0].cell, runs[0].corner, runs[0].stimuli, runs[0].loads, runs[0].stop,
+              meta={**runs[0].meta, "fine": [(start, start + half / 2), (start + half, start + 1.5 * half)]})
+    assert [fine for _, _, fine in pieces(run)] == [False, True, False, True, False]
+    with Session(tmp_path, BUFFER) as session:
+        waves = session.run(run)
+    time = waves["time"]
+    steps = np.diff(time)
+    fine = np.array([fine_at(run, start) and fine_at(run, end) for start, end in zip(time[:-1], time[1:])])
+    middle = (time[1:] > run.meta["fine"][0][1]) & (time[1:] < run.meta["fine"][1][0])
+    assert steps[fine].max() <= run.meta["max_step"] * 1.001
+    assert steps[middle].max() > 2 * run.meta["max_step"]

@@ -12,6 +12,17 @@ from tpad.wave import MeasureError
 
 TROUBLE = re.compile(r"(?im)^.*(?:error|fatal|timestep too small|aborted|interrupted).*$")
 
+# What ngspice prints when a stop that the deck set is reached
+STOPPED = re.compile(r"(?i)^\s*(?:tran )?simulation interrupted\s*$")
+
+
+def trouble(text, stops=False):
+    """Log lines that report a failure; with stops, those of a planned stop are left out."""
+    found = [line for line in TROUBLE.findall(text)]
+    if stops:
+        found = [line for line in found if not STOPPED.match(line)]
+    return found
+
 
 def kit_path(*parts):
     """A file or folder of the kit, under $PDK_ROOT/ihp-sg13g2."""
@@ -28,11 +39,12 @@ def kit_spiceinit():
     return kit_path("libs.tech", "ngspice", ".spiceinit")
 
 
-def run_deck(folder, deck, timeout):
+def run_deck(folder, deck, timeout, stops=False):
     """ngspice in batch on folder/deck, with the kit's .spiceinit beside it.
 
     A non-zero exit, or a log line that reports an error, a fatal stop or a
-    time step too small, fails the run.
+    time step too small, fails the run. A deck that sets stops of its own
+    passes stops, so that reaching them is not taken for a failure.
     """
     folder = Path(folder)
     if not (folder / deck).is_file():
@@ -53,8 +65,8 @@ def run_deck(folder, deck, timeout):
         raise MeasureError(f"{deck}: ngspice ran past {timeout} s") from None
 
     text = log.read_text(errors="replace") if log.is_file() else ""
-    trouble = TROUBLE.findall(text)
-    if result.returncode != 0 or trouble:
-        first = trouble[0] if trouble else f"exit {result.returncode}"
+    found = trouble(text, stops)
+    if result.returncode != 0 or found:
+        first = found[0] if found else f"exit {result.returncode}"
         raise MeasureError(f"{deck}: ngspice failed ({first.strip()})")
     return text

@@ -34,6 +34,7 @@ class Pin:
     loads:       list = field(default_factory=list)
     is_pad:      bool = False
     constraint_slews: list = field(default_factory=list)
+    max_step:    float = None
 
 
 @dataclass(frozen=True)
@@ -105,7 +106,8 @@ def read_cells(path):
                                  [float(value) * 1e-9 for value in pin.get("slews_ns", [])],
                                  [float(value) * 1e-12 for value in pin.get("loads_pf", [])],
                                  bool(pin.get("is_pad", False)),
-                                 [float(value) * 1e-9 for value in pin.get("constraint_slews_ns", [])])
+                                 [float(value) * 1e-9 for value in pin.get("constraint_slews_ns", [])],
+                                 optional(pin, "max_step_ps", 1e-12))
             flop = read_flop(entry["ff"]) if "ff" in entry else None
             filler = bool(entry.get("filler", False))
             if filler:
@@ -139,6 +141,9 @@ def check_cell(cell):
             raise MeasureError(f"{cell.name}/{pin.name} has no slews")
         if pin.direction != "input" and not pin.loads:
             raise MeasureError(f"{cell.name}/{pin.name} has no loads")
+        if pin.max_step is not None and (pin.direction == "input" or cell.flop or pin.max_step <= 0):
+            raise MeasureError(f"{cell.name}/{pin.name}: max_step_ps must lie above zero, "
+                               "on an output or inout of a cell without a flip-flop")
         for grid in (pin.slews, pin.loads, pin.constraint_slews):
             if sorted(grid) != grid or any(value <= 0 for value in grid):
                 raise MeasureError(f"{cell.name}/{pin.name}: grids must rise from above zero")

@@ -43,8 +43,18 @@ def load_of_inouts(cell, state, target):
             if pin.direction == "inout" and pin.name not in state and pin.name != target}
 
 
+def step_limit(library, pin, ramp):
+    """A run's step limit: the timed pin's own, or the library's and a tenth of the input ramp."""
+    return pin.max_step if pin.max_step else min(library.max_step, ramp / 10)
+
+
 def disable_runs(library, cell, corner, arc):
-    """One run for each side and slew, with the output held near its driven rail."""
+    """One run for each side and slew, with the output held near its driven rail.
+
+    The figure is the current into the source that holds the pin, which
+    no truncation error follows, so these runs keep the library's limit
+    whatever the pin's own.
+    """
     runs = []
     source = cell.pins[arc.source]
     for side_index, side in enumerate(arc.sides):
@@ -94,8 +104,7 @@ def arc_runs(library, cell, corner, arc):
                 name = f"{arc.kind}_{arc.source}_{arc.target}_s{side_index}_{slew_index}_{load_index}"
                 runs.append(Run(name, cell, corner, stimuli, loads, stop, initial,
                                 meta=dict(arc=arc, side=side, slew=slew_index, load=load_index, start=start,
-                                          half=half, ramp=ramp,
-                                          max_step=min(library.max_step, ramp / 10))))
+                                          half=half, ramp=ramp, max_step=step_limit(library, target, ramp))))
     return runs
 
 
@@ -156,7 +165,7 @@ def measure_arc(library, run, waves):
     for at, rising in edges:
         end = at + half
         settled_end(time, out, vdd if rising else 0.0, end, vdd, arc.target)
-        cross, slew = transition(time, out, rising, at, library, vdd)
+        cross, slew = transition(time, out, rising, at, library, vdd, run)
         delay = cross - (at + input_pct * ramp)
         if delay <= 0:
             raise MeasureError(f"{run.name}: {arc.target} crosses before {arc.source}")

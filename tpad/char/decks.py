@@ -83,24 +83,93 @@ def circuit_lines(run, header, netlist, every_pwl=False):
     return lines + [f".option klu reltol=1e-4 trtol=1{method}"]
 
 
+# Pieces of a run between its fine windows shorter than this many steps
+# keep the fine limit, because a switch costs a breakpoint of its own.
+SHORTEST_COARSE = 20
+
+
+def pieces(run):
+    """(start, end, fine) pieces of a transient run, in order.
+
+    Inside its fine windows a run keeps its step limit. Outside them it
+    takes ngspice's own, a fiftieth of the run, where the cell only
+    settles and the truncation error still sets the step. A run without
+    windows, or one whose limit is no finer than ngspice's, is fine
+    throughout.
+    """
+    step, stop = run.meta["max_step"], run.stop
+    windows = sorted(run.meta.get("fine", []))
+    if not windows or step >= stop / 50:
+        return [(0.0, stop, True)]
+    merged = []
+    for start, end in windows:
+        start, end = max(start, 0.0), min(end, stop)
+        if end <= start:
+            continue
+        if merged and start - merged[-1][1] < SHORTEST_COARSE * step:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    if merged and merged[0][0] < SHORTEST_COARSE * step:
+        merged[0][0] = 0.0
+    if merged and stop - merged[-1][1] < SHORTEST_COARSE * step:
+        merged[-1][1] = stop
+    found, at = [], 0.0
+    for start, end in merged:
+        if start > at:
+            found.append((at, start, False))
+        found.append((start, end, True))
+        at = end
+    if at < stop:
+        found.append((at, stop, False))
+    return found
+
+
+def fine_at(run, time):
+    """Whether the run's step limit holds at time."""
+    if run.analysis != "tran":
+        return True
+    return any(start <= time <= end for start, end, fine in pieces(run) if fine)
+
+
+def analysis_commands(run, save):
+    """ngspice commands of the run's analysis, with the step limit switched between its pieces.
+
+    ngspice reads its step limit again at each resume, from the tran
+    line when nostepsizelimit is unset and as a fiftieth of the run when
+    it is set, so a stop at each piece's end switches the limit. A stop
+    at a time before that of the last analysis is refused, so the first
+    one stops after a single step.
+    """
+    if run.analysis != "tran":
+        return ["delete all", save, "dc vdummy 0 1 1"]
+    step, stop = run.meta["max_step"] * 1e12, run.stop * 1e12
+    found = pieces(run)
+    if len(found) == 1:
+        return ["delete all", save, f"tran {step:.3g}p {stop:.1f}p 0 {step:.3g}p"]
+    limit = lambda fine: "unset nostepsizelimit" if fine else "set nostepsizelimit"
+    commands = ["delete all", save, "stop after 1", limit(found[0][2]), f"tran {step:.3g}p {stop:.1f}p"]
+    for index, (_, end, fine) in enumerate(found):
+        commands.append("delete all")
+        if index + 1 < len(found):
+            commands.append(f"stop when time > {end * 1e12:.1f}p")
+        commands += [limit(fine), "resume"]
+    return commands
+
+
 def deck_text(run, header, netlist):
     lines = circuit_lines(run, header, netlist)
     saves = [f"v({pin})" for pin in run.cell.pins] + ["i(VSUPPLY)"] + [f"i(VPIN_{pin})" for pin in run.stimuli]
     if "hold" in run.meta:
         saves.append("i(VHOLD)")
-    if run.analysis == "tran":
-        step = run.meta["max_step"]
-        analysis = f"tran {step * 1e12:.3g}p {run.stop * 1e12:.1f}p 0 {step * 1e12:.3g}p"
-    else:
-        analysis = "dc VDUMMY 0 1 1"
+    if run.analysis != "tran":
         lines.insert(-1, "VDUMMY DUMMY 0 0")
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save {' '.join(saves)}",
-        analysis,
+        *analysis_commands(run, f"save {' '.join(saves)}"),
         f"write {run.name}.raw {' '.join(saves)}",
         ".endc",
         ".end",
@@ -121,7 +190,7 @@ def execute(run, folder, netlist):
     raw = folder / f"{run.name}.raw"
     raw.unlink(missing_ok=True)
     (folder / f"{run.name}.cir").write_text(deck_text(run, header.name, Path(netlist).resolve()))
-    spice.run_deck(folder, f"{run.name}.cir", TIMEOUT)
+    spice.run_deck(folder, f"{run.name}.cir", TIMEOUT, stops=run.analysis == "tran" and len(pieces(run)) > 1)
     return wave.read_raw(raw)
 
 

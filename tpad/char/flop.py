@@ -154,8 +154,8 @@ def clock_runs(library, cell, corner):
             line.move(flop.clock, at + 3 * half, slew)
             edges = [(at, flop.clock, True, output_level(cell, 1) > output_level(cell, 0)),
                      (at + 3 * half, flop.clock, True, output_level(cell, 0) > output_level(cell, 1))]
-            runs.append(flop_run(f"clock_{slew_index}_{load_index}", library, cell, corner, line, load,
-                                 at + 4 * half - ramp + 1e-10, [ramp],
+            stop = at + 4 * half - ramp + 1e-10
+            runs.append(flop_run(f"clock_{slew_index}_{load_index}", library, cell, corner, line, load, stop, [ramp],
                                  dict(slew=slew_index, load=load_index, arc="clock", side=0, edges=edges,
                                       ramp=ramp, half=half)))
     return runs
@@ -179,8 +179,9 @@ def clear_runs(library, cell, corner):
                 line, at = prepare(library, cell, corner, 1, {**side, flop.clear: released(flop)}, load)
                 line.move(flop.clear, at, slew)
                 edges = [(at, flop.clear, bool(flop.clear_level), output_level(cell, 0) > output_level(cell, 1))]
+                stop = at + half - ramp + 1e-10
                 runs.append(flop_run(f"clear_s{side_index}_{slew_index}_{load_index}", library, cell, corner, line,
-                                     load, at + half - ramp + 1e-10, [ramp],
+                                     load, stop, [ramp],
                                      dict(slew=slew_index, load=load_index, arc="clear", side=side_index,
                                           edges=edges, ramp=ramp, half=half)))
     return runs
@@ -216,8 +217,9 @@ def input_runs(library, cell, corner):
                 line, at = prepare(library, cell, corner, stored, levels, output.loads[0])
                 line.move(name, at, slew)
                 line.move(name, at + half, slew)
+                stop = at + 2 * half - ramp + 1e-10
                 runs.append(flop_run(f"input_{name}_s{side_index}_{slew_index}", library, cell, corner, line,
-                                     output.loads[0], at + 2 * half - ramp + 1e-10, [ramp],
+                                     output.loads[0], stop, [ramp],
                                      dict(pin=name, arc=f"input {name}", slew=slew_index, load=0, side=side_index,
                                           start=at - ramp, half=half, level=output_level(cell, stored))))
     return runs
@@ -284,7 +286,7 @@ def measure_edges(library, run, waves):
         related = related_crossing(library, run, waves, pin, pin_rising, at, meta["ramp"])
         settled_end(time, output, 0.0 if rising else vdd, start, vdd, meta["output"])
         settled_end(time, output, vdd if rising else 0.0, end, vdd, meta["output"])
-        cross, slew = transition(time, output, rising, related, library, vdd)
+        cross, slew = transition(time, output, rising, related, library, vdd, run)
         delay = cross - related
         if delay <= 0:
             raise MeasureError(f"{meta['output']} crosses before {pin}")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 from tpad import wave
+from tpad.char.decks import fine_at
 from tpad.wave import MeasureError
 
 
@@ -32,13 +33,18 @@ def settled_end(time, values, level, end, vdd, name):
         raise MeasureError(f"{name} ends at {value:.4g} V, short of {level:.4g} V")
 
 
-def transition(time, values, rising, after, library, vdd):
-    """Delay-table figures of one output edge: the 50 % time and the slew between thresholds."""
+def transition(time, values, rising, after, library, vdd, run=None):
+    """Delay-table figures of one output edge: the 50 % time and the slew between thresholds.
+
+    With a run, the edge must end where the run's step limit holds.
+    """
     _, middle, low, high = thresholds(library, vdd)
     first, second = (low, high) if rising else (high, low)
     cross = wave.crossing(time, values, middle, rising, after)
     begin = wave.crossing(time, values, first, rising, after)
     end = wave.crossing(time, values, second, rising, begin)
+    if run is not None and not fine_at(run, max(cross, end)):
+        raise MeasureError(f"the output still moves at {max(cross, end) * 1e9:.4g} ns, past the run's fine window")
     return cross, end - begin
 
 

@@ -61,7 +61,12 @@ def figures_of(library, cell, cell_arcs, timing_runs, cap_runs, leak_runs, by_na
         runs = [run for run in timing_runs if run.meta["arc"] == arc]
         disable = arc.kind == "three_state_disable"
         measure = measure_disable if disable else measure_arc
-        figures = [measure(library, run, by_name[run.name]) for run in runs]
+        figures = []
+        for run in runs:
+            try:
+                figures.append(measure(library, run, by_name[run.name]))
+            except MeasureError as error:
+                raise MeasureError(f"{cell.name} {run.name}: {error}") from None
         keys = ("delay", "slew") if disable else ("delay", "slew", "energy")
         tables = {}
         for kind in ("rise", "fall"):

@@ -121,7 +121,7 @@ def probe_run(library, cell, corner, probe, value, name):
     stop = last + max(ramps) + settle(cell, max(ramps), load)
     return flop_run(name, library, cell, corner, line, load, stop, ramps + [10 * PROBE_STEP],
                     dict(probe=probe, check=check, related_pin=related.name, edge_at=edge_at, rising=rising,
-                         ramp=ramps[0], level=output_level(cell, stored)))
+                         ramp=ramps[0], level=output_level(cell, stored), fine=[(ready, stop)]))
 
 
 def probe_result(library, run, waves, reference=None):

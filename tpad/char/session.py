@@ -12,7 +12,7 @@ from pathlib import Path
 
 from tpad import spice, wave
 from tpad.char.corners import header_text
-from tpad.char.decks import RUN_COUNT, TIMEOUT, circuit_lines, deck_text, pwl_values
+from tpad.char.decks import RUN_COUNT, TIMEOUT, analysis_commands, circuit_lines, deck_text, pwl_values
 from tpad.wave import MeasureError
 
 
@@ -29,13 +29,6 @@ def alter_lines(run):
     if "hold" in run.meta:
         lines.append(f"alter vhold = {run.meta['hold'][1]:.6g}")
     return lines
-
-
-def analysis_line(run):
-    if run.analysis == "tran":
-        step = run.meta["max_step"]
-        return f"tran {step * 1e12:.3g}p {run.stop * 1e12:.1f}p 0 {step * 1e12:.3g}p"
-    return "dc vdummy 0 1 1"
 
 
 def saved(run):
@@ -96,15 +89,15 @@ class Session:
         # Interactive ngspice reads v(I) as a function of a vector and saves
         # nothing for it, so nodes and branches are saved by their names.
         nodes, sources = saved(run)
-        save = "save " + " ".join(nodes + [f"{source}#branch" for source in sources])
-        self.send(["set num_threads=1", "set filetype=binary", "set noaskquit", save])
+        self.save = "save " + " ".join(nodes + [f"{source}#branch" for source in sources])
+        self.send(["set num_threads=1", "set filetype=binary", "set noaskquit"])
 
     def read(self):
         for line in self.process.stdout:
             self.lines.put(line)
         self.lines.put(None)
 
-    def send(self, commands):
+    def send(self, commands, stops=False):
         self.count += 1
         marker = f"@@done {self.count}"
         try:
@@ -121,17 +114,16 @@ class Session:
                 self.close()
                 raise MeasureError(f"ngspice ran past {self.timeout} s") from None
             if line is None:
-                trouble = spice.TROUBLE.findall("".join(output))
-                raise MeasureError(f"ngspice stopped ({trouble[0].strip() if trouble else 'no error printed'})")
+                found = spice.trouble("".join(output))
+                raise MeasureError(f"ngspice stopped ({found[0].strip() if found else 'no error printed'})")
             self.log.write(line)
             if line.strip() == marker:
                 break
             output.append(line)
-        text = "".join(output)
-        trouble = spice.TROUBLE.findall(text)
-        if trouble:
-            raise MeasureError(f"ngspice failed ({trouble[0].strip()})")
-        return text
+        found = spice.trouble("".join(output), stops)
+        if found:
+            raise MeasureError(f"ngspice failed ({found[0].strip()})")
+        return "".join(output)
 
     def run(self, run):
         """Waveforms of run, from this session's process or a new one."""
@@ -145,7 +137,9 @@ class Session:
         raw = folder / f"{run.name}.raw"
         raw.unlink(missing_ok=True)
         try:
-            self.send(alter_lines(run) + [analysis_line(run), f"write {raw.resolve()}", "destroy all"])
+            commands = analysis_commands(run, self.save)
+            self.send(alter_lines(run) + commands + [f"write {raw.resolve()}", "destroy all"],
+                      stops="resume" in commands)
         except MeasureError as error:
             raise MeasureError(f"{run.name}: {error}") from None
         waves = wave.read_raw(raw)
