@@ -65,6 +65,7 @@ class Cell:
     pins:          dict
     flop:          Flop = None
     filler:        bool = False
+    merge_fingers: bool = False
 
 
 def optional(entry, key, scale):
@@ -116,7 +117,7 @@ def read_cells(path):
                 settle = (float(entry["settle_ns"]) * 1e-9, float(entry["settle_ns_per_pf"]) * 1e-9)
             cell = Cell(entry["name"], entry["ports"].split(), entry["power"], entry["ground"],
                         list(entry.get("open", [])), float(entry["area"]), bool(entry.get("pad", False)),
-                        *settle, pins, flop, filler)
+                        *settle, pins, flop, filler, entry.get("merge_fingers", False))
             check_cell(cell)
             if flop:
                 check_flop(library, cell)
@@ -132,6 +133,8 @@ def check_cell(cell):
         raise MeasureError(f"{cell.name}: ports {cell.ports} and pins {sorted(named)} differ")
     if cell.filler and (cell.pins or cell.flop or cell.pad):
         raise MeasureError(f"{cell.name}: a filler has supplies alone")
+    if not isinstance(cell.merge_fingers, bool) or (cell.merge_fingers and cell.filler):
+        raise MeasureError(f"{cell.name}: merge_fingers is true or false, and a filler has no fingers")
     if not cell.filler and not cell.pins:
         raise MeasureError(f"{cell.name} has no signal pins and is not a filler")
     for pin in cell.pins.values():

@@ -9,6 +9,7 @@ from pathlib import Path
 from tpad.char import decks
 from tpad.char.cells import read_cells
 from tpad.char.corners import read_corners
+from tpad.char.fingers import merged_netlist
 from tpad.char.liberty import liberty_text
 from tpad.char.plan import plan
 from tpad.char.pool import characterise, workers_available
@@ -41,15 +42,23 @@ def main(argv=None):
         if unknown:
             raise MeasureError(f"no cell {unknown} in {arguments.cells}")
 
+        # every corner simulates one merged copy of the netlist of a cell that asks for it
+        netlists = {}
+        for name in names:
+            netlist = Path(arguments.netlist.replace("{cell}", name))
+            if cells[name].filler:
+                continue
+            if not netlist.is_file():
+                raise MeasureError(f"no netlist {netlist}")
+            netlists[name] = merged_netlist(netlist, Path(arguments.folder) / "netlists") \
+                if cells[name].merge_fingers else netlist
+
         first = next(decks.RUN_COUNT)
         plans = {}
         for corner in (corners[name] for name in arguments.corner):
             for name in names:
-                netlist = Path(arguments.netlist.replace("{cell}", name))
-                if not cells[name].filler and not netlist.is_file():
-                    raise MeasureError(f"no netlist {netlist}")
                 folder = Path(arguments.folder) / corner.name / name
-                plans[(corner.name, name)] = plan(library, cells[name], corner, folder, netlist)
+                plans[(corner.name, name)] = plan(library, cells[name], corner, folder, netlists.get(name))
         results = characterise(plans, workers_available())
 
         command = "python -m tpad.char " + " ".join(argv if argv is not None else sys.argv[1:])
