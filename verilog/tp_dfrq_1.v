@@ -31,7 +31,7 @@ module tp_dfrq_1 (D, CLK, RESET_B, Q, VDD, VSS);
         $recrem(posedge RESET_B, posedge CLK, -0.046, 0.085);
         $width(posedge CLK, 0.158755);
         $width(negedge CLK, 0.122566);
-        $width(negedge RESET_B, 0.200333);
+        $width(negedge RESET_B, 0.200356);
     endspecify
 endmodule
 `endcelldefine

@@ -20,8 +20,8 @@ module tp_pad_tol25 (PAD, I, EN, ZN, VDD, VSS, IOVDD, IOVSS);
     assign ZN    = !PAD;
 
     specify
-        (I => PAD) = (0.497, 0.431);
-        (EN => PAD) = (0.722, 0.434);
+        (I => PAD) = (0.496, 0.431);
+        (EN => PAD) = (0.722, 0.433);
         (I => ZN) = (0.887, 1.078);
         (PAD => ZN) = (0.913, 0.747);
     endspecify
