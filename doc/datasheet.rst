@@ -476,16 +476,18 @@ simulated again there. A hand-written deck (``tests/test_char_hand.py``)
 checks five of them at tt against the typical library. It gives 0.747 ns
 from PAD rising (1.0 ns slew) to ZN falling with 0.3 pF, against 0.747
 ns in the table, 0.894 ns from EN falling (0.3 ns) to PAD rising into 12
-pF, against 0.894 ns, 0.709 ns from EN rising (0.3 ns) until the 8.8 mA
+pF, against 0.893 ns, 0.709 ns from EN rising (0.3 ns) until the 8.8 mA
 that the cell drives into PAD held at 1.08 V falls to a tenth, against
 0.709 ns, with that current falling from 80 % to 20 % in 70 ps, against
-71 ps, and 0.659 pF of charge over swing into PAD with EN high, against
-0.647 pF for a rising PAD. The EN capacitance and the energy of ZN from
+70 ps, and 0.659 pF of charge over swing into PAD with EN high, against
+0.647 pF for a rising PAD. The table figures are those of the libraries
+of README section 5.1 (2026-12-21). The EN capacitance and the energy of ZN from
 PAD are not compared with a second simulation.
 
-Characterising both cells takes 91 ngspice runs a cell and corner. The
-three corners took 785 s under ``taskset -c 0,1`` (288 s at tt, 254 s
-at ss and 243 s at ff, 2026-12-20).
+Characterising both cells takes 90 ngspice runs a cell and corner. In
+the run of README section 5.1 (commit 8f72c72, 2026-12-21, two cores)
+their ngspice processes took 318 s at tt, 304 s at ss and 314 s at ff,
+with the tolerant pad's parallel fingers merged.
 
 13 PRBS-7 Slice
 ===============
@@ -647,17 +649,17 @@ a pad's I pin. The flip-flop's constraints are searched at two slews of
 each pin (CLK 0.02 and 0.1 ns, D and RESET_B 0.02 and 0.4 ns), as
 README section 5 describes. The constraints at slews of 0.02 ns on both
 pins are listed below, in ps, from the libraries of ``make lib`` of
-2026-12-20.
+2026-12-21 (README section 5.1).
 
 =====================================  ==========  ==========  ==========
 tp_dfrq_1                              tt          ss          ff
 =====================================  ==========  ==========  ==========
 setup, D rising / falling              -5 / 22     -7 / 40     -4 / 14
-hold, D rising / falling               48 / 0      82 / -3     34 / 1
+hold, D rising / falling               48 / 0      82 / -3     34 / 0.5
 recovery of RESET_B                    -46         -76         -30
 removal of RESET_B                     85          146         53
 CLK high / low, least width            157 / 123   257 / 195   101 / 77
-RESET_B low, least width               200         313         128
+RESET_B low, least width               200         313         129
 =====================================  ==========  ==========  ==========
 
 The comparison with the kit's cells below was written by ``make

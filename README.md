@@ -62,7 +62,28 @@ Note that the transistor cells of ihp-gdsfactory are limited to 10 um of total w
 
 ## 5 Characterisation
 
-`tpad.char` writes one Liberty library per corner (`lib/tp_tt.lib`, `lib/tp_ss.lib`, `lib/tp_ff.lib`) from ngspice runs on the netlists of `signoff extract`. Pins, functions, grids and settling times are given in `tpad/cells.toml`. The arcs and their side states follow from the functions, and each table holds the slowest side state at every grid point. Each run is one single-threaded ngspice process in its own folder under `build/char`. The runs of every cell of a corner share one pool with a worker for each core that the process may use, and the flip-flop's search chains, the longest tasks, are started first. A run starts from the operating point of its first levels, and its first edge follows 0.2 ns later. Runs whose decks are the same are simulated once: a capacitance run that is also an arc run at the first slew and load, and the pad's runs from I to PAD and to ZN at PAD's first load. The settling time of a run is set by the most heavily loaded pin that the cell drives. `tpad.verilog` writes each cell's Verilog model from the typical Liberty, with each specify delay the table entry at the middle slew and the middle load. The generated files say so in their first lines.
+`tpad.char` writes one Liberty library per corner (`lib/tp_tt.lib`, `lib/tp_ss.lib`, `lib/tp_ff.lib`) from ngspice runs on the netlists of `signoff extract`. Pins, functions, grids and settling times are given in `tpad/cells.toml`. The arcs and their side states follow from the functions, and each table holds the slowest side state at every grid point. `make lib` and CI characterise the three corners in one process, whose runs share one pool with a worker for each core that the process may use, and the flip-flop's search chains, the longest tasks, are started first. A run starts from the operating point of its first levels, and its first edge follows 0.2 ns later. Runs whose decks are the same are simulated once, such as a capacitance run that is also an arc run at the first slew and load. The settling time of a run is set by the most heavily loaded pin that the cell drives. `tpad.verilog` writes each cell's Verilog model from the typical Liberty, with each specify delay the table entry at the middle slew and the middle load. The generated files say so in their first lines.
+
+The package is split by task, as listed below.
+
+| Module | Content |
+|---|---|
+| `corners` | corners of the sign-off configuration and the model header of a corner |
+| `cells`, `arcs` | cell descriptions, functions, arcs and side states |
+| `decks` | runs, their decks and step limits |
+| `session` | interactive ngspice processes that run many decks of one circuit |
+| `measure`, `combinational` | edge, energy and settling figures, and the runs of combinational and three-state arcs |
+| `flop`, `search` | the flip-flop's timeline, runs and figures, and its constraint searches |
+| `plan`, `pool` | the tasks and figures of one cell at one corner, and the pool that runs them |
+| `fingers` | parallel fingers merged for simulation |
+| `liberty`, `command` | Liberty text and the command line |
+| `profile` | runs and processor time by cell and corner |
+
+The runs of one circuit (one cell and corner with the same driven pins and loads) share an interactive ngspice process, which reads the kit's models and sets up the extracted devices once and alters the sources and loads before each run. A batch holds at most 12 runs, and each search chain keeps one process. Every run still writes a deck of its own beside its raw file, which reproduces it in batch mode, and each process writes its processor time (`ngspice.time`) into the folder of its first run.
+
+A run's step limit is the smaller of the library's 20 ps and a tenth of its input ramp. The runs that time PAD hold 50 ps instead (`max_step_ps` of the pin). The truncation error still cuts the step through PAD's edges, and ngspice cuts it at each corner of a ramp. The runs that time ZN, the disable runs and the capacitance runs keep the library's rule, because at 50 ps the ZN energy from I at 30 pF and ss moved by 2.7 %. ngspice reads its step limit again at each resume, as the step of the `tran` line while `nostepsizelimit` is unset and as a fiftieth of the run while it is set. A constraint probe therefore runs with the limit lifted while the flip-flop is cleared and stores its start level, stops where the probe is ready, and resumes under its own limit. A measured edge that ends where the limit is lifted fails the run.
+
+The tolerant pad's 199 extracted fingers form 62 sets that share their nets, size and junction areas. Each set is simulated as one transistor with `m` set to its count, which the kit's PSP model takes as an exact multiplier (`merge_fingers` in `tpad/cells.toml`). The merged copy is written to `build/char/netlists`. `tp_pad_conv` is simulated as extracted, because merging its 161 fingers into 32 moved one entry by 1.2 %, its ZN energy from I at 30 pF and ss, which is a remainder of 0.18 pJ after the load's 35 pJ.
 
 A flip-flop is described by an `ff` block in `tpad/cells.toml` (its state names, `clocked_on`, `next_state` and `clear`), and its output's function names the state. Every run starts from the operating point with the clear asserted, stores the level that the run needs with a clock edge, and then moves the inputs one at a time, so that each run starts from a known state. The clock to Q arc (`rising_edge`) and the clear to Q arc (`clear`) are timed as above, the clear's tables holding the slowest level of the clock and the data. Leakage is taken in each of the twelve states of the inputs and the stored level, after the state has been held for 10 us under Gear integration, because the nodes between series devices settle by leakage alone. Each input's own energy is taken while the state holds, and the clock's carries a `when` that excludes the edges that change Q, whose energy is Q's.
 
@@ -79,18 +100,48 @@ Constraints are found by a search on the inputs' `constraint_slews_ns`, with the
 
 Negative times are written as they are found. A pulse shorter than its ramp turns back before the rail, as a short pulse on a net does. `make build/schematic/CELL.spice` writes each schematic as ngspice reads it, for runs before a layout exists.
 
-The runs and processor time of each cell at tt are listed below. Each figure is from `tpad.char --only CELL` on the extracted netlist under `taskset -c 6,7`, as the user and system time that `/usr/bin/time` reports, while other jobs shared the two cores (2026-12-21).
+### 5.1 Processor time
 
-| Cell | Runs at tt | Processor time at tt (s) |
-|---|---|---|
-| `tp_dfrq_1` | 376 | 539 |
-| `tp_pad_tol25` | 87 | 535 |
-| `tp_pad_conv` | 87 | 423 |
-| `tp_mux2_1` | 86 | 72 |
-| `tp_xor2_1` | 52 | 44 |
-| `tp_inv_1` | 14 | 14 |
+The characteriser was run twice side by side on the same machine on 2026-12-21, each on two cores of its own and with an empty run folder. The run before is commit 962e9d4, which ran each corner in a process of its own, one ngspice process a run, under `taskset -c 0,1`. Its ngspice processes were timed by GNU `time` through a wrapper placed first on `PATH`. The run after is commit 8f72c72, with the three corners in one process under `taskset -c 2,3`, whose sessions write their own times. Both are summed by `python -m tpad.char.profile build/char`. Processor time is the user and system time of the ngspice processes, in seconds. The runs and processor time of each cell and corner are listed below.
 
-All cells in one process take 711 runs and 1542 s at ss, and 697 runs and 1589 s at ff, measured in the same way.
+Each entry gives the figure before and after.
+
+| Cell | Runs at tt | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|---|
+| `tp_pad_tol25` | 87 / 90 | 427 / 96 | 401 / 97 | 492 / 106 |
+| `tp_pad_conv` | 87 / 90 | 295 / 222 | 298 / 207 | 323 / 208 |
+| `tp_dfrq_1` | 376 / 376 | 452 / 225 | 461 / 230 | 454 / 227 |
+| `tp_mux2_1` | 86 / 86 | 47 / 21 | 56 / 23 | 66 / 29 |
+| `tp_xor2_1` | 52 / 52 | 31 / 12 | 32 / 15 | 37 / 15 |
+| `tp_clkbuf_4` | 14 / 14 | 7 / 3 | 6 / 3 | 10 / 4 |
+| `tp_inv_1` | 14 / 14 | 6 / 1 | 5 / 1 | 6 / 2 |
+| all cells | 716 / 722 | 1264 / 580 | 1260 / 575 | 1388 / 591 |
+
+With its Python, the characteriser took 3979 s of processor time before and 1770 s after, 0.445 of the time before, as GNU `time` reports the two commands. The wall time on the two cores fell from 2061 s, for the three corners one after another, to 917 s. The characteriser before the speed changes took 4029 s on six cores earlier that day, so the figure moves by tens of percent with the load on the machine, and only a pair run side by side compares.
+
+A pad run and a flip-flop search spend their time as listed below, from ngspice's `rusage all` on one deck of each, run alone on one core of the same machine. The pad run is `combinational_I_PAD_s0_0_0` at tt, whose I edge takes 83 ps. The search trial is `clock_low_0_0_s0_3` at tt, the fourth trial of a CLK low pulse.
+
+| Figure | Pad run before | Pad run after | Search trial before | Search trial after |
+|---|---|---|---|---|
+| circuit equations | 632 | 221 | 102 | 102 |
+| time points accepted and rejected | 888 + 54 | 407 + 121 | 1844 + 2 | 735 + 37 |
+| Newton iterations | 2626 | 1650 | 4339 | 1955 |
+| reading models and setting up devices (s) | 1.32 | 0.70, once a session | 0.45 | 0.43, once a chain |
+| analysis (s) | 5.76 | 1.29 | 1.49 | 0.50 |
+| of which device evaluation (s) | 5.23 | 1.16 | 1.31 | 0.44 |
+
+Before, reading the models and setting up the devices cost every run about a second for a pad and 0.45 s for the flip-flop. After, a process pays it once for a batch of up to 12 runs or for a search chain of about 14 trials. The pad's device evaluation falls with its merged fingers and PAD's step limit, and a probe's with its lifted limit before the probe is ready.
+
+The Liberty files after were compared with those before by `python -m tpad.libdiff`, which fails when an entry moves by more than 1 % of its old value or its floor (1 ps for delay, slew and constraint, 0.1 fF for capacitance, none for energy and leakage). Every one of the 1309 entries of each corner passed. The largest move of each kind, as a share of what it may move, is listed below.
+
+| Kind | Share of the bound | Where | Before | After |
+|---|---|---|---|---|
+| delay | 0.15 | `tp_pad_tol25` EN to PAD disable, rise, 1.2 ns, ss | 782.7 ps | 783.9 ps |
+| slew | 0.63 | `tp_pad_tol25` EN to PAD disable, rise, 1.2 ns, ff | 23.1 ps | 22.5 ps |
+| constraint | 0.79 | `tp_dfrq_1` RESET_B low width, 0.02 ns, ff | 127.7 ps | 128.7 ps |
+| capacitance | 0.06 | `tp_pad_tol25` EN, tt | 41.54 fF | 41.52 fF |
+| energy | 0.24 | `tp_pad_tol25` PAD rise from I, 0.3 ns, 40 pF, ss | 0.8730 pJ | 0.8751 pJ |
+| leakage | 0.007 | `tp_pad_tol25` with EN high and I and PAD low, ss | 115.730 nW | 115.738 nW |
 
 The field's characterisers were tried first. The package index refused `lctime` (HTTP 403) on 2026-12-20, so it could not be installed. CharLib's package description (read on its PyPI page, not installed) names timing characterisation of combinational and sequential cells and says nothing of three-state outputs or inout pins, and its install asks for a PySpice fork from a Git repository rather than a registry. The pad needs three-state enable arcs and an inout pin, so the project writes its own characteriser, and uses liberty-parser for the Liberty text and the Boolean functions.
 
