@@ -6,10 +6,8 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from tpad.compare import read_library
 from tpad.wave import MeasureError
 
 # Tables and attributes whose figures may move, by kind
@@ -62,17 +60,8 @@ class Move:
 # ==================================================================
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no Liberty at {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise MeasureError(f"{path.name} does not parse: {error}") from None
-    units = (text(library["time_unit"]), [str(part).lower() for part in library["capacitive_load_unit"] or []])
-    if units != ("1ns", ["1", "pf"]):
-        raise MeasureError(f"{path.name} has units {units}, not 1ns and 1 pF")
-    return library
+    """A Liberty library in ns and pF, as the kit comparison reads it."""
+    return read_library(path)
 
 
 def text(value):
