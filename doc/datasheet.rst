@@ -726,10 +726,19 @@ but Po2 alone holds PG with the pad, so only the leakage row sees it.
 With Po5's gate on VDD, No3 alone still pulls PG to within 1 mV of VSS.
 The three faults that are not caught stand on the pending list.
 
-The whole of ``.ci/run`` was timed on clean clones under
-``taskset -c 0,1``. With the seven row cells and the routed slice
-(commit 3e9d7b5, 2026-12-21) the build and the tests took 4900 s, which
-passes the CI's limit of 60 minutes and stands in the pending list. Of
+The whole of ``.ci/run`` was timed on clean clones under two cores.
+After the characteriser's sessions, step limits and merged fingers
+(commit 7af5fde, 2026-12-21, ``taskset -c 2,3``) the build and the tests
+took 3465 s, within the CI's limit of 60 minutes, while a four-core run
+of a later commit shared the machine for the first 38 minutes. Of these,
+the characterisation took 19 minutes, the build with the slice's flow 3
+minutes, the tests 321 s and the sign-off about 29 minutes, in which the
+arcs check ran for 1334 s, the spec check for 1295 s, the logic check
+for 1114 s and the planted faults for 425 s, partly at the same time.
+The four-core run (commit 73189ba, ``taskset -c 4-7``) took 2251 s.
+Before the characteriser was reworked, with the seven row cells and the
+routed slice (commit 3e9d7b5, ``taskset -c 0,1``) the build and the tests
+took 4900 s, which passed the CI's limit of 60 minutes. Of
 these, the characterisation of nine cells at three corners took
 39 minutes, ``make`` with the slice's flow about 4 minutes, the tests
 329 s and the sign-off about 33 minutes, in which the arcs check ran for
