@@ -369,7 +369,8 @@ build/extracted/tp_pad_tol25.spice``) unless a row says otherwise.
      - medium
      - No row loses a corner. The 2 Mb/s deck will set its own largest
        time step.
-     - the CI run timed under two cores (pending row ci/timing).
+     - the CI run timed under two cores, 3465 s at commit 7af5fde
+       (datasheet section 16).
    * - S8
      - The rate study starting at the target gives a corner that fails
        200 Mb/s no highest passing rate.
@@ -554,7 +555,8 @@ issue adds.
      - high
      - The budget is re-based on measurement. Each issue times its own
        steps, and savings that cost no check come first.
-     - pending row ci/timing, with the wall time on two cores.
+     - the CI run timed under two cores, 3465 s at commit 7af5fde, so
+       the ci/timing row has left the pending list.
    * - T4
      - The 2 Mb/s loopback switches about 430 clock edges and 72 PAD
        edges in 71.5 us, so a fixed fine step costs tens of minutes a
