@@ -18,7 +18,7 @@ STOPPED = re.compile(r"(?i)^\s*(?:tran )?simulation interrupted\s*$")
 
 def trouble(text, stops=False):
     """Log lines that report a failure; with stops, those of a planned stop are left out."""
-    found = [line for line in TROUBLE.findall(text)]
+    found = TROUBLE.findall(text)
     if stops:
         found = [line for line in found if not STOPPED.match(line)]
     return found

@@ -9,7 +9,7 @@ import numpy as np
 from tpad import wave
 from tpad.char.arcs import drivable, leakage_states, side_states
 from tpad.char.decks import START, Run, edge, ramp_time, settle
-from tpad.char.measure import charged, settled_end, settled_mean, supply_power, transition
+from tpad.char.measure import edge_energy, settled_end, settled_mean, supply_power, transition
 from tpad.wave import MeasureError
 
 # A disabled output is timed by the current that it stops driving into a
@@ -169,8 +169,7 @@ def measure_arc(library, run, waves):
         delay = cross - (at + input_pct * ramp)
         if delay <= 0:
             raise MeasureError(f"{run.name}: {arc.target} crosses before {arc.source}")
-        leak = settled_mean(time, power, end)
-        energy = wave.charge(time, power, at, end) - leak * (end - at) - charged(run, waves, at, end)
+        energy = edge_energy(run, waves, power, at, end)
         figures["rise" if rising else "fall"] = dict(delay=delay, slew=slew, energy=energy)
     return figures
 

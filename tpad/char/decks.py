@@ -73,6 +73,8 @@ def circuit_lines(run, header, netlist, every_pwl=False):
     if "hold" in run.meta:
         pin, level = run.meta["hold"]
         lines.append(f"VHOLD {pin} 0 {level:.6g}")
+    if run.analysis != "tran":
+        lines.append("VDUMMY DUMMY 0 0")
 
     # KLU takes a quarter off every run of the extracted pads. A reltol
     # of 1e-4 resolves 50 ps edges under a 20 ps step limit at about
@@ -132,6 +134,11 @@ def fine_at(run, time):
     return any(start <= time <= end for start, end, fine in pieces(run) if fine)
 
 
+def sets_stops(run):
+    """Whether the run's analysis stops between its pieces."""
+    return run.analysis == "tran" and len(pieces(run)) > 1
+
+
 def analysis_commands(run, save):
     """ngspice commands of the run's analysis, with the step limit switched between its pieces.
 
@@ -162,8 +169,6 @@ def deck_text(run, header, netlist):
     saves = [f"v({pin})" for pin in run.cell.pins] + ["i(VSUPPLY)"] + [f"i(VPIN_{pin})" for pin in run.stimuli]
     if "hold" in run.meta:
         saves.append("i(VHOLD)")
-    if run.analysis != "tran":
-        lines.insert(-1, "VDUMMY DUMMY 0 0")
     lines += [
         "",
         ".control",
@@ -190,7 +195,7 @@ def execute(run, folder, netlist):
     raw = folder / f"{run.name}.raw"
     raw.unlink(missing_ok=True)
     (folder / f"{run.name}.cir").write_text(deck_text(run, header.name, Path(netlist).resolve()))
-    spice.run_deck(folder, f"{run.name}.cir", TIMEOUT, stops=run.analysis == "tran" and len(pieces(run)) > 1)
+    spice.run_deck(folder, f"{run.name}.cir", TIMEOUT, stops=sets_stops(run))
     return wave.read_raw(raw)
 
 

@@ -50,11 +50,13 @@ def merge(text):
     if any(line.startswith("+") for line in lines):
         raise MeasureError("the netlist continues lines with '+', which the merge does not read")
     first, totals, order = {}, {}, []
+    before = 0
     for index, line in enumerate(lines):
         found = finger_key(line)
         if found is None:
             order.append((index, None))
             continue
+        before += 1
         key, multiplier = found
         if key not in first:
             first[key] = index
@@ -70,7 +72,6 @@ def merge(text):
             total = totals[key]
             line = " ".join(words + [f"m={total:g}"]) if total != 1 else " ".join(words)
         merged.append(line)
-    before = sum(1 for line in lines if finger_key(line) is not None)
     return "\n".join(merged) + "\n", before, len(first)
 
 

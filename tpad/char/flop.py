@@ -7,7 +7,7 @@ import itertools
 from tpad import wave
 from tpad.char.arcs import evaluate
 from tpad.char.decks import START, Run, edge, ramp_time, settle
-from tpad.char.measure import charged, settled_end, settled_mean, supply_power, transition
+from tpad.char.measure import edge_energy, settled_end, settled_mean, supply_power, transition
 from tpad.wave import MeasureError
 
 # A stored state leaves the nodes between series devices to settle by
@@ -290,8 +290,7 @@ def measure_edges(library, run, waves):
         delay = cross - related
         if delay <= 0:
             raise MeasureError(f"{meta['output']} crosses before {pin}")
-        leak = settled_mean(time, power, end)
-        energy = wave.charge(time, power, start, end) - leak * (end - start) - charged(run, waves, start, end)
+        energy = edge_energy(run, waves, power, start, end)
         figures["rise" if rising else "fall"] = dict(delay=delay, slew=slew, energy=energy)
     return figures
 
@@ -311,9 +310,7 @@ def measure_input(library, run, waves):
         settled_end(time, output, vdd * meta["level"], start, vdd, meta["output"])
         settled_end(time, output, vdd * meta["level"], end, vdd, meta["output"])
         charge = wave.charge(time, current, start, end) - settled_mean(time, current, end) * (end - start)
-        energy = (wave.charge(time, power, start, end) - settled_mean(time, power, end) * (end - start)
-                  - charged(run, waves, start, end))
-        figures[kind] = dict(capacitance=abs(charge) / vdd, energy=energy)
+        figures[kind] = dict(capacitance=abs(charge) / vdd, energy=edge_energy(run, waves, power, start, end))
     return figures
 
 

@@ -48,6 +48,13 @@ def transition(time, values, rising, after, library, vdd, run=None):
     return cross, end - begin
 
 
+def edge_energy(run, waves, power, start, end):
+    """Energy from VDD between start and end, less the settled leakage and what VDD gives the rising loads."""
+    time = wave.signal(waves, "time")
+    return wave.charge(time, power, start, end) - settled_mean(time, power, end) * (end - start) - charged(
+        run, waves, start, end)
+
+
 def charged(run, waves, start, end):
     """Energy that VDD gives the run's loads which rise between start and end, C VDD dV each."""
     time = wave.signal(waves, "time")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from tpad import spice, wave
 from tpad.char.corners import header_text
-from tpad.char.decks import RUN_COUNT, TIMEOUT, analysis_commands, circuit_lines, deck_text, pwl_values
+from tpad.char.decks import RUN_COUNT, TIMEOUT, analysis_commands, circuit_lines, deck_text, pwl_values, sets_stops
 from tpad.wave import MeasureError
 
 
@@ -66,13 +66,10 @@ class Session:
         self.close()
 
     def start(self, run):
+        """A new process on run's circuit, in the folder that run() has laid for it."""
         self.close()
         folder = self.folder / run.name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "header.spice").write_text(header_text(run.corner))
         lines = circuit_lines(run, "header.spice", self.netlist, every_pwl=True)
-        if run.analysis != "tran":
-            lines.append("VDUMMY DUMMY 0 0")
         (folder / "session.cir").write_text("\n".join(lines + [".end", ""]))
         shutil.copy(spice.kit_spiceinit(), folder / ".spiceinit")
 
@@ -128,18 +125,17 @@ class Session:
     def run(self, run):
         """Waveforms of run, from this session's process or a new one."""
         next(RUN_COUNT)
-        if self.process is None or structure(run, self.netlist) != self.key:
-            self.start(run)
         folder = self.folder / run.name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(header_text(run.corner))
         (folder / f"{run.name}.cir").write_text(deck_text(run, "header.spice", self.netlist))
         raw = folder / f"{run.name}.raw"
         raw.unlink(missing_ok=True)
+        if self.process is None or structure(run, self.netlist) != self.key:
+            self.start(run)
         try:
-            commands = analysis_commands(run, self.save)
-            self.send(alter_lines(run) + commands + [f"write {raw.resolve()}", "destroy all"],
-                      stops="resume" in commands)
+            self.send(alter_lines(run) + analysis_commands(run, self.save) + [f"write {raw.resolve()}", "destroy all"],
+                      stops=sets_stops(run))
         except MeasureError as error:
             raise MeasureError(f"{run.name}: {error}") from None
         waves = wave.read_raw(raw)
