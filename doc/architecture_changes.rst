@@ -60,9 +60,9 @@ PUD lowest (V)                            -0.05   -0.02   -0.10
 ========================================  ======  ======  ======
 
 The pulse adds one operating condition. After EN rises, the far end may
-drive PAD above VDD only after 5 ns, which is the pulse width at ss with
-1.6 ns of margin. Inside that time Po4 and the stack would fight over G3,
-and No5 could carry up to PAD across its channel.
+drive PAD above VDD only once the pulse has ended (datasheet, section 3).
+While the pulse is on, Po4 and the stack would fight over G3, and No5
+could carry up to PAD across its channel.
 
 No5 holds G3S one threshold below VDD less its subthreshold drop while
 PAD is at 2.5 V, so its settled drain-source voltage at ss (1.49 V) lies
@@ -255,9 +255,8 @@ The change costs charge on entry to receive mode. When EN rises after a
 transmitted high, G6 and G6S rise from VSS towards VDD less one
 threshold, and part of that charge comes from MID, which only the weak
 Pm1 restores. In the ``entry`` deck of the sizing runner, where the far
-end drives PAD to 2.5 V 5 ns after EN rises (the earliest that the
-operating conditions allow), MID falls to 0.78 V at ss (1.00 V before the
-change), and No2 and No9 carry up to 1.60 V for about 35 ns while Pm1
+end drives PAD to 2.5 V 5 ns after EN rises, MID falls to 0.78 V at ss
+(1.00 V before the change), and No2 and No9 carry up to 1.60 V for about 35 ns while Pm1
 restores MID. On the extracted cell the same deck gives 0.87 V, 1.54 V and
 38 ns (1.05 V, 1.43 V and none before), much as a receive step from 0 V
 leaves No2 at 1.58 V 30 ns after the step. The peak stays below 1.8 V, and no node is settled before

@@ -57,7 +57,7 @@ ZN     59.975      59.825 to 60.125    none
 3 Operating Conditions
 ======================
 
-The cell is specified over the conditions below.
+The cell operates over the conditions below.
 
 =============================  ================  ==========================
 Parameter                      Range             Note
@@ -68,13 +68,23 @@ PAD, receive mode              0 V to 2.5 V      with VDD up
 PAD, transmit mode             0 V to VDD        driven by the cell
 =============================  ================  ==========================
 
+The limits of sections 4 to 8 are met at the corners tt (1.2 V, 25 degC),
+ss (1.08 V, 125 degC) and ff (1.32 V, -40 degC), and not at every point of
+these ranges. With slow transistors at 1.08 V and -40 degC, the PAD to ZN
+delay, ZN's low level at 100 MHz and the drain to source peak fail their
+limits, and with 30 pF on ZN the cell does not receive 0 V to VDD pulses
+at 100 MHz. The drain to source peak also fails at 1.08 V and 25 degC
+with typical and slow transistors, and the current into PAD at 2.5 V
+fails with fast transistors at 125 degC.
+
 Three conditions of use follow from the circuit. Outside them some
 devices see about 2.5 V across their oxide, whatever their sizes.
 
 - EN may fall only while PAD is at or below VDD.
 - VDD must be up before PAD rises above VDD.
-- After EN rises, the far end may drive PAD above VDD only after 5 ns,
-  once the clear pulse on entry to receive mode has ended.
+- After EN rises, the far end may drive PAD above VDD only once the
+  clear pulse on entry to receive mode has ended, which takes longer
+  than 5 ns at ss.
 
 4 Transmit Mode
 ===============
@@ -450,8 +460,8 @@ low to off / high to off. In a trial of the disable run at tt
 (2026-12-20) the cell still drew about 0.2 mA from a PAD held at 0.9 of
 VDD for some 3 ns after its current had fallen below the tenth
 (0.88 mA), while the clear pulse of receive-mode entry was on. The far
-end must therefore wait for the clear pulse, as section 3 states, and
-not only for the disable delay. The conventional
+end must therefore wait until the clear pulse has ended, as section 3
+states, and not only for the disable delay. The conventional
 reference is faster into a load, because its Po1 and No1 are five and
 two and a half times wider, and its PAD carries more of their drains.
 

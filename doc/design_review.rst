@@ -282,8 +282,8 @@ below.
      - The 5 ns wait after EN rises was not derived, and no abuse case
        covers a far end that drives early.
      - low
-     - 5 ns is the pulse width at ss (3.35 ns) with margin. An early drive
-       is an abuse case like the two of the plan.
+     - The far end waits until the pulse has ended (row D1). An early
+       drive is an abuse case like the two of the plan.
      - pending row case/early_drive.
 
 4 Cases of the second review of the plan
@@ -449,8 +449,7 @@ the wiring of G6S. Figures are given as tt / ss / ff.
      - Covered by
    * - H1
      - Transmitted high, EN rises at 5 ns, and the far end drives PAD to
-       2.5 V through 50 ohm at 10 ns, the earliest that the operating
-       conditions allow. G6 and G6S rise from VSS and take part of their
+       2.5 V through 50 ohm at 10 ns. G6 and G6S rise from VSS and take part of their
        charge from MID, which falls to 0.86 / 0.79 / 0.93 V (1.11 / 1.00
        / 1.21 V before). No2 and No9 then carry up to 1.51 / 1.59 /
        1.39 V, above 1.5 V for about 37 ns at ss while Pm1 restores MID.
@@ -592,3 +591,26 @@ issue adds.
      - ERR during the lock bits must equal the model's prediction for a
        register leaving reset at zero.
      - loop bench, added by release 3 (pending row bench/loop).
+
+8 Operating conditions
+======================
+
+The finding below came from runs of the extracted cell with the
+datasheet's own stimuli, at the corners and between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The clear pulse outlasts the 5 ns wait at ss, and some limits fail
+       off the corners.
+     - medium
+     - The datasheet states limits at the corners only, and the wait
+       until the pulse ends.
+     - datasheet, section 3; row case/early_drive.
