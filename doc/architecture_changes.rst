@@ -256,8 +256,8 @@ transmitted high, G6 and G6S rise from VSS towards VDD less one
 threshold, and part of that charge comes from MID, which only the weak
 Pm1 restores. In the ``entry`` deck of the sizing runner, where the far
 end drives PAD to 2.5 V 5 ns after EN rises, MID falls to 0.78 V at ss
-(1.00 V before the change), and No2 and No9 carry up to 1.60 V for about 35 ns while Pm1
-restores MID. On the extracted cell the same deck gives 0.87 V, 1.54 V and
+(1.00 V before the change), and No2 and No9 carry up to 1.60 V for about
+35 ns while Pm1 restores MID. On the extracted cell the same deck gives 0.87 V, 1.54 V and
 38 ns (1.05 V, 1.43 V and none before), much as a receive step from 0 V
 leaves No2 at 1.58 V 30 ns after the step. The peak stays below 1.8 V, and no node is settled before
 MID has returned (1.45 V at the first settled point). With 8 fF of extra

@@ -449,10 +449,11 @@ the wiring of G6S. Figures are given as tt / ss / ff.
      - Covered by
    * - H1
      - Transmitted high, EN rises at 5 ns, and the far end drives PAD to
-       2.5 V through 50 ohm at 10 ns. G6 and G6S rise from VSS and take part of their
-       charge from MID, which falls to 0.86 / 0.79 / 0.93 V (1.11 / 1.00
-       / 1.21 V before). No2 and No9 then carry up to 1.51 / 1.59 /
-       1.39 V, above 1.5 V for about 37 ns at ss while Pm1 restores MID.
+       2.5 V through 50 ohm at 10 ns. G6 and G6S rise from VSS and take
+       part of their charge from MID, which falls to 0.86 / 0.79 /
+       0.93 V (1.11 / 1.00 / 1.21 V before). No2 and No9 then carry up
+       to 1.51 / 1.59 / 1.39 V, above 1.5 V for about 37 ns at ss while
+       Pm1 restores MID.
      - medium
      - None. The peak stays below 1.8 V, and the nodes are not settled
        while MID returns (1.45 V at ss at the first settled point). A
